@@ -1,0 +1,42 @@
+compliance: full-scale current from 1.2 to 4.6 V at the output, array and stage at code 255
+.include $ROOT/spice/sol_array.spice
+.include $ROOT/spice/soltrack.spice
+.include $ROOT/benches/lib/drive_dc.spice
+.include $ROOT/benches/lib/dac_dc.spice
+
+* SUPPLIES AND REFERENCE
+Vdd vdd 0 {vdd}
+Vhh vhh 0 {vhh}
+Vref ref_s 0 {vdd}
+Iref ref_s iref 31.25u
+Rref ref_s iref 10Meg
+
+* CONTROLS
+Vcode code 0 255
+Vsela selidxa 0 -1
+Vselb selidxb 0 -1
+Vtc tc 0 8
+
+* OUTPUT HELD BY A SOURCE AND DAC
+Vout out 0 2.5
+Xdac vdd vhh 0 out iref code selidxa selidxb tc tc tc tc tc tc tc tc tc tc tc tc tc tc tc dec dac_dc
+
+.control
+* The kit's junction cards carry rs near 1e-12 Ohm at areas in um2, which breaks the stage's
+* current balance in ngspice 45, so the series resistance is removed.
+altermod xdac.xcore.xstage.xdw1:diodeint rs=0
+altermod xdac.xcore.xstage.xdw2:diodeint rs=0
+altermod xdac.xcore.xstage.xdw3:diodeint rs=0
+altermod xdac.xcore.xstage.xdwr:diodeint rs=0
+altermod xdac.xcore.xstage.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+
+dc Vout 1.2 4.6 0.02
+let i_out = -i(Vout)
+meas dc i_ref find i_out at=2.5
+let deviation = abs(i_out / i_ref - 1) * 100
+meas dc fs_dev_pct max deviation
+meas dc sum_fs_1v2_v find v(xdac.xcore.sum) at=1.2
+let full_scale_ma = i_ref * 1e3
+echo "full_scale_ma = $&full_scale_ma"
+.endc
+.end

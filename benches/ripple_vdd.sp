@@ -1,0 +1,75 @@
+ripple_vdd: mid-code laser current under a 50 mV sine on VDD, against a run without it
+.include $ROOT/spice/sol_array.spice
+.include $ROOT/spice/soltrack.spice
+.include $ROOT/benches/lib/laser.spice
+.include $ROOT/benches/lib/trim_store.spice
+.include $ROOT/benches/lib/dac_tr.spice
+.param ripple=0.05 f_ripple=1e6
+.csparam tstop={0.8u + 3 / f_ripple + 20n}
+.save i(v.xlaser.vdrop)
+
+* SUPPLIES
+Vdd vdd_s 0 dc {vdd} sin({vdd} {ripple} {f_ripple} 0.8u 0)
+Rdd vdd_s vdd 0.1
+Vhh vhh_s 0 {vhh}
+Rhh vhh_s vhh 0.1
+
+* REFERENCE CURRENT
+Vref ref_s 0 {vdd}
+Iref ref_s iref 31.25u
+Rref ref_s iref 10Meg
+Cref iref 0 1p
+
+* CLOCK, RESET AND CONTROL PINS
+Vclk clk_s 0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
+Rclk clk_s clk 100
+Vrst rst_s 0 pwl(0 {vdd} 1n {vdd} 1.5n 0 200n 0 200.5n {vdd})
+Rrst rst_s rst_n 1k
+Ven en_s 0 {vdd}
+Ren en_s en 1k
+Vload load_s 0 {vdd}
+Rload load_s trim_load 1k
+
+* CODE PINS
+Vcode0 code0_s 0 pwl(0 0)
+Rcode0 code0_s code0 1k
+Vcode1 code1_s 0 pwl(0 0)
+Rcode1 code1_s code1 1k
+Vcode2 code2_s 0 pwl(0 0)
+Rcode2 code2_s code2 1k
+Vcode3 code3_s 0 pwl(0 0)
+Rcode3 code3_s code3 1k
+Vcode4 code4_s 0 pwl(0 0)
+Rcode4 code4_s code4 1k
+Vcode5 code5_s 0 pwl(0 0)
+Rcode5 code5_s code5 1k
+Vcode6 code6_s 0 pwl(0 0)
+Rcode6 code6_s code6 1k
+Vcode7 code7_s 0 pwl(0 {vdd})
+Rcode7 code7_s code7 1k
+
+* LOAD AND DAC
+Xlaser vhh out 0 laser
+Xdut vdd vhh 0 out iref clk rst_n en trim_load code0 code1 code2 code3 code4 code5 code6 code7 done dac_tr
+
+.control
+* The kit's junction cards carry rs near 1e-12 Ohm at areas in um2, which breaks the stage's
+* current balance in ngspice 45, so the series resistance is removed.
+altermod xdut.xdac.xcore.xstage.xdw1:diodeint rs=0
+altermod xdut.xdac.xcore.xstage.xdw2:diodeint rs=0
+altermod xdut.xdac.xcore.xstage.xdw3:diodeint rs=0
+altermod xdut.xdac.xcore.xstage.xdwr:diodeint rs=0
+altermod xdut.xdac.xcore.xstage.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+
+tran 0.2n $&tstop 0 1n
+let i_out = i(v.xlaser.vdrop)
+set wr_singlescale
+set wr_vecnames
+wrdata rippled.txt i_out
+alterparam ripple=0
+reset
+tran 0.2n $&tstop 0 1n
+let i_out = i(v.xlaser.vdrop)
+wrdata quiet.txt i_out
+.endc
+.end

@@ -1,0 +1,96 @@
+"""Deck assembly and ngspice runs for the command benches."""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "measure"))
+
+from waves import MeasureError  # noqa: E402
+
+UPPER_LEVELS = ["spice/sol_array.spice", "spice/soltrack.spice", "benches/lib/laser.spice"]
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def header_lines(extra_includes):
+    """The corner's header and cells from signoff, then our upper levels inlined with $ROOT resolved."""
+    lines = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
+    for path in UPPER_LEVELS + list(extra_includes):
+        try:
+            text = (ROOT / path).read_text()
+        except OSError as error:
+            raise MeasureError(f"cannot read {path}: {error}") from error
+        lines.append(text.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def run(name, title, body, control):
+    """Write NAME.sp in the run folder, run ngspice on it, return its output."""
+    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    deck = folder / f"{name}.sp"
+    text = "\n".join([title] + body + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed on {deck} (exit {result.returncode}); see {name}.log")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "error(s)" not in line.lower():
+            raise MeasureError(f"ngspice reported an error in {name}: {line.strip()}")
+    return result.stdout
+
+
+def points(output, tag, count, width):
+    """Rows printed as 'TAG value value ...', checked for number and shape."""
+    rows = []
+    for line in output.splitlines():
+        fields = line.split()
+        if fields and fields[0] == tag:
+            if len(fields) != width + 1:
+                raise MeasureError(f"garbled {tag} line: {line}")
+            try:
+                rows.append([float(field) for field in fields[1:]])
+            except ValueError as error:
+                raise MeasureError(f"garbled {tag} line: {line}") from error
+    if len(rows) != count:
+        raise MeasureError(f"expected {count} {tag} lines, found {len(rows)}")
+    return rows
+
+
+def junction_fix(stage):
+    """The kit's junction cards carry rs near 1e-12 Ohm at areas in um2, which breaks the stage's
+    current balance in ngspice 45, so the series resistance is removed before any analysis."""
+    lines = [f"altermod {stage}.{diode}:diodeint rs=0" for diode in ("xdw1", "xdw2", "xdw3", "xdwr")]
+    return lines + [f"altermod {stage}.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0"]
+
+
+def dc_sources(vdd, vhh):
+    """Supplies, reference current, laser and the DC logic stand-in around dac_dc."""
+    lines = [
+        "* SUPPLIES AND REFERENCE",
+        f"Vdd vdd 0 {vdd}",
+        f"Vhh vhh 0 {vhh}",
+        "Iref vdd iref 31.25u",
+        "Rref vdd iref 10Meg",
+        "",
+        "* CONTROLS",
+        "Vcode code 0 0",
+        "Vsela selidxa 0 -1",
+        "Vselb selidxb 0 -1",
+    ]
+    lines += [f"Vtc{i} tc{i} 0 8" for i in range(15)]
+    lines += [
+        "",
+        "* LOAD AND DAC",
+        "Xlaser vhh out 0 laser",
+        "Xdac vdd vhh 0 out iref code selidxa selidxb " + " ".join(f"tc{i}" for i in range(15)) + " dec dac_dc",
+    ]
+    return lines

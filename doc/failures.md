@@ -1,0 +1,70 @@
+# Design failures
+
+Each note gives the symptom, the cause, the fix and the run that showed it. Block decks are in
+benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benches.
+
+## Switch driver broke before make
+- Symptom: the SA-fall overlap was -54 ps and the MSB's cascode drain (Y) fell to 0.10 V.
+- Cause: the G_CALA fall path was faster than the G_OUT rise path, with speed set by sizing alone.
+- Fix: each output's pull-down sits in series with NMOS gated by the other three outputs, so a gate can fall only after another has risen. The overlap is now 0.87 to 0.91 ns at tt and 0.68 ns or more at ff.
+- Run: sol_drv_tr, tt.
+
+## Unit cascode in triode after a code step
+- Symptom: the full-scale current was 5% low (242 against 255 LSB) right after a 0 to 255 step.
+- Cause: the cascode was 8 um wide for each LSB with only 0.09 V across it, so a droop of VSW pulled the source's drain down.
+- Fix: 16 um for each LSB, with the cascode drain at 0.41 to 0.43 V. The drop is now under 1%.
+- Run: sol_array_step, tt.
+
+## VBN followed VSW
+- Symptom: the DC full scale read 256.7 LSB against 255.1 LSB expected.
+- Cause: a replica switch in the mirror's input branch had its gate on VSW and carried VSW droop into VBN.
+- Fix: the replica switch was taken out of the input branch, and the VSW generator runs at 2 LSB with 21.6 pF.
+- Run: sol_array_step, tt.
+
+## VBN left floating
+- Symptom: VBN sat at 0 V in the first bias netlist.
+- Cause: IREF and VBN are separate pins of sol_bias and were never joined.
+- Fix: an NMOS pass device gated by EN joins them, so power-down also opens the mirror's input.
+- Run: sol_array_units, tt.
+
+## Follower feeding G3 could not carry the divider
+- Symptom: with an NMOS follower from VHH and a series resistor feeding G3, G3 settled about 0.9 V below its target at OUT = VHH.
+- Cause: the G3 to G1 divider draws about 0.2 uA, and that current drops about 0.9 V across a resistor of a few MOhm, which the follower cannot make up.
+- Fix: G3 is fed from VHH through 4 MOhm alone, and the divider sets the VHH - 0.8 V level. No MOS sits between VHH and G3.
+- Run: sol_stage_dc, tt.
+
+## Stage currents lost to the junction model
+- Symptom: the full-scale current drifted 2.2% over OUT 1.2 to 4.6 V, and the three stacked devices carried currents about 170 uA apart. KCL over the supply currents missed by 0.42 mA.
+- Cause: the kit's p-well to deep n-well card has rs = 900e-12, about 1e-12 Ohm at areas in um2. ngspice 45 adds an internal node with a conductance near 1e12 S, and rounding at an anode near 4 V loses current in steps of 2^-14 A. It depends on the exact area (901 um2 was clean, 968 um2 was not).
+- Fix: every deck that holds the stage sets rs = 0 on its junction models with altermod before the first analysis. KCL then closes to the nanoampere.
+- Run: sol_stage_dc, tt.
+
+## Reference left on after calibration
+- Symptom: the reference's driver had D tied low, so outside calibration the 16 LSB reference sat on its dump switch and drew 0.5 mA from VDD, more than the 0.4 mA that VDD may draw.
+- Cause: tying D low selects G_DUMP whenever neither SA nor SB is high.
+- Fix: D is tied high. The driver's G_OUT goes nowhere on the reference, so every switch of the reference opens and its current stops.
+- Run: found in the sol_array netlist before any whole-DAC run. The idd bench at tt then gave 0.235 mA.
+
+## Wide ports in the d_cosim library
+- Symptom: the vlnggen build stopped at `VL_DATA(W,din,72,0,3)`.
+- Cause: the glue code of vlnggen handles ports of 32 bits or less, and ports of 33 to 64 bits shift an int past its width.
+- Fix: sol_cosim carries din and dout as words of 24 to 29 bits, joined back into din[72:0] and dout[113:0] inside. The d_cosim node lists still run from din[72] and dout[113] down to bit 0.
+- Run: make cosim.
+
+## vlnggen library name and exit status
+- Symptom: no sol_cosim.so after a build that reported success.
+- Cause: vlnggen takes the library name from a .v source only and writes a file named ".so" for .sv sources, and ngspice exits 0 when the build fails.
+- Fix: rtl.mk checks that the library exists and then renames it.
+- Run: make cosim.
+
+## Reset missed in a two-state simulator
+- Symptom: under Verilator the trims were not 8 during reset, while Icarus was right.
+- Cause: a two-state simulator starts every signal at 0, so RST_N held low from time 0 has no falling edge and the asynchronous reset never fires.
+- Fix: the testbench and every whole-DAC deck start RST_N high and pull it low after 1 ns.
+- Run: make test, and a d_cosim deck at tt.
+
+## Checks raced the monitor in the RTL testbench
+- Symptom: Verilator reported that done rose 0 times.
+- Cause: the checks and the monitor ran on the same falling edge, and Verilator ran the checks first.
+- Fix: the checks wait 1 ns after that edge.
+- Run: make test.
