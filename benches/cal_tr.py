@@ -113,9 +113,9 @@ def main():
                f"alter Vsela dc = {on_a[0]}", f"alter Vselb dc = {on_b[0]}", "op"] + probe + [echo.format(tag="repeat")]
     control += ["alter Vtc1 dc = 8", "alter Vsela dc = 15", "alter Vselb dc = -1", "op"] + probe
     control.append(echo.format(tag="reference"))
-    for code in range(16):
-        control += ["alter Vsela dc = 0", f"alter Vtc0 dc = {code}", "op"] + probe + [echo.format(tag="msb")]
-    control += [f"alter Vtc0 dc = {stored}", "alter Vsela dc = 0", "op"] + probe + [echo.format(tag="load")]
+    control += ["alter Vsela dc = 0", "dc Vtc0 0 15 1", "let va = v(xdac.xcore.cala)", "set wr_singlescale",
+                "set wr_vecnames", "wrdata msb.txt va"]
+    control += [f"alter Vtc0 dc = {stored}", "op"] + probe + [echo.format(tag="load")]
     control += ["alter Vsela dc = -1", "alter Vcode dc = 16", "op"] + probe + [echo.format(tag="sum")]
     output = run("dc", "cal_tr: the first MSB against the reference on one load, DC", header_lines(DC_INCLUDES)
                  + dc_sources(vdd, vhh), control)
@@ -127,7 +127,10 @@ def main():
         raise MeasureError(f"the DC run does not repeat the transient's loads ({drift * 1e3:.3f} mV apart)")
 
     reference = points(output, "reference", 1, 5)[0][0]
-    msb = [row[0] for row in points(output, "msb", 16, 5)]
+    sweep = read_table(f"{environment('SIGNOFF_DIR')}/msb.txt")
+    if [round(value) for value in column(sweep, "v-sweep")] != list(range(16)):
+        raise MeasureError("the trim sweep of the first MSB did not cover codes 0 to 15")
+    msb = column(sweep, "va")
     best = min(range(16), key=lambda code: abs(msb[code] - reference))
     report("best_code", best)
     report("code_err", abs(stored - best))

@@ -1,4 +1,4 @@
-ripple_vdd: mid-code laser current under a 50 mV sine on VDD, against a run without it
+ripple_vdd: mid-code laser current under a 50 mV sine on VDD (ripple_run.py also runs it without)
 .include $ROOT/spice/sol_array.spice
 .include $ROOT/spice/soltrack.spice
 .include $ROOT/benches/lib/laser.spice
@@ -65,11 +65,6 @@ tran 0.2n $&tstop 0 1n
 let i_out = i(v.xlaser.vdrop)
 set wr_singlescale
 set wr_vecnames
-wrdata rippled.txt i_out
-alterparam ripple=0
-reset
-tran 0.2n $&tstop 0 1n
-let i_out = i(v.xlaser.vdrop)
-wrdata quiet.txt i_out
+wrdata ripple.txt i_out
 .endc
 .end

@@ -72,21 +72,23 @@ def junction_fix(stage):
     return lines + [f"altermod {stage}.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0"]
 
 
-def dc_sources(vdd, vhh):
-    """Supplies, reference current, laser and the DC logic stand-in around dac_dc."""
+def dc_sources(vdd, vhh, controls=True):
+    """Supplies, reference current, laser and the DC logic stand-in around dac_dc.
+
+    Without controls the caller drives the nodes selidxa, selidxb and tc0 to tc14 itself."""
     lines = [
         "* SUPPLIES AND REFERENCE",
         f"Vdd vdd 0 {vdd}",
         f"Vhh vhh 0 {vhh}",
-        "Iref vdd iref 31.25u",
-        "Rref vdd iref 10Meg",
+        f"Vref ref_s 0 {vdd}",
+        "Iref ref_s iref 31.25u",
+        "Rref ref_s iref 10Meg",
         "",
         "* CONTROLS",
         "Vcode code 0 0",
-        "Vsela selidxa 0 -1",
-        "Vselb selidxb 0 -1",
     ]
-    lines += [f"Vtc{i} tc{i} 0 8" for i in range(15)]
+    if controls:
+        lines += ["Vsela selidxa 0 -1", "Vselb selidxb 0 -1"] + [f"Vtc{i} tc{i} 0 8" for i in range(15)]
     lines += [
         "",
         "* LOAD AND DAC",

@@ -1,0 +1,65 @@
+# Soltrack
+
+Soltrack is an 8-bit current DAC that sets the bias current of a laser diode in the transmitter of a
+SKY130 optical-link chip. It sinks up to 8 mA (1 LSB = 31.25 uA) from the laser cathode, whose anode
+sits on the 5 V rail VHH. The output is three 1.8 V NMOS devices stacked in isolated p-wells, with a
+gate-bias network that tracks the output, so the cathode can sit anywhere from 0 V to VHH without any
+device seeing more than 1.98 V. At start-up the logic trims each of the 15 unary MSB sources against a
+reference unit with a StrongARM comparator, searching twice with the loads swapped so that the
+comparator's offset cancels.
+
+```
+            VDD 1.8 V                                                     VHH 5 V
+             |                                                               |
+ IREF --> sol_bias --VBN VCN VSW--> sol_array ------- SUM --> sol_stage ------ OUT --|<|-- VHH
+             |   \                  15 MSB + trims           3 stacked NMOS,          laser
+             |    +-- IREP (1 LSB) -----------------------> G1 replica,
+             |                      LSB 8 4 2 1, REF         gates track OUT
+             |                        |         |
+ CODE EN --> sol_ctrl (RTL) --> sol_drv x20    CALA CALB --> sol_cmp (2 kOhm loads, StrongARM)
+ TRIM_IN       ^                                                   |
+ CLK           +--------------------------- DEC -------------------+
+```
+
+The leaf cells are xschem schematics in xschem/, netlisted into spice/ by `make netlists`.
+spice/sol_array.spice and spice/soltrack.spice are hand-written levels above them; soltrack.spice
+holds sol_core (the analog part) and soltrack (sol_core with the logic attached through d_cosim).
+The logic is SystemVerilog in rtl/, built into an ngspice d_cosim library with Verilator.
+
+## Results
+
+RESULTS_TABLE
+
+Every figure comes from the schematic (the stage is not drawn yet) and names its run. Rows not met
+or not built are listed in signoff/pending with their reasons.
+
+## Running it
+
+The project needs the machine's chip tools on PATH: ngspice 45, xschem, Verilator, Icarus Verilog,
+the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. signoff's last line
+is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on the pending list.
+
+| command | what it does |
+|---|---|
+| `make typical` | sets up (netlists, d_cosim library, Python packages) and runs the whole DAC with its logic at the typical corner, printing its figures |
+| `make check` | sets up, runs the Python and RTL tests, compares the locked limits and runs `signoff run signoff/soltrack.toml`, then prints the open items |
+
+`make check` is the test command, and CI (.ci/run) calls it after regenerating the netlists and
+checking them against the committed ones. `make blocks` runs the development decks of single
+blocks in benches/blocks/, which CI does not run.
+
+BENCH_MINUTES
+
+## Layout of the project
+
+| folder | holds |
+|---|---|
+| xschem/ | leaf schematics |
+| spice/ | netlisted leaves (generated, each says so in its first line), sol_array and soltrack |
+| rtl/ | sol_ctrl.sv, its d_cosim wrapper sol_cosim.sv, and rtl.mk |
+| benches/ | signoff decks, the command benches inl.py and cal_tr.py, bench libraries in lib/, block decks in blocks/ |
+| benches/measure/ | measurement scripts (INL, settling, ripple deviation, largest terminal pair) |
+| signoff/ | soltrack.toml, the locked limits copy, pending |
+| tests/ | pytest tests of the measurement scripts (inputs in cases/), the RTL testbench and reset test in rtl/ |
+| doc/ | design review table, design failures |
