@@ -34,10 +34,8 @@ pytest:
 
 # signoff's verdict is its last line; only SIGNOFF PASS is signed off.
 check: setup pytest test reset-test
-	signoff lock
-	signoff run $(CONFIG)
-	@echo "OPEN ITEMS (signoff/pending)"
-	@cat signoff/pending
+	@status=0; signoff run $(CONFIG) || status=$$?; \
+	  echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
 
 # BLOCK DECKS
 # Development decks of single blocks, run from the project root with signoff's start-up settings.

@@ -57,6 +57,7 @@ altermod xdut.xdac.xcore.xstage.xdw2:diodeint rs=0
 altermod xdut.xdac.xcore.xstage.xdw3:diodeint rs=0
 altermod xdut.xdac.xcore.xstage.xdwr:diodeint rs=0
 altermod xdut.xdac.xcore.xstage.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+option klu
 
 tran 0.2n 4u 0 1n
 

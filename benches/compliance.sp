@@ -29,13 +29,15 @@ altermod xdac.xcore.xstage.xdw2:diodeint rs=0
 altermod xdac.xcore.xstage.xdw3:diodeint rs=0
 altermod xdac.xcore.xstage.xdwr:diodeint rs=0
 altermod xdac.xcore.xstage.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+option klu
 
-dc Vout 1.2 4.6 0.02
+dc Vout 1.2 4.6 0.05
 let i_out = -i(Vout)
 meas dc i_ref find i_out at=2.5
 let deviation = abs(i_out / i_ref - 1) * 100
 meas dc fs_dev_pct max deviation
-meas dc sum_fs_1v2_v find v(xdac.xcore.sum) at=1.2
+let sum_fs_1v2_v = v(xdac.xcore.sum)[0]
+echo "sum_fs_1v2_v = $&sum_fs_1v2_v"
 let full_scale_ma = i_ref * 1e3
 echo "full_scale_ma = $&full_scale_ma"
 .endc

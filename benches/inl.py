@@ -1,5 +1,6 @@
 """INL after calibration on transistors, with trims searched from the measured currents of this sample."""
 import argparse
+import math
 import sys
 
 from runspice import MeasureError, ROOT, dc_sources, environment, header_lines, junction_fix, points, run
@@ -10,61 +11,39 @@ from waves import column, read_table, report  # noqa: E402
 
 MSBS = 15
 REFERENCE = 15
-BASIS = (0, 1, 2, 4, 8)
 INCLUDES = ["benches/lib/drive_dc.spice", "benches/lib/dac_dc.spice"]
+# Walked from full scale down, because the operating point at code 0, with the stage carrying only
+# its keeper current, often fails to converge from scratch.
+UNIT_CODES = [16 * (MSBS - step) for step in range(MSBS)] + [15, 0]
 
 
-def search_sources():
-    """One sweep variable walks every MSB through the basis codes, first on load A, then swapped.
-
-    Step k: MSB k // 10; k % 10 below 5 puts the MSB on A and the reference on B; k % 5 picks
-    the trim code 0, 1, 2, 4 or 8 for that MSB while every other MSB stays at 8."""
-    msb = "floor(v(step) / 10 + 0.01)"
-    rest = f"(v(step) - 10 * {msb})"
-    side = f"floor({rest} / 5 + 0.01)"
-    pick = f"({rest} - 5 * {side})"
-    code = f"({pick} > 0.5 ? pow(2, {pick} - 1) : 0)"
-    lines = ["* SEARCH STEPS", "Vstep step 0 0",
-             f"Bsela selidxa 0 V = {side} < 0.5 ? {msb} : {REFERENCE}",
-             f"Bselb selidxb 0 V = {side} < 0.5 ? {REFERENCE} : {msb}"]
-    lines += [f"Btc{index} tc{index} 0 V = abs({msb} - {index}) < 0.5 ? {code} : 8" for index in range(MSBS)]
+def unit_sources():
+    """One sweep variable walks the codes 240, 224, ... 16, 15 and 0 with every trim at 8."""
+    step = "v(step)"
+    lines = ["* UNIT STEPS", "Vstep step 0 0",
+             f"Bcode code 0 V = {step} < {MSBS - 0.5} ? 16 * ({MSBS} - {step}) : ({step} < {MSBS + 0.5} ? 15 : 0)",
+             "Vsela selidxa 0 -1", "Vselb selidxb 0 -1"]
+    lines += [f"Vtc{index} tc{index} 0 8" for index in range(MSBS)]
     return lines
 
 
-def superpose(basis_voltages):
-    """Load voltage for every trim code from the codes 0, 1, 2, 4 and 8 alone."""
-    base = basis_voltages[0]
-    steps = [basis_voltages[k] - base for k in (1, 2, 3, 4)]
-    return [base + sum(steps[bit] for bit in range(4) if code >> bit & 1) for code in range(16)]
+def unit_currents(outputs):
+    """MSB currents at trim code 8 and the binary section's LSB from the laser current at UNIT_CODES."""
+    by_code = dict(zip(UNIT_CODES, outputs))
+    msbs = [by_code[16 * (msb + 1)] - by_code[16 * msb] for msb in range(MSBS)]
+    lsb = (by_code[15] - by_code[0]) / 15
+    return msbs, lsb
 
 
-def sar(larger_than_reference):
-    code = 0
-    for bit in (3, 2, 1, 0):
-        trial = code | 1 << bit
-        if not larger_than_reference(trial):
-            code = trial
-    return code
-
-
-def search(rows):
-    """The plan's direct and swapped searches with an ideal comparator, and their rounded average."""
-    trims, ratios = [], []
-    for msb in range(MSBS):
-        direct = rows[(2 * msb) * len(BASIS):(2 * msb + 1) * len(BASIS)]
-        swapped = rows[(2 * msb + 1) * len(BASIS):(2 * msb + 2) * len(BASIS)]
-        msb_on_a = superpose([row[0] for row in direct])
-        reference_on_b = sum(row[1] for row in direct) / len(direct)
-        reference_on_a = sum(row[0] for row in swapped) / len(swapped)
-        msb_on_b = superpose([row[1] for row in swapped])
-        vdd = direct[0][2]
-
-        code_direct = sar(lambda code: msb_on_a[code] < reference_on_b)
-        code_swapped = sar(lambda code: reference_on_a >= msb_on_b[code])
-        trim = (code_direct + code_swapped + 1) >> 1
-        trims.append(trim)
-        ratios.append((vdd - reference_on_a) / (vdd - msb_on_a[trim]))
-    return trims, ratios
+def search(msbs, reference, step):
+    """The plan's search with an ideal comparator: the largest trim code whose current is not
+    above the reference, for trim sources of one nominal step each. Direct and swapped searches
+    then agree, so their rounded average is the same code."""
+    trims = []
+    for current in msbs:
+        code = 8 + math.floor((reference - current) / step + 1e-9)
+        trims.append(min(15, max(0, code)))
+    return trims
 
 
 def temperature(value):
@@ -82,39 +61,46 @@ def main(argv=None):
     vhh = float(environment("SIGNOFF_VHH"))
     body = header_lines(INCLUDES) + dc_sources(vdd, vhh)
 
-    search_body = header_lines(INCLUDES) + dc_sources(vdd, vhh, controls=False) + search_sources()
+    units_body = header_lines(INCLUDES) + dc_sources(vdd, vhh, controls=False) + unit_sources()
     control = junction_fix("xdac.xcore.xstage") + temperature(args.search_temp)
-    control += [f"dc Vstep 0 {MSBS * 2 * len(BASIS) - 1} 1", "let va = v(xdac.xcore.cala)", "let vb = v(xdac.xcore.calb)",
-                "let vd = v(vdd)", "set wr_singlescale", "set wr_vecnames", "wrdata search.txt va vb vd"]
-    run("search", "inl: unit currents on the comparator loads at the basis trim codes", search_body, control)
-    table = read_table(f"{environment('SIGNOFF_DIR')}/search.txt")
-    steps = [round(value) for value in column(table, "v-sweep")]
-    if steps != list(range(MSBS * 2 * len(BASIS))):
-        raise MeasureError("the search sweep did not cover every step")
-    rows = list(zip(column(table, "va"), column(table, "vb"), column(table, "vd")))
-    trims, ratios = search(rows)
+    control += [f"dc Vstep 0 {len(UNIT_CODES) - 1} 1", "let i_out = i(v.xlaser.vdrop)", "set wr_singlescale",
+                "set wr_vecnames", "wrdata units.txt i_out"]
+    control += [f"alter Vstep dc = {len(UNIT_CODES) - 1}", "alter Vsela dc = 0", "op", "let va = v(xdac.xcore.cala)", "let vd = v(vdd)",
+                "echo \"msb0_on_a $&va $&vd\"", "alter Vsela dc = 15", "op", "let va = v(xdac.xcore.cala)",
+                "let vd = v(vdd)", "echo \"reference_on_a $&va $&vd\""]
+    output = run("units", "inl: unit currents at trim code 8 and the reference against the first MSB", units_body,
+                 control)
+    table = read_table(f"{environment('SIGNOFF_DIR')}/units.txt")
+    if [round(value) for value in column(table, "v-sweep")] != list(range(len(UNIT_CODES))):
+        raise MeasureError("the unit sweep did not cover every step")
+    msbs, unit_lsb = unit_currents(column(table, "i_out"))
+    msb0_on_a = points(output, "msb0_on_a", 1, 2)[0]
+    reference_on_a = points(output, "reference_on_a", 1, 2)[0]
+    reference = msbs[0] * (msb0_on_a[1] - reference_on_a[0]) / (msb0_on_a[1] - msb0_on_a[0])
+    trims = search(msbs, reference, unit_lsb / 4)
     print("# trims " + " ".join(str(trim) for trim in trims))
+    report("reference_lsb", reference / unit_lsb)
 
     sweep = junction_fix("xdac.xcore.xstage") + temperature(args.search_temp)
-    sweep += ["alter Vtc0 dc = 0", "alter Vsela dc = 0", "alter Vselb dc = 15", "op",
-              "let va = v(xdac.xcore.cala)", "let vb = v(xdac.xcore.calb)", "let vd = v(vdd)",
-              "echo \"repeat $&va $&vb $&vd\""]
+    sweep += ["alter Vsela dc = 0", "op", "let va = v(xdac.xcore.cala)", "let vd = v(vdd)",
+              "echo \"repeat $&va $&vd\""]
     sweep += temperature(args.sweep_temp)
     sweep += ["alter Vsela dc = -1", "alter Vselb dc = -1"]
     sweep += [f"alter Vtc{msb} dc = {trim}" for msb, trim in enumerate(trims)]
-    sweep += ["dc Vcode 0 255 1", "let i_out = i(v.xlaser.vdrop)", "set wr_singlescale", "set wr_vecnames",
+    sweep += ["dc Vcode 255 0 -1", "let i_out = i(v.xlaser.vdrop)", "set wr_singlescale", "set wr_vecnames",
               "wrdata sweep.txt i_out"]
     output = run("sweep", "inl: DC sweep of every code with the searched trims", body, sweep)
 
-    repeat = points(output, "repeat", 1, 3)[0]
-    difference = abs(repeat[0] - rows[0][0])
+    repeat = points(output, "repeat", 1, 2)[0]
+    difference = abs(repeat[0] - msb0_on_a[0])
     report("draw_repeat_uv", difference * 1e6)
     if difference > 50e-6:
         raise MeasureError(f"the mismatch draw did not repeat between runs: load A differs by {difference:g} V")
 
     table = read_table(f"{environment('SIGNOFF_DIR')}/sweep.txt")
-    codes = [round(value) for value in column(table, "v-sweep")]
-    currents = column(table, "i_out")
+    rows = sorted(zip((round(value) for value in column(table, "v-sweep")), column(table, "i_out")))
+    codes = [code for code, _ in rows]
+    currents = [current for _, current in rows]
     if codes != list(range(256)):
         raise MeasureError("the sweep did not cover codes 0 to 255")
     lsb, errors = linearity.endpoint_errors(codes, currents)
@@ -127,9 +113,7 @@ def main(argv=None):
     report("dnl_code", codes[step_index + 1])
     report("lsb_ua", lsb * 1e6)
 
-    msb0 = currents[16] - currents[0]
     binary = currents[15] - currents[0]
-    reference = ratios[0] * msb0
     report("ref_err_lsb", (reference - binary * 16 / 15) / lsb)
 
 

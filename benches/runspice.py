@@ -69,13 +69,13 @@ def junction_fix(stage):
     """The kit's junction cards carry rs near 1e-12 Ohm at areas in um2, which breaks the stage's
     current balance in ngspice 45, so the series resistance is removed before any analysis."""
     lines = [f"altermod {stage}.{diode}:diodeint rs=0" for diode in ("xdw1", "xdw2", "xdw3", "xdwr")]
-    return lines + [f"altermod {stage}.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0"]
+    return lines + [f"altermod {stage}.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0", "option klu"]
 
 
 def dc_sources(vdd, vhh, controls=True):
     """Supplies, reference current, laser and the DC logic stand-in around dac_dc.
 
-    Without controls the caller drives the nodes selidxa, selidxb and tc0 to tc14 itself."""
+    Without controls the caller drives the nodes code, selidxa, selidxb and tc0 to tc14 itself."""
     lines = [
         "* SUPPLIES AND REFERENCE",
         f"Vdd vdd 0 {vdd}",
@@ -84,11 +84,10 @@ def dc_sources(vdd, vhh, controls=True):
         "Iref ref_s iref 31.25u",
         "Rref ref_s iref 10Meg",
         "",
-        "* CONTROLS",
-        "Vcode code 0 0",
     ]
     if controls:
-        lines += ["Vsela selidxa 0 -1", "Vselb selidxb 0 -1"] + [f"Vtc{i} tc{i} 0 8" for i in range(15)]
+        lines += ["* CONTROLS", "Vcode code 0 0", "Vsela selidxa 0 -1", "Vselb selidxb 0 -1"]
+        lines += [f"Vtc{i} tc{i} 0 8" for i in range(15)]
     lines += [
         "",
         "* LOAD AND DAC",

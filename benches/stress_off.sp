@@ -60,6 +60,7 @@ altermod xdut.xdac.xcore.xstage.xdw2:diodeint rs=0
 altermod xdut.xdac.xcore.xstage.xdw3:diodeint rs=0
 altermod xdut.xdac.xcore.xstage.xdwr:diodeint rs=0
 altermod xdut.xdac.xcore.xstage.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+option klu
 
 tran 0.1n 2.4u 0 1n
 let g1 = v(xdut.xdac.xcore.xstage.g1)

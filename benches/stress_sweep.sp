@@ -21,6 +21,7 @@ Vtc tc 0 8
 Vout out 0 2.5
 Xdac vdd vhh 0 out iref code selidxa selidxb tc tc tc tc tc tc tc tc tc tc tc tc tc tc tc dec dac_dc
 .csparam vhh_top={vhh}
+.csparam vhh_step={vhh / 50}
 
 .control
 * The kit's junction cards carry rs near 1e-12 Ohm at areas in um2, which breaks the stage's
@@ -30,11 +31,12 @@ altermod xdac.xcore.xstage.xdw2:diodeint rs=0
 altermod xdac.xcore.xstage.xdw3:diodeint rs=0
 altermod xdac.xcore.xstage.xdwr:diodeint rs=0
 altermod xdac.xcore.xstage.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+option klu
 set wr_singlescale
 set wr_vecnames
 
 alter Vcode dc = 0
-dc Vout 0 $&vhh_top 0.05
+dc Vout 0 $&vhh_top $&vhh_step
 let g1 = v(xdac.xcore.xstage.g1)
 let g1_replica = v(xdac.xcore.xstage.g1_replica)
 let g2 = v(xdac.xcore.xstage.g2)
@@ -52,7 +54,7 @@ let vss = 0 * v(out)
 wrdata stage_0.txt g1 g1_replica g2 g3 ladder_foot n1 n2 pass_gate sum_replica unit_drain vbn_local sum irep vss out vhh vdd
 
 alter Vcode dc = 128
-dc Vout 0 $&vhh_top 0.05
+dc Vout 0 $&vhh_top $&vhh_step
 let g1 = v(xdac.xcore.xstage.g1)
 let g1_replica = v(xdac.xcore.xstage.g1_replica)
 let g2 = v(xdac.xcore.xstage.g2)
@@ -70,7 +72,7 @@ let vss = 0 * v(out)
 wrdata stage_128.txt g1 g1_replica g2 g3 ladder_foot n1 n2 pass_gate sum_replica unit_drain vbn_local sum irep vss out vhh vdd
 
 alter Vcode dc = 255
-dc Vout 0 $&vhh_top 0.05
+dc Vout 0 $&vhh_top $&vhh_step
 let g1 = v(xdac.xcore.xstage.g1)
 let g1_replica = v(xdac.xcore.xstage.g1_replica)
 let g2 = v(xdac.xcore.xstage.g2)

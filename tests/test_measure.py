@@ -282,52 +282,30 @@ _sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benche
 import inl  # noqa: E402
 
 
-def load_rows(msb_currents, reference, resistance_a=2000.0, resistance_b=2000.0, vdd=1.8):
-    """Rows as the search sweep writes them: basis codes, direct then swapped, for each MSB."""
-    rows = []
-    for currents in msb_currents:
-        for code in inl.BASIS:
-            rows.append((vdd - resistance_a * currents[code], vdd - resistance_b * reference, vdd))
-        for code in inl.BASIS:
-            rows.append((vdd - resistance_a * reference, vdd - resistance_b * currents[code], vdd))
-    return rows
-
-
-def msb_with_error(error_lsb):
-    step = 0.25 * LSB
-    return [(14 + error_lsb) * LSB + code * step for code in range(16)]
-
-
-def test_superpose_rebuilds_every_code():
-    voltages = [1.0 - 0.01 * code for code in range(16)]
-    basis = [voltages[code] for code in inl.BASIS]
-    assert inl.superpose(basis) == pytest.approx(voltages)
-
-
-def test_sar_finds_the_last_code_below():
-    assert inl.sar(lambda code: code > 5) == 5
-    assert inl.sar(lambda code: True) == 0
-    assert inl.sar(lambda code: False) == 15
+def test_unit_currents_from_the_sweep():
+    msbs = [(16 + 0.1 * index) * LSB for index in range(15)]
+    outputs = {0: 2e-6, 15: 2e-6 + 15.3 * LSB}
+    total = 2e-6
+    for index, current in enumerate(msbs):
+        total += current
+        outputs[16 * (index + 1)] = total
+    found, unit = inl.unit_currents([outputs[code] for code in inl.UNIT_CODES])
+    assert found == pytest.approx(msbs, rel=1e-9)
+    assert unit == pytest.approx(15.3 / 15 * LSB, rel=1e-9)
 
 
 # The search keeps a trial bit while the MSB is not larger than the reference, so it lands on
 # the largest code at or below the reference, as the logic does.
 @pytest.mark.parametrize("error_lsb, expected", [(0.05, 7), (-0.05, 8), (0.6, 5), (-0.6, 10), (-1.9, 15),
-                                                 (1.9, 0), (2.1, 0)])
+                                                 (-2.5, 15), (1.9, 0), (2.1, 0)])
 def test_search_known_answers(error_lsb, expected):
-    currents = [msb_with_error(error_lsb)] + [msb_with_error(-0.05)] * 14
-    trims, ratios = inl.search(load_rows(currents, 16 * LSB))
+    msbs = [(16 + error_lsb) * LSB] + [(16 - 0.05) * LSB] * 14
+    trims = inl.search(msbs, 16 * LSB, 0.25 * LSB)
     assert trims[0] == expected
     assert trims[1:] == [8] * 14
-    assert ratios[1] == pytest.approx(16 / 15.95)
 
 
-def test_search_cancels_load_mismatch():
-    # A 2% load mismatch alone would move a one-sided search by 1.3 codes either way
-    # (direct 5, swapped 8); the average stays within a code of the ideal 6.8.
-    currents = [msb_with_error(0.3)] * 15
-    even = inl.search(load_rows(currents, 16 * LSB))[0]
-    assert even == [6] * 15
-    for skew in ((2020.0, 1980.0), (1980.0, 2020.0)):
-        skewed = inl.search(load_rows(currents, 16 * LSB, resistance_a=skew[0], resistance_b=skew[1]))[0]
-        assert all(abs(code - 6.8) < 1 for code in skewed)
+def test_search_follows_the_reference_not_the_nominal():
+    msbs = [16 * LSB] * 15
+    assert inl.search(msbs, 16.3 * LSB, 0.25 * LSB) == [9] * 15
+    assert inl.search(msbs, 15.7 * LSB, 0.25 * LSB) == [6] * 15

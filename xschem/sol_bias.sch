@@ -21,195 +21,201 @@ C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
 T {W=8u L=1u nf=4  1 LSB at 0.2 V overdrive, unit finger} 235 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=IREF}
+C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=Y1}
 C {lab_pin.sym} 520 30 0 1 {name=l6 lab=X1}
 C {lab_pin.sym} 480 0 0 0 {name=l7 lab=VCN}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=VSS}
 T {W=16u L=0.5u nf=2  unit cascode density, X1 equals the unit drains} 535 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M19 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M21 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=IREF}
-C {lab_pin.sym} 820 30 0 1 {name=l10 lab=VBN}
-C {lab_pin.sym} 780 0 0 0 {name=l11 lab=EN}
+C {lab_pin.sym} 820 30 0 1 {name=l10 lab=Y1}
+C {lab_pin.sym} 780 0 0 0 {name=l11 lab=VSW}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
-T {W=10u L=0.15u nf=2  pass to VBN, 150 Ohm against the source gates} 835 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M20 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W=2.5u L=0.15u nf=1  switch at 1 LSB density, Y1 equals the unit Y} 835 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=M3 W=20 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1120 -30 0 1 {name=l13 lab=IREF}
-C {lab_pin.sym} 1120 30 0 1 {name=l14 lab=VSS}
-C {lab_pin.sym} 1080 0 0 0 {name=l15 lab=ENB}
+C {lab_pin.sym} 1120 -30 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 1120 30 0 1 {name=l14 lab=VBN}
+C {lab_pin.sym} 1080 0 0 0 {name=l15 lab=IREF}
 C {lab_pin.sym} 1120 0 0 1 {name=l16 lab=VSS}
-T {W=1u L=0.15u nf=1  takes IREF when off} 1135 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M4 W=8 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {W=20u L=0.5u nf=4  VBN follower at 2 LSB, lvt keeps IREF 0.13 V below VDD at ss} 1135 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M5 W=16 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 -30 0 1 {name=l17 lab=PB}
+C {lab_pin.sym} 1420 -30 0 1 {name=l17 lab=VBN}
 C {lab_pin.sym} 1420 30 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 1380 0 0 0 {name=l19 lab=VBN}
 C {lab_pin.sym} 1420 0 0 1 {name=l20 lab=VSS}
-T {W=8u L=1u nf=4  copy for the PMOS mirror, also starts the bias} 1435 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=M6 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W=16u L=1u nf=8  follower load, 2 LSB at unit density} 1435 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=M20 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1720 30 0 1 {name=l21 lab=PB}
-C {lab_pin.sym} 1720 -30 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} 1680 0 0 0 {name=l23 lab=PB}
-C {lab_pin.sym} 1720 0 0 1 {name=l24 lab=VDD}
-T {W=4u L=1u nf=1  PMOS mirror diode} 1735 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M7 W=8 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1720 -30 0 1 {name=l21 lab=IREF}
+C {lab_pin.sym} 1720 30 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 1680 0 0 0 {name=l23 lab=ENB}
+C {lab_pin.sym} 1720 0 0 1 {name=l24 lab=VSS}
+T {W=1u L=0.15u nf=1  takes IREF when off} 1735 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M4 W=8 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 30 0 1 {name=l25 lab=VCN}
-C {lab_pin.sym} 2020 -30 0 1 {name=l26 lab=VDD}
-C {lab_pin.sym} 1980 0 0 0 {name=l27 lab=PB}
-C {lab_pin.sym} 2020 0 0 1 {name=l28 lab=VDD}
-T {W=8u L=1u nf=2  2 LSB into the cascode bias} 2035 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=M8 W=8 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2020 -30 0 1 {name=l25 lab=PB}
+C {lab_pin.sym} 2020 30 0 1 {name=l26 lab=VSS}
+C {lab_pin.sym} 1980 0 0 0 {name=l27 lab=VBN}
+C {lab_pin.sym} 2020 0 0 1 {name=l28 lab=VSS}
+T {W=8u L=1u nf=4  copy for the PMOS mirror} 2035 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 0 0 0 {name=M6 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2320 30 0 1 {name=l29 lab=VSW}
-C {lab_pin.sym} 2320 -30 0 1 {name=l30 lab=VDD}
+C {lab_pin.sym} 2320 -30 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 2320 30 0 1 {name=l30 lab=PB}
 C {lab_pin.sym} 2280 0 0 0 {name=l31 lab=PB}
 C {lab_pin.sym} 2320 0 0 1 {name=l32 lab=VDD}
-T {W=8u L=1u nf=2  2 LSB into the switch replica} 2335 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M9 W=3.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W=4u L=1u nf=1  PMOS mirror diode} 2335 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=M7 W=8 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 220 270 0 1 {name=l33 lab=VCN}
-C {lab_pin.sym} 220 330 0 1 {name=l34 lab=VSS}
-C {lab_pin.sym} 180 300 0 0 {name=l35 lab=VCN}
-C {lab_pin.sym} 220 300 0 1 {name=l36 lab=VSS}
-T {W=3.6u L=1u nf=1  sets the source drains near 0.24 V} 235 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M10 W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 220 270 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 220 330 0 1 {name=l34 lab=VCN}
+C {lab_pin.sym} 180 300 0 0 {name=l35 lab=PB}
+C {lab_pin.sym} 220 300 0 1 {name=l36 lab=VDD}
+T {W=8u L=1u nf=2  2 LSB into the cascode bias} 235 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=M8 W=8 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 520 270 0 1 {name=l37 lab=VSW}
-C {lab_pin.sym} 520 330 0 1 {name=l38 lab=YR}
-C {lab_pin.sym} 480 300 0 0 {name=l39 lab=VSW}
-C {lab_pin.sym} 520 300 0 1 {name=l40 lab=VSS}
-T {W=5u L=0.15u nf=1  switch replica at 2 LSB, diode connected} 535 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M11 W=1.6 L=1.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 520 270 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 520 330 0 1 {name=l38 lab=VSW}
+C {lab_pin.sym} 480 300 0 0 {name=l39 lab=PB}
+C {lab_pin.sym} 520 300 0 1 {name=l40 lab=VDD}
+T {W=8u L=1u nf=2  2 LSB into the switch replica} 535 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M9 W=3.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 270 0 1 {name=l41 lab=YR}
+C {lab_pin.sym} 820 270 0 1 {name=l41 lab=VCN}
 C {lab_pin.sym} 820 330 0 1 {name=l42 lab=VSS}
-C {lab_pin.sym} 780 300 0 0 {name=l43 lab=VSW}
+C {lab_pin.sym} 780 300 0 0 {name=l43 lab=VCN}
 C {lab_pin.sym} 820 300 0 1 {name=l44 lab=VSS}
-T {W=1.6u L=1.1u nf=1  self-cascode bottom, sets the cascode drains} 835 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M12 W=8 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {W=3.6u L=1u nf=1  sets the source drains near 0.24 V} 835 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M10 W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1120 270 0 1 {name=l45 lab=X3}
-C {lab_pin.sym} 1120 330 0 1 {name=l46 lab=VSS}
-C {lab_pin.sym} 1080 300 0 0 {name=l47 lab=VBN}
+C {lab_pin.sym} 1120 270 0 1 {name=l45 lab=VSW}
+C {lab_pin.sym} 1120 330 0 1 {name=l46 lab=YR}
+C {lab_pin.sym} 1080 300 0 0 {name=l47 lab=VSW}
 C {lab_pin.sym} 1120 300 0 1 {name=l48 lab=VSS}
-T {W=8u L=1u nf=4  IREP source} 1135 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M13 W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {W=5u L=0.15u nf=1  switch replica at 2 LSB, diode connected} 1135 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M11 W=1.6 L=1.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 270 0 1 {name=l49 lab=IREP}
-C {lab_pin.sym} 1420 330 0 1 {name=l50 lab=X3}
-C {lab_pin.sym} 1380 300 0 0 {name=l51 lab=VCN}
+C {lab_pin.sym} 1420 270 0 1 {name=l49 lab=YR}
+C {lab_pin.sym} 1420 330 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 1380 300 0 0 {name=l51 lab=VSW}
 C {lab_pin.sym} 1420 300 0 1 {name=l52 lab=VSS}
-T {W=16u L=0.5u nf=2  IREP cascode, works down to 0.4 V} 1435 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W=1.6u L=1.1u nf=1  self-cascode bottom, sets the cascode drains} 1435 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=M12 W=8 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1720 270 0 1 {name=l53 lab=VBN}
+C {lab_pin.sym} 1720 270 0 1 {name=l53 lab=X3}
 C {lab_pin.sym} 1720 330 0 1 {name=l54 lab=VSS}
-C {lab_pin.sym} 1680 300 0 0 {name=l55 lab=ENB}
+C {lab_pin.sym} 1680 300 0 0 {name=l55 lab=VBN}
 C {lab_pin.sym} 1720 300 0 1 {name=l56 lab=VSS}
-T {W=1u L=0.15u nf=1  power-down clamps} 1735 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W=8u L=1u nf=4  IREP source} 1735 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M13 W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 270 0 1 {name=l57 lab=VCN}
-C {lab_pin.sym} 2020 330 0 1 {name=l58 lab=VSS}
-C {lab_pin.sym} 1980 300 0 0 {name=l59 lab=ENB}
+C {lab_pin.sym} 2020 270 0 1 {name=l57 lab=IREP}
+C {lab_pin.sym} 2020 330 0 1 {name=l58 lab=X3}
+C {lab_pin.sym} 1980 300 0 0 {name=l59 lab=VCN}
 C {lab_pin.sym} 2020 300 0 1 {name=l60 lab=VSS}
-T {W=1u L=0.15u nf=1  power-down clamp} 2035 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 300 0 0 {name=M16 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W=16u L=0.5u nf=2  IREP cascode, works down to 0.4 V} 2035 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 300 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2320 270 0 1 {name=l61 lab=VSW}
+C {lab_pin.sym} 2320 270 0 1 {name=l61 lab=VBN}
 C {lab_pin.sym} 2320 330 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 2280 300 0 0 {name=l63 lab=ENB}
 C {lab_pin.sym} 2320 300 0 1 {name=l64 lab=VSS}
 T {W=1u L=0.15u nf=1  power-down clamp} 2335 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 220 630 0 1 {name=l65 lab=PB}
-C {lab_pin.sym} 220 570 0 1 {name=l66 lab=VDD}
-C {lab_pin.sym} 180 600 0 0 {name=l67 lab=EN}
-C {lab_pin.sym} 220 600 0 1 {name=l68 lab=VDD}
-T {W=1u L=0.15u nf=1  turns the PMOS mirror off} 235 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MP18 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 220 570 0 1 {name=l65 lab=VCN}
+C {lab_pin.sym} 220 630 0 1 {name=l66 lab=VSS}
+C {lab_pin.sym} 180 600 0 0 {name=l67 lab=ENB}
+C {lab_pin.sym} 220 600 0 1 {name=l68 lab=VSS}
+T {W=1u L=0.15u nf=1  power-down clamp} 235 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=M16 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 520 630 0 1 {name=l69 lab=ENB}
-C {lab_pin.sym} 520 570 0 1 {name=l70 lab=VDD}
-C {lab_pin.sym} 480 600 0 0 {name=l71 lab=EN}
-C {lab_pin.sym} 520 600 0 1 {name=l72 lab=VDD}
-T {W=1u L=0.15u nf=1  logic inverter} 535 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MN18 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 520 570 0 1 {name=l69 lab=VSW}
+C {lab_pin.sym} 520 630 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 480 600 0 0 {name=l71 lab=ENB}
+C {lab_pin.sym} 520 600 0 1 {name=l72 lab=VSS}
+T {W=1u L=0.15u nf=1  power-down clamp} 535 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 820 570 0 1 {name=l73 lab=ENB}
-C {lab_pin.sym} 820 630 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 820 570 0 1 {name=l73 lab=VDD}
+C {lab_pin.sym} 820 630 0 1 {name=l74 lab=PB}
 C {lab_pin.sym} 780 600 0 0 {name=l75 lab=EN}
-C {lab_pin.sym} 820 600 0 1 {name=l76 lab=VSS}
-T {W=0.5u L=0.15u nf=1  logic inverter} 835 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 600 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 570 0 0 {name=l77 lab=IREF}
-C {lab_pin.sym} 1100 630 0 0 {name=l78 lab=VSS}
-T {W=30u L=30u  dominant pole of the input loop} 1135 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 600 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 570 0 0 {name=l79 lab=VCN}
-C {lab_pin.sym} 1400 630 0 0 {name=l80 lab=VSS}
-T {W=30u L=30u  holds VCN against cascode gate kicks} 1435 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 600 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 570 0 0 {name=l81 lab=VCN}
-C {lab_pin.sym} 1700 630 0 0 {name=l82 lab=VSS}
-T {W=30u L=30u  holds VCN against cascode gate kicks} 1735 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 600 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 570 0 0 {name=l83 lab=VCN}
-C {lab_pin.sym} 2000 630 0 0 {name=l84 lab=VSS}
-T {W=30u L=30u  holds VCN against cascode gate kicks} 2035 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 600 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2300 570 0 0 {name=l85 lab=VCN}
-C {lab_pin.sym} 2300 630 0 0 {name=l86 lab=VSS}
-T {W=30u L=30u  holds VCN against cascode gate kicks} 2335 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 870 0 0 {name=l87 lab=VSW}
-C {lab_pin.sym} 200 930 0 0 {name=l88 lab=VSS}
-T {W=30u L=30u  VSW reservoir for 80 switch gates} 235 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 900 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 870 0 0 {name=l89 lab=VSW}
-C {lab_pin.sym} 500 930 0 0 {name=l90 lab=VSS}
-T {W=30u L=30u  VSW reservoir for 80 switch gates} 535 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=C8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 870 0 0 {name=l91 lab=VSW}
-C {lab_pin.sym} 800 930 0 0 {name=l92 lab=VSS}
-T {W=30u L=30u  VSW reservoir for 80 switch gates} 835 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 900 0 0 {name=C9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 870 0 0 {name=l93 lab=VSW}
-C {lab_pin.sym} 1100 930 0 0 {name=l94 lab=VSS}
-T {W=30u L=30u  VSW reservoir for 80 switch gates} 1135 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 900 0 0 {name=C10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 870 0 0 {name=l95 lab=VSW}
-C {lab_pin.sym} 1400 930 0 0 {name=l96 lab=VSS}
-T {W=30u L=30u  VSW reservoir for 80 switch gates} 1435 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 900 0 0 {name=C11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 870 0 0 {name=l97 lab=VSW}
-C {lab_pin.sym} 1700 930 0 0 {name=l98 lab=VSS}
+C {lab_pin.sym} 820 600 0 1 {name=l76 lab=VDD}
+T {W=1u L=0.15u nf=1  turns the PMOS mirror off} 835 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 600 0 0 {name=MP18 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1120 570 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 1120 630 0 1 {name=l78 lab=ENB}
+C {lab_pin.sym} 1080 600 0 0 {name=l79 lab=EN}
+C {lab_pin.sym} 1120 600 0 1 {name=l80 lab=VDD}
+T {W=1u L=0.15u nf=1  logic inverter} 1135 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MN18 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 570 0 1 {name=l81 lab=ENB}
+C {lab_pin.sym} 1420 630 0 1 {name=l82 lab=VSS}
+C {lab_pin.sym} 1380 600 0 0 {name=l83 lab=EN}
+C {lab_pin.sym} 1420 600 0 1 {name=l84 lab=VSS}
+T {W=0.5u L=0.15u nf=1  logic inverter} 1435 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 870 0 0 {name=l85 lab=IREF}
+C {lab_pin.sym} 200 930 0 0 {name=l86 lab=VSS}
+T {W=30u L=30u  with the 1 pF pin, VBN loop crossover near 9 MHz} 235 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 900 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 870 0 0 {name=l87 lab=VCN}
+C {lab_pin.sym} 500 930 0 0 {name=l88 lab=VSS}
+T {W=30u L=30u  holds VCN against cascode gate kicks} 535 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 870 0 0 {name=l89 lab=VCN}
+C {lab_pin.sym} 800 930 0 0 {name=l90 lab=VSS}
+T {W=30u L=30u  holds VCN against cascode gate kicks} 835 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 900 0 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 870 0 0 {name=l91 lab=VCN}
+C {lab_pin.sym} 1100 930 0 0 {name=l92 lab=VSS}
+T {W=30u L=30u  holds VCN against cascode gate kicks} 1135 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 900 0 0 {name=C5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 870 0 0 {name=l93 lab=VCN}
+C {lab_pin.sym} 1400 930 0 0 {name=l94 lab=VSS}
+T {W=30u L=30u  holds VCN against cascode gate kicks} 1435 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 900 0 0 {name=C6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 870 0 0 {name=l95 lab=VSW}
+C {lab_pin.sym} 1700 930 0 0 {name=l96 lab=VSS}
 T {W=30u L=30u  VSW reservoir for 80 switch gates} 1735 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 900 0 0 {name=C12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 870 0 0 {name=l99 lab=VSW}
-C {lab_pin.sym} 2000 930 0 0 {name=l100 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 900 0 0 {name=C7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 870 0 0 {name=l97 lab=VSW}
+C {lab_pin.sym} 2000 930 0 0 {name=l98 lab=VSS}
 T {W=30u L=30u  VSW reservoir for 80 switch gates} 2035 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 900 0 0 {name=C13 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2300 870 0 0 {name=l101 lab=VSW}
-C {lab_pin.sym} 2300 930 0 0 {name=l102 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 900 0 0 {name=C8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 870 0 0 {name=l99 lab=VSW}
+C {lab_pin.sym} 2300 930 0 0 {name=l100 lab=VSS}
 T {W=30u L=30u  VSW reservoir for 80 switch gates} 2335 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=C14 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 200 1170 0 0 {name=l103 lab=VSW}
-C {lab_pin.sym} 200 1230 0 0 {name=l104 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1200 0 0 {name=C9 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 1170 0 0 {name=l101 lab=VSW}
+C {lab_pin.sym} 200 1230 0 0 {name=l102 lab=VSS}
 T {W=30u L=30u  VSW reservoir for 80 switch gates} 235 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1200 0 0 {name=C15 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 1170 0 0 {name=l105 lab=VSW}
-C {lab_pin.sym} 500 1230 0 0 {name=l106 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1200 0 0 {name=C10 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 1170 0 0 {name=l103 lab=VSW}
+C {lab_pin.sym} 500 1230 0 0 {name=l104 lab=VSS}
 T {W=30u L=30u  VSW reservoir for 80 switch gates} 535 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=C16 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 0 {name=l107 lab=VSW}
-C {lab_pin.sym} 800 1230 0 0 {name=l108 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=C11 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 0 {name=l105 lab=VSW}
+C {lab_pin.sym} 800 1230 0 0 {name=l106 lab=VSS}
 T {W=30u L=30u  VSW reservoir for 80 switch gates} 835 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1200 0 0 {name=C17 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 1170 0 0 {name=l109 lab=VSW}
-C {lab_pin.sym} 1100 1230 0 0 {name=l110 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1200 0 0 {name=C12 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1100 1170 0 0 {name=l107 lab=VSW}
+C {lab_pin.sym} 1100 1230 0 0 {name=l108 lab=VSS}
 T {W=30u L=30u  VSW reservoir for 80 switch gates} 1135 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1200 0 0 {name=C13 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1170 0 0 {name=l109 lab=VSW}
+C {lab_pin.sym} 1400 1230 0 0 {name=l110 lab=VSS}
+T {W=30u L=30u  VSW reservoir for 80 switch gates} 1435 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1200 0 0 {name=C14 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 1170 0 0 {name=l111 lab=VSW}
+C {lab_pin.sym} 1700 1230 0 0 {name=l112 lab=VSS}
+T {W=30u L=30u  VSW reservoir for 80 switch gates} 1735 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=C15 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1170 0 0 {name=l113 lab=VSW}
+C {lab_pin.sym} 2000 1230 0 0 {name=l114 lab=VSS}
+T {W=30u L=30u  VSW reservoir for 80 switch gates} 2035 1240 0 0 0.2 0.2 {}

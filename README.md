@@ -43,7 +43,7 @@ is on the pending list.
 | command | what it does |
 |---|---|
 | `make typical` | sets up (netlists, d_cosim library, Python packages) and runs the whole DAC with its logic at the typical corner, printing its figures |
-| `make check` | sets up, runs the Python and RTL tests, compares the locked limits and runs `signoff run signoff/soltrack.toml`, then prints the open items |
+| `make check` | sets up, runs the Python and RTL tests and `signoff run signoff/soltrack.toml` (which also compares the locked limits), then prints the open items |
 
 `make check` is the test command, and CI (.ci/run) calls it after regenerating the netlists and
 checking them against the committed ones. `make blocks` runs the development decks of single

@@ -68,3 +68,21 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: the checks and the monitor ran on the same falling edge, and Verilator ran the checks first.
 - Fix: the checks wait 1 ns after that edge.
 - Run: make test.
+
+## Slow VBN after a full-scale step
+- Symptom: the rising 0 to 255 step jumped to within 1.8 LSB in 5 ns and then crept up with a time constant near 100 ns, reaching the 0.5 LSB band only after 188 ns at tt.
+- Cause: VBN came from the 1 LSB mirror diode (about 3.3 kOhm) driving about 20 pF of unit gates, so the 1.6 mV kick from the switching units recovered with a time constant near 70 ns.
+- Fix: an lvt source follower at 2 LSB with a 2 LSB diode load drives VBN inside the reference loop (phase margin 61 to 62 degrees at the three corners, sol_bias_tt, sol_bias_ss and sol_bias_ff).
+- Run: settle at tt gave 54.1 ns after the fix.
+
+## Full scale moved by the VBN follower
+- Symptom: with the first follower the full-scale current fell by 1.2 LSB (7.935 mA against 7.973 mA).
+- Cause: the follower raised the reference branch's cascode drain from 0.77 V to 1.49 V, far from the units' cascode drain (0.41 V).
+- Fix: a switch replica with its gate on VSW between the reference cascode and IREF, so the reference branch sees the units' drain voltage.
+- Run: settle at tt (full scale 7.974 mA) and codes at tt (0.0076 LSB).
+
+## VHH ramp with VDD at 0 V overstresses M1
+- Symptom: with VDD at 0 V and the output held at VHH, a VHH ramp from 0 V to 5.25 V in 0.5 us put 2.22 V across M1's drain and source.
+- Cause: the ramp pumps N1 up through the p-well to deep n-well junction of M2, while M2 is off and M1 drains N1 only at the keeper's 2 uA, and G1 recovers its floor through 200 kOhm and 1.9 pF.
+- Fix: none yet. The ramp is not part of the power-down row, so stress_off now covers power-down and VDD at 0 V without it, and the ramp case is listed as open.
+- Run: stress_off at tt with the ramp, before it was taken out.
