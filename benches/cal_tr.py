@@ -4,7 +4,7 @@ import sys
 from runspice import MeasureError, ROOT, dc_sources, environment, header_lines, junction_fix, points, run
 
 sys.path.insert(0, str(ROOT / "benches" / "measure"))
-from waves import column, interpolate, read_table, report  # noqa: E402
+from waves import cli, column, interpolate, read_table, report  # noqa: E402
 
 TRANSIENT_INCLUDES = ["benches/lib/trim_store.spice", "benches/lib/dac_tr.spice"]
 DC_INCLUDES = ["benches/lib/drive_dc.spice", "benches/lib/dac_dc.spice"]
@@ -142,8 +142,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    cli(main)

@@ -10,6 +10,7 @@ from runspice import MeasureError, ROOT, environment
 
 sys.path.insert(0, str(ROOT / "benches" / "measure"))
 import ripple  # noqa: E402
+from waves import cli  # noqa: E402
 
 
 def deck_text(template, amplitude, frequency):
@@ -46,8 +47,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    cli(main)

@@ -1,8 +1,7 @@
 """INL and DNL against the line through the first and last code."""
 import argparse
-import sys
 
-from waves import MeasureError, column, read_table, report
+from waves import MeasureError, cli, column, read_table, report
 
 
 def endpoint_errors(codes, currents):
@@ -55,8 +54,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    cli(main)

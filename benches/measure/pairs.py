@@ -1,8 +1,7 @@
 """Largest voltage between any two terminals of each MOS in a netlisted cell."""
 import argparse
-import sys
 
-from waves import MeasureError, read_table, report
+from waves import MeasureError, cli, read_table, report
 
 TERMINALS = ("d", "g", "s", "b")
 
@@ -88,8 +87,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    cli(main)

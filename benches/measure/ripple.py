@@ -1,9 +1,8 @@
 """Largest deviation of the output between a run with supply ripple and one without."""
 import argparse
 import os
-import sys
 
-from waves import MeasureError, column, interpolate, read_table, report
+from waves import MeasureError, cli, column, interpolate, read_table, report
 
 
 def deviation(quiet, rippled, start, stop, points=2000):
@@ -50,8 +49,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    cli(main)

@@ -1,8 +1,7 @@
 """Settling time of output steps: from the applying edge to the last exit from the band."""
 import argparse
-import sys
 
-from waves import MeasureError, column, read_table, report
+from waves import MeasureError, cli, column, read_table, report
 
 
 def settle_time(times, values, edge, end, band, final_window):
@@ -51,8 +50,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    cli(main)

@@ -1,5 +1,6 @@
 """Reader for ngspice wrdata tables written with wr_singlescale and wr_vecnames."""
 import math
+import sys
 
 
 class MeasureError(Exception):
@@ -59,3 +60,12 @@ def interpolate(times, values, at):
 
 def report(name, value):
     print(f"{name} = {value:.6g}")
+
+
+def cli(main):
+    """Run a script's main and turn a measurement error into a message and exit status 1."""
+    try:
+        main()
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

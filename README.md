@@ -30,8 +30,21 @@ The logic is SystemVerilog in rtl/, built into an ngspice d_cosim library with V
 
 RESULTS_TABLE
 
-Every figure comes from the schematic (the stage is not drawn yet) and names its run. Rows not met
-or not built are listed in signoff/pending with their reasons.
+Every simulated figure comes from the schematic, because the stage is not drawn yet. Rows not met
+or not built are listed in signoff/pending with their reasons, together with the parts of the
+specification that do not exist yet (the stage layout, the Python model, the logic bench around the
+model, the OpenROAD flow, the datasheet and two of the four planted faults).
+
+Some points an integrator should know, from the same runs and from the block decks:
+
+- The IREF pin sits at 1.39 to 1.58 V (ff to ss), so the reference current source has as little as
+  0.13 V of headroom below VDD at the slow corner (sol_array_units and sol_bias block decks).
+- After EN rises, VBN overshoots to 1.3 to 1.5 V and VSW needs 0.5 to 0.7 us to settle (sol_bias
+  block decks). The benches apply their first code 1.0 us after reset.
+- A VHH ramp of 0.5 us with VDD at 0 V put 2.22 V across M1 in one run at tt. Slower ramps have
+  not been simulated.
+- The loop that drives VBN has 61 to 62 degrees of phase margin at the three corners (sol_bias_tt,
+  sol_bias_ss and sol_bias_ff, block decks that CI does not run).
 
 ## Running it
 
