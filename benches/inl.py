@@ -3,7 +3,7 @@ import argparse
 import math
 import sys
 
-from runspice import MeasureError, ROOT, dc_sources, environment, header_lines, junction_fix, points, run, run_many
+from runspice import MeasureError, ROOT, dc_sources, environment, header_lines, junction_fix, points, run
 
 sys.path.insert(0, str(ROOT / "benches" / "measure"))
 import linearity  # noqa: E402
@@ -12,7 +12,6 @@ from waves import cli, column, read_table, report  # noqa: E402
 MSBS = 15
 REFERENCE = 15
 INCLUDES = ["benches/lib/drive_dc.spice", "benches/lib/dac_dc.spice"]
-PARTS = 4
 # Walked from full scale down, because the operating point at code 0, with the stage carrying only
 # its keeper current, often fails to converge from scratch.
 UNIT_CODES = [16 * (MSBS - step) for step in range(MSBS)] + [15, 0]
@@ -37,7 +36,7 @@ def unit_currents(outputs):
 
 
 def search(msbs, reference, step):
-    """The plan's search with an ideal comparator: the largest trim code whose current is not
+    """The calibration's search with an ideal comparator: the largest trim code whose current is not
     above the reference, for trim sources of one nominal step each. Direct and swapped searches
     then agree, so their rounded average is the same code."""
     trims = []
@@ -82,37 +81,28 @@ def main(argv=None):
     print("# trims " + " ".join(str(trim) for trim in trims))
     report("reference_lsb", reference / unit_lsb)
 
-    # The 256 codes are swept in four parts at once, each part in its own ngspice run of the same
-    # netlist, so each run repeats the unit sweep's first operating point as a check of the draw.
-    jobs = []
-    for part in range(PARTS):
-        high = 255 - part * 256 // PARTS
-        low = high - 256 // PARTS + 1
-        sweep = junction_fix("xdac.xcore.xstage") + temperature(args.search_temp)
-        sweep += ["alter Vsela dc = 0", "op", "let va = v(xdac.xcore.cala)", "let vd = v(vdd)",
-                  "echo \"repeat $&va $&vd\""]
-        sweep += temperature(args.sweep_temp)
-        sweep += ["alter Vsela dc = -1"] + [f"alter Vtc{msb} dc = {trim}" for msb, trim in enumerate(trims)]
-        sweep += [f"dc Vcode {high} {low} -1", "let i_out = i(v.xlaser.vdrop)", "set wr_singlescale",
-                  "set wr_vecnames", f"wrdata sweep{part}.txt i_out"]
-        jobs.append((f"sweep{part}", f"inl: DC sweep of codes {high} down to {low} with the searched trims", body,
-                     sweep))
-    outputs = run_many(jobs)
+    # The sweep is its own ngspice run of the same netlist, so it repeats the unit sweep's first
+    # operating point as a check that the mismatch draw is the same. It runs from code 255 down.
+    sweep = junction_fix("xdac.xcore.xstage") + temperature(args.search_temp)
+    sweep += ["alter Vsela dc = 0", "op", "let va = v(xdac.xcore.cala)", "let vd = v(vdd)",
+              "echo \"repeat $&va $&vd\""]
+    sweep += temperature(args.sweep_temp)
+    sweep += ["alter Vsela dc = -1"] + [f"alter Vtc{msb} dc = {trim}" for msb, trim in enumerate(trims)]
+    sweep += ["dc Vcode 255 0 -1", "let i_out = i(v.xlaser.vdrop)", "set wr_singlescale", "set wr_vecnames",
+              "wrdata sweep.txt i_out"]
+    output = run("sweep", "inl: DC sweep of every code with the searched trims", body, sweep)
 
-    difference = max(abs(points(output, "repeat", 1, 2)[0][0] - msb0_on_a[0]) for output in outputs)
+    difference = abs(points(output, "repeat", 1, 2)[0][0] - msb0_on_a[0])
     report("draw_repeat_uv", difference * 1e6)
     if difference > 50e-6:
         raise MeasureError(f"the mismatch draw did not repeat between runs: load A differs by {difference:g} V")
 
-    rows = []
-    for part in range(PARTS):
-        table = read_table(f"{environment('SIGNOFF_DIR')}/sweep{part}.txt")
-        rows += zip((round(value) for value in column(table, "v-sweep")), column(table, "i_out"))
-    rows.sort()
+    table = read_table(f"{environment('SIGNOFF_DIR')}/sweep.txt")
+    rows = sorted(zip((round(value) for value in column(table, "v-sweep")), column(table, "i_out")))
     codes = [code for code, _ in rows]
     currents = [current for _, current in rows]
     if codes != list(range(256)):
-        raise MeasureError("the sweeps did not cover codes 0 to 255 once each")
+        raise MeasureError("the sweep did not cover codes 0 to 255 once each")
     lsb, errors = linearity.endpoint_errors(codes, currents)
     index, value = linearity.worst(errors)
     steps = linearity.dnl(currents, lsb)

@@ -34,31 +34,17 @@ def header_lines(extra_includes):
 
 def run(name, title, body, control):
     """Write NAME.sp in the run folder, run ngspice on it, return its output."""
-    return run_many([(name, title, body, control)])[0]
-
-
-def run_many(jobs):
-    """Run several decks at once, one ngspice process each, and return their outputs in order."""
     folder = pathlib.Path(environment("SIGNOFF_DIR"))
-    processes = []
-    for name, title, body, control in jobs:
-        deck = folder / f"{name}.sp"
-        text = "\n".join([title] + body + [".control", "set num_threads=1"] + control + [".endc", ".end", ""])
-        deck.write_text(text)
-        processes.append((name, deck, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, text=True,
-                                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)))
-    outputs = []
-    for name, deck, process in processes:
-        output, _ = process.communicate()
-        (folder / f"{name}.log").write_text(output)
-        outputs.append((name, deck, process.returncode, output))
-    for name, deck, returncode, output in outputs:
-        if returncode != 0:
-            raise MeasureError(f"ngspice failed on {deck} (exit {returncode}); see {name}.log")
-        for line in output.splitlines():
-            if re.search(r"\berror\b", line, re.IGNORECASE) and "error(s)" not in line.lower():
-                raise MeasureError(f"ngspice reported an error in {name}: {line.strip()}")
-    return [output for _, _, _, output in outputs]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([title] + body + [".control", "set num_threads=1"] + control + [".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed on {deck} (exit {result.returncode}); see {name}.log")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "error(s)" not in line.lower():
+            raise MeasureError(f"ngspice reported an error in {name}: {line.strip()}")
+    return result.stdout
 
 
 def points(output, tag, count, width):

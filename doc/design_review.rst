@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by
-hand. A second reading of the plan and the specification added S1 and S2. Each finding below had a
-failing case, and the plan or the circuit was changed for it. The last column names the bench or test
-that now covers the case, and what it has shown so far.
+The plan was reviewed before design work by working concrete cases through it by hand, each at
+its worst corner. A second reading of the plan and the specification added S1 and S2. Each finding
+had a failing case, and the plan or the circuit was changed for it. The last column names the bench
+or test that now covers the case, and what it has shown so far.
 
 .. list-table::
    :header-rows: 1

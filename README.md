@@ -76,3 +76,4 @@ BENCH_MINUTES
 | signoff/ | soltrack.toml, the locked limits copy, pending |
 | tests/ | pytest tests of the measurement scripts (inputs in cases/), the RTL testbench and reset test in rtl/ |
 | doc/ | design review table, design failures |
+| scripts/ | the generators of the README's results and minutes tables, from a signoff run's folder |

@@ -86,3 +86,9 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: the ramp pumps N1 up through the p-well to deep n-well junction of M2, while M2 is off and M1 drains N1 only at the keeper's 2 uA, and G1 recovers its floor through 200 kOhm and 1.9 pF.
 - Fix: none yet. The ramp is not part of the power-down row, so stress_off now covers power-down and VDD at 0 V without it, and the ramp case is listed as open.
 - Run: stress_off at tt with the ramp, before it was taken out.
+
+## inl runs killed for memory
+- Symptom: in a whole signoff run, four of six inl runs stopped with ngspice killed (exit -9).
+- Cause: the 256-code sweep had been split into four ngspice processes running at once for each sample, and with six samples at once beside the other benches, about 24 processes of 1.5 to 1.8 GB each outgrew the 24 GB of the machine.
+- Fix: each inl sample runs its sweep in one ngspice process again. A run then takes about 25 minutes under full load.
+- Run: .ci/run on a clean clone (commit f6b4457).
