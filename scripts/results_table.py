@@ -22,7 +22,7 @@ def main(argv=None):
     print("|---|---|---|---|")
     for item in items:
         text = item.get("text", "").split(";")[0].replace("|", "/")
-        measured = text[:1].isdigit() or text[:1] == "-"
+        measured = "(at most" in text or "(at least" in text
         view = ("RTL" if item["name"].startswith("logic") else "schematic") if measured else ""
         status = "met" if item.get("status") == "pass" else ("not met" if measured else "not measured")
         print(f"| {item['name']} | {text if measured else ''} | {view} | {status} |")

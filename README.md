@@ -28,7 +28,38 @@ The logic is SystemVerilog in rtl/, built into an ngspice d_cosim library with V
 
 ## Results
 
-RESULTS_TABLE
+The table comes from the CI run of commit 057a9b0 on a clean clone (`.ci/run`, 2026-12-22), made
+from its report by scripts/results_table.py. A worst figure is the worst over the three corners
+(tt 1.8 V 27 C, ss 1.71 V -20 C, ff 1.89 V 85 C) and, where a row has samples, over its mismatch
+samples. Logic rows come from the RTL.
+
+| row | worst figure, where | view | status |
+|---|---|---|---|
+| inl | 0.456615 LSB (at most 0.5) at ff sample 2 | schematic | met |
+| model_agree |  |  | not measured |
+| compliance | 0.02216646 % (at most 0.5) at ff | schematic | met |
+| settle | 58.6 ns (at most 100) at ff | schematic | met |
+| stress_sweep | 1.60198 V (at most 1.98) at ss vhh=5.25 | schematic | met |
+| stress_step | 1.75329 V (at most 1.98) at ff vhh=5.25 | schematic | met |
+| stress_off | 1.83228 V (at most 1.98) at ss vhh=5.25 | schematic | met |
+| ripple_vdd | 0.000150965 % of full scale (at most 0.1) at ff f_ripple=10000000.0 | schematic | met |
+| idd | 0.304027 mA (at most 0.4) at tt | schematic | met |
+| codes | 0.0201916 LSB (at most 0.5) at ff | schematic | met |
+| cal_tr | 0 trim codes (at most 1) at tt sample 1 | schematic | met |
+| cal_time |  |  | not measured |
+| logic_bench |  |  | not measured |
+| logic_reset | 0 (at most 0) at tt | RTL | met |
+| flow_route |  |  | not measured |
+| flow_setup |  |  | not measured |
+| flow_hold |  |  | not measured |
+| inl_xtemp | 0.345292 LSB (at most 0.5) at tt sample 2 | schematic | met |
+| stress_sweep_network | 1.89 V (at most 1.98) at ff vhh=5.25 | schematic | met |
+| stress_step_network | 1.89302 V (at most 1.98) at ff vhh=5.25 | schematic | met |
+| stress_off_network | 1.89236 V (at most 1.98) at ff vhh=5.25 | schematic | met |
+| ripple_vhh (stretch) | missed on the schematic: 0.163725 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
+| dnl_yield (stretch) | not measured: there is no [[bench]] named yield yet | | |
+
+Verdict of that run: OPEN.
 
 Every simulated figure comes from the schematic, because the stage is not drawn yet. Rows not met
 or not built are listed in signoff/pending with their reasons, together with the parts of the
@@ -62,7 +93,31 @@ is on the pending list.
 checking them against the committed ones. `make blocks` runs the development decks of single
 blocks in benches/blocks/, which CI does not run.
 
-BENCH_MINUTES
+## Run time
+
+The minutes of each bench and corner in the same CI run, summed over samples and swept parameters,
+from its run folders by scripts/bench_minutes.py. The whole run took 34 minutes on 8 cores. Two
+figures miss the plan's budget of 100 core-minutes and 15 minutes for any one run: the total, and
+each inl sample, which takes up to 22 minutes because every DC point of its 256-code sweep needs
+about 100 Newton iterations.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| cal_tr | 11.2 |  |  |
+| codes | 2.4 | 2.5 | 2.4 |
+| compliance | 3.5 | 4.7 | 3.6 |
+| idd | 1.2 |  |  |
+| inl | 28.1 | 43.7 | 23.2 |
+| inl_xtemp | 15.3 |  |  |
+| logic_reset | 0.0 |  |  |
+| ripple_vdd | 5.9 | 5.4 | 5.5 |
+| ripple_vhh | 4.6 | 4.8 | 4.7 |
+| settle | 1.8 | 1.9 | 2.0 |
+| stress_off | 1.4 | 1.4 | 1.3 |
+| stress_step | 2.2 | 2.1 | 2.1 |
+| stress_sweep | 7.4 | 7.3 | 8.9 |
+
+Total: 212 core-minutes.
 
 ## Layout of the project
 

@@ -90,5 +90,5 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 ## inl runs killed for memory
 - Symptom: in a whole signoff run, four of six inl runs stopped with ngspice killed (exit -9).
 - Cause: the 256-code sweep had been split into four ngspice processes running at once for each sample, and with six samples at once beside the other benches, about 24 processes of 1.5 to 1.8 GB each outgrew the 24 GB of the machine.
-- Fix: each inl sample runs its sweep in one ngspice process again. A run then takes about 25 minutes under full load.
+- Fix: each inl sample runs its sweep in one ngspice process again. A sample then takes up to 22 minutes in a whole run on 8 cores (the CI run of commit 057a9b0).
 - Run: .ci/run on a clean clone (commit f6b4457).
