@@ -12,8 +12,7 @@ from waves import cli, column, read_table, report  # noqa: E402
 MSBS = 15
 REFERENCE = 15
 INCLUDES = ["benches/lib/drive_dc.spice", "benches/lib/dac_dc.spice"]
-# Walked from full scale down, because the operating point at code 0, with the stage carrying only
-# its keeper current, often fails to converge from scratch.
+# Codes of the unit sweep, from full scale down
 UNIT_CODES = [16 * (MSBS - step) for step in range(MSBS)] + [15, 0]
 
 
@@ -82,7 +81,7 @@ def main(argv=None):
     report("reference_lsb", reference / unit_lsb)
 
     # The sweep is its own ngspice run of the same netlist, so it repeats the unit sweep's first
-    # operating point as a check that the mismatch draw is the same. It runs from code 255 down.
+    # operating point as a check that the mismatch draw is the same.
     sweep = junction_fix("xdac.xcore.xstage") + temperature(args.search_temp)
     sweep += ["alter Vsela dc = 0", "op", "let va = v(xdac.xcore.cala)", "let vd = v(vdd)",
               "echo \"repeat $&va $&vd\""]
