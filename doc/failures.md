@@ -92,3 +92,15 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: the 256-code sweep had been split into four ngspice processes running at once for each sample, and with six samples at once beside the other benches, about 24 processes of 1.5 to 1.8 GB each outgrew the 24 GB of the machine.
 - Fix: each inl sample runs its sweep in one ngspice process again. A sample then takes up to 22 minutes in a whole run on 8 cores (the CI run of commit 057a9b0).
 - Run: .ci/run on a clean clone (commit f6b4457).
+
+## Ripple run without ripple after a reset
+- Symptom: the second transient of the ripple deck, after `alterparam` and `reset`, stopped at 0.24 ns with "timestep too small" at a d_cosim output bridge.
+- Cause: a reset reloads the circuit but does not restart the d_cosim logic.
+- Fix: benches/ripple_run.py runs the deck twice in two ngspice processes, with and without the ripple.
+- Run: ripple_vdd at tt, both frequencies.
+
+## Two sources on one node in the inl unit sweep
+- Symptom: the first operating point of the inl unit sweep failed after gmin and source stepping.
+- Cause: the deck kept the default code source beside the sweep's own code source, so two voltage sources drove node code.
+- Fix: dc_sources leaves the code, selection and trim sources out when the caller drives them.
+- Run: inl at tt, samples 1 and 2.
