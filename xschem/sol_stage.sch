@@ -156,17 +156,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 700 0 0 {name=CG2B model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 3200 670 0 1 {name=l155 lab=G2}
 C {lab_pin.sym} 3200 730 0 1 {name=l156 lab=VSS}
 T {about 1 pF} 3260 680 0 0 0.2 0.2 {}
-T {WIRE LOADS} 3100 850 0 0 0.2 0.2 {}
-T {Estimated routing of the gate nets, removed once the stage is extracted} 3100 880 0 0 0.2 0.2 {}
-C {capa.sym} 3200 1000 0 0 {name=CW1 value=30f m=1 lvs_ignore=open}
-C {lab_pin.sym} 3200 970 0 1 {name=l161 lab=G1}
-C {lab_pin.sym} 3200 1030 0 1 {name=l162 lab=VSS}
-C {capa.sym} 3300 1000 0 0 {name=CW2 value=40f m=1 lvs_ignore=open}
-C {lab_pin.sym} 3300 970 0 1 {name=l164 lab=G2}
-C {lab_pin.sym} 3300 1030 0 1 {name=l165 lab=VSS}
-C {capa.sym} 3400 1000 0 0 {name=CW3 value=40f m=1 lvs_ignore=open}
-C {lab_pin.sym} 3400 970 0 1 {name=l167 lab=G3}
-C {lab_pin.sym} 3400 1030 0 1 {name=l168 lab=VSS}
 T {WELL JUNCTIONS} 3900 150 0 0 0.2 0.2 {}
 T {Each stacked device and MREP has its own p-well over one deep n-well on VHH} 3900 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 4000 300 0 0 {name=DW1 model=model__parasitic__diode_pw2dn area=968 perim=132 spiceprefix=X}
