@@ -157,24 +157,24 @@ C {lab_pin.sym} 3200 670 0 1 {name=l155 lab=G2}
 C {lab_pin.sym} 3200 730 0 1 {name=l156 lab=VSS}
 T {about 1 pF} 3260 680 0 0 0.2 0.2 {}
 T {WELL JUNCTIONS} 3900 150 0 0 0.2 0.2 {}
-T {Each stacked device and MREP has its own p-well over one deep n-well on VHH} 3900 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 4000 300 0 0 {name=DW1 model=model__parasitic__diode_pw2dn area=968 perim=132 spiceprefix=X}
+T {Each stacked device and MREP has its own p-well over one deep n-well on VHH. Magic extracts no junction here, only its capacitance, so these are left out of LVS.} 3900 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 4000 300 0 0 {name=DW1 model=model__parasitic__diode_pw2dn area=308 perim=72.3 spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 4000 270 0 1 {name=l172 lab=VHH}
 C {lab_pin.sym} 4000 330 0 1 {name=l173 lab=SUM}
-T {M1 p-well with its tap ring, 44 x 22 um} 4060 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 4000 450 0 0 {name=DW2 model=model__parasitic__diode_pw2dn area=968 perim=132 spiceprefix=X}
+T {M1 p-well as drawn, 22.5 x 13.7 um} 4060 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 4000 450 0 0 {name=DW2 model=model__parasitic__diode_pw2dn area=308 perim=72.3 spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 4000 420 0 1 {name=l176 lab=VHH}
 C {lab_pin.sym} 4000 480 0 1 {name=l177 lab=N1}
 T {M2 p-well} 4060 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 4000 600 0 0 {name=DW3 model=model__parasitic__diode_pw2dn area=968 perim=132 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 4000 600 0 0 {name=DW3 model=model__parasitic__diode_pw2dn area=308 perim=72.3 spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 4000 570 0 1 {name=l180 lab=VHH}
 C {lab_pin.sym} 4000 630 0 1 {name=l181 lab=N2}
 T {M3 p-well} 4060 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 4000 750 0 0 {name=DWR model=model__parasitic__diode_pw2dn area=30 perim=22 spiceprefix=X}
+C {sky130_fd_pr/diode.sym} 4000 750 0 0 {name=DWR model=model__parasitic__diode_pw2dn area=19.3 perim=17.8 spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 4000 720 0 1 {name=l184 lab=VHH}
 C {lab_pin.sym} 4000 780 0 1 {name=l185 lab=sum_replica}
-T {MREP p-well, 6 x 5 um} 4060 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 4000 900 0 0 {name=DNW model=model__parasitic__diode_ps2dn area=4000 perim=252 spiceprefix=X}
+T {MREP p-well as drawn, 3.7 x 5.2 um} 4060 730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 4000 900 0 0 {name=DNW model=model__parasitic__diode_ps2dn area=1461 perim=156 spiceprefix=X lvs_ignore=open}
 C {lab_pin.sym} 4000 870 0 1 {name=l188 lab=VHH}
 C {lab_pin.sym} 4000 930 0 1 {name=l189 lab=VSS}
-T {deep n-well under all four p-wells, 60 x 66 um} 4060 880 0 0 0.2 0.2 {}
+T {deep n-well as drawn, 30.9 x 47.3 um} 4060 880 0 0 0.2 0.2 {}

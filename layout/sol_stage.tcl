@@ -1,0 +1,517 @@
+# MIM CAPACITORS
+# Top plate net first. The network's decoupling may grow, so each capacitor is one line here.
+set capacitors {
+    CG1  30 30 G1 VSS
+    CG3  30 30 G3 OUT
+    CG2A 22 22 G2 OUT
+    CG2B 22 22 G2 VSS
+}
+
+# RESISTORS
+# Segments of one snake and their length in um; every one is res_high_po 0.35 um wide.
+# A two-segment snake extracts 4.03 um short, so RFLOOR and RBOT are drawn that much longer.
+set resistors {
+    RFLOOR 2  102.015 G1          floor
+    RBOT   2  67.015  ladder_foot floor
+    RTOP   10 95    floor       VHH
+    RPASS  20 100   pass_gate   floor
+    RPULL  40 100   G3          VHH
+}
+set divider_blocks 5      ;# RUPPER and RLOWER are each cut into this many snakes, interleaved
+set divider_segments 16
+set divider_length 93.75
+set dummy_segments 4
+
+# First x from lo to hi whose met4 run stays clear of every run recorded so far.
+proc free_x {lo hi} {
+    global drops
+    for {set x $lo} {$x <= $hi + 0.001} {set x [expr {$x + 0.05}]} {
+        set clear 1
+        foreach entry $drops {
+            if {abs([lindex $entry 1] - $x) < 0.8} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            return [on_grid $x]
+        }
+    }
+    return ""
+}
+
+# MOS DEVICES
+# name model finger-width length fingers drain gate source body
+set devices {
+    MTRACK  pfet_01v8 1  1   1 N2          OUT         G3         G3
+    MKEEP   nfet_01v8 2  2   1 SUM         ladder_foot VSS        VSS
+    MLADDER nfet_01v8 2  2   2 ladder_foot ladder_foot VSS        VSS
+    MSWITCH nfet_01v8 1  1   1 pass_gate   VDD         VSS        VSS
+    MPASS   pfet_01v8 2  0.5 1 g1_replica  pass_gate   G1         G1
+    MFEED   pfet_01v8 5  1   8 g1_replica  IREP        VDD        VDD
+    MMIRROR pfet_01v8 5  1   8 IREP        IREP        VDD        VDD
+    MBRANCH pfet_01v8 5  1   4 vbn_local   IREP        VDD        VDD
+    MVBN    nfet_01v8 8  2   1 vbn_local   vbn_local   VSS        VSS
+    MUNIT   nfet_01v8 4  2   8 unit_drain  vbn_local   VSS        VSS
+    MHEAD   nfet_01v8 10 0.5 6 sum_replica sum_replica unit_drain VSS
+}
+
+# CHANNEL TRACKS
+# Track order from the bottom of the routing channel.
+set tracks {
+    VSS rlo rup G2 G1 floor VHH ladder_foot pass_gate G3 OUT N2 SUM
+    sum_replica g1_replica unit_drain vbn_local IREP VDD
+}
+
+# DRAWING HELPERS
+proc on_grid {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set x0 [on_grid $x0]; set y0 [on_grid $y0]; set x1 [on_grid $x1]; set y1 [on_grid $y1]
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc cell_box {name} {
+    select cell $name
+    set values [box values]
+    set result {}
+    foreach value $values {
+        lappend result [expr {$value * 0.005}]
+    }
+    select clear
+    return $result
+}
+
+# Stacked vias from level "from" to level "to" (0 li, 1 met1 ... 4 met4), centred on x y.
+proc via_stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        switch $level {
+            0 {
+                rect metal1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+                rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            }
+            1 {
+                rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            }
+            2 {
+                rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+                rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+            }
+            3 {
+                rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+            }
+        }
+    }
+}
+
+# ROUTING RECORD
+# Every drop into the channel is kept so that the tracks can be drawn last, and so that two
+# nets that would touch in one column are reported before any GDS is written.
+set drops {}
+set pads {}
+
+# A vertical run on met3 (level 3) or met4 (level 4) from a met2 or met4 pad at x y to the net's track.
+proc drop {net x y level} {
+    global drops
+    lappend drops [list $net [on_grid $x] [on_grid $y] $level]
+}
+
+proc draw_drops {} {
+    global drops track_y pads
+    foreach entry $drops {
+        lassign $entry net x y level
+        set yt [track_of $net]
+        set layer [expr {$level == 3 ? "metal3" : "metal4"}]
+        rect $layer [expr {$x - 0.2}] [expr {min($y, $yt) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $yt) + 0.2}]
+        via_stack $x $yt 2 $level
+        lappend pads [list $net $x $yt $level $y]
+    }
+}
+
+# The links inside the divider (rup1, rup2 ...) share one track each for RUPPER and RLOWER.
+proc track_of {net} {
+    global track_y
+    regsub {^(rup|rlo)[0-9]+$} $net {\1} track
+    if {![dict exists $track_y $track]} {
+        error "net $net has no track"
+    }
+    return [dict get $track_y $track]
+}
+
+# Reports met3 and met4 runs of different nets that come closer than their spacing.
+proc check_drops {} {
+    global pads
+    set clashes 0
+    foreach a $pads {
+        lassign $a net_a xa ya level_a start_a
+        foreach b $pads {
+            lassign $b net_b xb yb level_b start_b
+            if {$net_a eq $net_b} continue
+            if {abs($xa - $xb) >= 0.75} continue
+            set lo_a [expr {min($ya, $start_a) - 0.2}]; set hi_a [expr {max($ya, $start_a) + 0.2}]
+            set lo_b [expr {min($yb, $start_b) - 0.2}]; set hi_b [expr {max($yb, $start_b) + 0.2}]
+            # Runs on one level clash over their whole length; a met4 run only meets the met3 pad of a met3 run's track.
+            if {$level_a == $level_b} {
+                if {$lo_a < $hi_b + 0.3 && $lo_b < $hi_a + 0.3} {
+                    puts stderr "clash: $net_a and $net_b at x $xa"
+                    incr clashes
+                }
+            } elseif {$level_a == 4 && $level_b == 3} {
+                if {$ya - 0.2 < $hi_b + 0.3 && $lo_b < $ya + 0.2 + 0.3} {
+                    puts stderr "clash: met3 pad of $net_a on the run of $net_b at x $xa"
+                    incr clashes
+                }
+            }
+        }
+    }
+    if {$clashes > 0} {
+        error "$clashes routing clashes"
+    }
+}
+
+# MOS DEVICE
+# Places a kit transistor with its ring's lower-left centre at x y and straps it. Returns the
+# pad positions of its terminals, each a met2 pad ready for a via2.
+proc mos {name model w l nf x y gate_side tie} {
+    set x [on_grid $x]
+    set y [on_grid $y]
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 1 full_metal 1
+
+    # generator geometry, relative to the ring's lower-left centre
+    set pitch [expr {$l + 0.29}]
+    if {$l < 0.19 && $nf > 1} {
+        set pitch 0.48
+    }
+    set d0 [expr {$model eq "pfet_01v8" ? 0.83 : 0.785}]
+    set ring_w [expr {1.14 + $nf * $pitch}]
+    set ring_h [expr {$w + 2 * $d0}]
+    set band [expr {min(3.5, $w / 2.0 - 0.18)}]
+    set source_lo [expr {$y + $d0 + 0.03}]
+    set source_hi [expr {$source_lo + $band}]
+    set drain_hi [expr {$y + $w + $d0 - 0.03}]
+    set drain_lo [expr {$drain_hi - $band}]
+    set first [expr {$x + 0.57}]
+    set last [expr {$x + $ring_w - 0.57}]
+
+    # gate bars and joiner
+    set bottom_lo [expr {$y + 0.395}]
+    set top_lo [expr {$y + $ring_h - 0.625}]
+    if {$gate_side eq "left"} {
+        set joiner [expr {$x - 0.6}]
+        rect metal1 [expr {$joiner - 0.15}] $bottom_lo $last [expr {$bottom_lo + 0.23}]
+        rect metal1 [expr {$joiner - 0.15}] $top_lo $last [expr {$top_lo + 0.23}]
+    } else {
+        set joiner [expr {$x + $ring_w + 0.6}]
+        rect metal1 $first $bottom_lo [expr {$joiner + 0.15}] [expr {$bottom_lo + 0.23}]
+        rect metal1 $first $top_lo [expr {$joiner + 0.15}] [expr {$top_lo + 0.23}]
+    }
+    rect metal1 [expr {$joiner - 0.15}] [expr {$y - 1.1}] [expr {$joiner + 0.15}] [expr {$top_lo + 0.23}]
+    via_stack $joiner [expr {$y - 0.9}] 1 2
+
+    # source and drain straps on met2
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xs [expr {$first + $k * $pitch}]
+        if {$k % 2 == 0} {
+            set lo $source_lo; set hi $source_hi
+        } else {
+            set lo $drain_lo; set hi $drain_hi
+        }
+        rect metal1 [expr {$xs - 0.13}] [expr {$lo - 0.03}] [expr {$xs + 0.13}] [expr {$hi + 0.03}]
+        rect via1 [expr {$xs - 0.13}] $lo [expr {$xs + 0.13}] $hi
+    }
+    set last_source [expr {$first + 2 * ($nf / 2) * $pitch}]
+    set last_drain [expr {$first + (2 * (($nf - 1) / 2) + 1) * $pitch}]
+    rect metal2 [expr {$first - 0.16}] $source_lo [expr {$last_source + 0.16}] $source_hi
+    rect metal2 [expr {$first + $pitch - 0.16}] $drain_lo [expr {$last_drain + 0.16}] $drain_hi
+
+    # ring contacts on the bottom side
+    rect metal1 [expr {$x + 0.395}] [expr {$y - 0.145}] [expr {$x + $ring_w - 0.395}] [expr {$y + 0.145}]
+    rect viali [expr {$x + 0.395}] [expr {$y - 0.085}] [expr {$x + $ring_w - 0.395}] [expr {$y + 0.085}]
+    rect via1 [expr {$x + 0.6}] [expr {$y - 0.13}] [expr {$x + $ring_w - 0.6}] [expr {$y + 0.13}]
+    if {$tie eq "source"} {
+        rect metal2 [expr {$x + 0.4}] [expr {$y - 0.16}] [expr {$x + $ring_w - 0.4}] $source_hi
+        set source_pad [list [expr {$x + 0.7}] $y]
+        set body_pad $source_pad
+    } else {
+        rect metal2 [expr {$x + 0.4}] [expr {$y - 0.16}] [expr {$x + $ring_w - 0.4}] [expr {$y + 0.16}]
+        set source_pad [list [expr {$x + 0.7}] [expr {($source_lo + $source_hi) / 2}]]
+        set body_pad [list [expr {$x + $ring_w - 0.7}] $y]
+    }
+
+    set drain_y [expr {($drain_lo + $drain_hi) / 2}]
+    set drain_x [expr {$x + $ring_w + 0.6}]
+    if {$gate_side eq "left"} {
+        rect metal2 $last_drain $drain_lo [expr {$drain_x + 0.2}] $drain_hi
+    }
+    return [dict create gate [list $joiner [expr {$y - 0.9}]] source $source_pad body $body_pad \
+        drain [list $drain_x $drain_y] width $ring_w height $ring_h \
+        first $first last $last pitch $pitch \
+        source_band [list $source_lo $source_hi] drain_band [list $drain_lo $drain_hi]]
+}
+
+# RESISTOR
+# A kit snake turned upside down, so its two contacts face the channel above it. Returns the
+# two contact centres.
+proc resistor {name segments length x y_top} {
+    box values ${x}um [on_grid [expr {$y_top - $length}]]um ${x}um [on_grid [expr {$y_top - $length}]]um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $length nx $segments snake 1 guard 0
+    select cell $name
+    upsidedown
+    select clear
+    lassign [cell_box $name] x0 y0 x1 y1
+    set y_contact [expr {$y1 - 1.08}]
+    return [list [list [expr {$x0 + 0.175}] $y_contact] [list [expr {$x0 + 0.175 + ($segments - 1) * 0.83}] $y_contact] [expr {$x1 - $x0}] $y0]
+}
+
+proc resistor_drops {ends net_first net_second} {
+    lassign $ends first second
+    lassign $first x y
+    via_stack $x $y 0 4
+    drop $net_first $x $y 4
+    lassign $second x y
+    via_stack $x $y 0 4
+    drop $net_second $x $y 4
+}
+
+# START
+drc off
+load sol_stage -silent
+snap internal
+box values 0 0 0 0
+
+# FLOOR PLAN
+set row_b_top 112.0       ;# contacts of the resistor row
+set channel_lo [expr {$row_b_top + 3.0}]
+set track_pitch 1.0
+set track_y [dict create]
+set index 0
+foreach net $tracks {
+    dict set track_y $net [expr {$channel_lo + 0.5 + $index * $track_pitch}]
+    incr index
+}
+set channel_hi [expr {$channel_lo + 0.5 + $index * $track_pitch}]
+set row_a_y [expr {$channel_hi + 4.0}]
+
+# STACK
+# M1 at the bottom, M3 at the top, each in its own p-well. MREP sits right of M1 in its own p-well.
+set stack_nf 40
+set stack_w 10
+set stack_ring_w [expr {1.14 + $stack_nf * 0.48}]
+set stack_ring_h [expr {$stack_w + 1.57}]
+set well_margin 1.065     ;# ring centre to p-well edge
+set well_gap 1.5          ;# n-well between two p-wells
+set well_to_dnw 1.6       ;# p-well to deep n-well edge
+set dnw_x0 2.0
+set dnw_y0 12.0
+set stack_x [expr {$dnw_x0 + $well_to_dnw + $well_margin}]
+set device_step [expr {$stack_ring_h + 2 * $well_margin + $well_gap}]
+set stack_y [list [expr {$dnw_y0 + $well_to_dnw + $well_margin}]]
+lappend stack_y [expr {[lindex $stack_y 0] + $device_step}]
+lappend stack_y [expr {[lindex $stack_y 1] + $device_step}]
+set replica_x [expr {$stack_x + $stack_ring_w + 2 * $well_margin + $well_gap}]
+set replica_y [expr {[lindex $stack_y 0] + 4.0}]
+set replica_ring_w 1.58
+set dnw_x1 [expr {$replica_x + $replica_ring_w + $well_margin + $well_to_dnw}]
+set dnw_y1 [expr {[lindex $stack_y 2] + $stack_ring_h + $well_margin + $well_to_dnw}]
+
+# deep n-well with the kit's ring, n-well everywhere inside, then the four p-wells
+box values ${dnw_x0}um ${dnw_y0}um ${dnw_x1}um ${dnw_y1}um
+sky130::deep_nwell_draw
+rect nwell [expr {$dnw_x0 + 0.5}] [expr {$dnw_y0 + 0.5}] [expr {$dnw_x1 - 0.5}] [expr {$dnw_y1 - 0.5}]
+foreach y $stack_y {
+    rect pwell [expr {$stack_x - $well_margin}] [expr {$y - $well_margin}] \
+        [expr {$stack_x + $stack_ring_w + $well_margin}] [expr {$y + $stack_ring_h + $well_margin}]
+}
+rect pwell [expr {$replica_x - $well_margin}] [expr {$replica_y - $well_margin}] \
+    [expr {$replica_x + $replica_ring_w + $well_margin}] [expr {$replica_y + 3.07 + $well_margin}]
+
+set names {M1 M2 M3}
+set stack {}
+foreach name $names y $stack_y {
+    lappend stack [mos $name nfet_01v8 $stack_w 0.15 $stack_nf $stack_x $y right source]
+}
+
+# stack plates on met2, wide for the 8 mA path
+set plate_x0 [expr {$stack_x + 0.4}]
+set plate_x1 [expr {$stack_x + $stack_ring_w - 0.4}]
+set sum_lo [expr {$dnw_y0 - 5.0}]
+rect metal2 $plate_x0 $sum_lo $plate_x1 [lindex [dict get [lindex $stack 0] source_band] 1]
+rect metal2 $plate_x0 [lindex [dict get [lindex $stack 0] drain_band] 0] $plate_x1 [lindex [dict get [lindex $stack 1] source_band] 1]
+rect metal2 $plate_x0 [lindex [dict get [lindex $stack 1] drain_band] 0] $plate_x1 [lindex [dict get [lindex $stack 2] source_band] 1]
+set out_hi [expr {$dnw_y1 + 5.0}]
+rect metal2 $plate_x0 [lindex [dict get [lindex $stack 2] drain_band] 0] $plate_x1 $out_hi
+
+set replica [mos MREP nfet_01v8 1.5 0.15 1 $replica_x $replica_y right source]
+
+# COLUMN FROM THE STACK TO THE CHANNEL
+set column_x0 [expr {$dnw_x1 + 2.0}]
+set column 0
+proc column_line {net x y} {
+    global column column_x0 column_of
+    if {![info exists column_of($net)]} {
+        set column_of($net) [expr {$column_x0 + $column * 1.0}]
+        incr column
+        drop $net $column_of($net) $y 3
+    } else {
+        drop $net $column_of($net) $y 3
+    }
+    set xc $column_of($net)
+    rect metal2 $x [expr {$y - 0.2}] [expr {$xc + 0.2}] [expr {$y + 0.2}]
+    via_stack $xc $y 2 3
+}
+
+foreach device $stack net {G1 G2 G3} {
+    lassign [dict get $device gate] x y
+    column_line $net $x $y
+}
+lassign [dict get $replica gate] x y
+column_line g1_replica $x $y
+lassign [dict get $replica drain] x y
+rect metal2 [expr {$replica_x + 1.0}] [expr {$y - 0.275}] $x [expr {$y + 0.275}]
+column_line g1_replica $x $y
+rect metal2 [expr {$replica_x + 0.4}] [expr {$replica_y - 0.16}] [expr {$replica_x + $replica_ring_w + 0.6}] [expr {$replica_y + 0.16}]
+column_line sum_replica [expr {$replica_x + $replica_ring_w + 0.6}] $replica_y
+
+# plates to the column: SUM below the deep n-well, N2 between M2 and M3, OUT above
+column_line SUM $plate_x1 [expr {$sum_lo + 1.0}]
+set n2_y [expr {[lindex $stack_y 1] + $stack_ring_h + 1.2}]
+column_line N2 $plate_x1 $n2_y
+column_line OUT $plate_x1 [expr {$out_hi - 1.0}]
+
+# VHH on the deep n-well ring, right side
+set vhh_y [expr {([lindex $stack_y 1] + [lindex $stack_y 2]) / 2.0 + 2.0}]
+set ring_x [expr {$dnw_x1 + 0.03}]
+rect metal1 [expr {$ring_x - 0.145}] [expr {$vhh_y - 1.0}] [expr {$ring_x + 0.145}] [expr {$vhh_y + 1.0}]
+rect viali [expr {$ring_x - 0.085}] [expr {$vhh_y - 0.9}] [expr {$ring_x + 0.085}] [expr {$vhh_y + 0.9}]
+via_stack $ring_x $vhh_y 1 2
+column_line VHH $ring_x $vhh_y
+
+# RESISTOR ROW
+set row_b_x [expr {$column_x0 + 12.0}]
+set x $row_b_x
+foreach {name segments length net_first net_second} $resistors {
+    set ends [resistor $name $segments $length $x $row_b_top]
+    resistor_drops [lrange $ends 0 1] $net_first $net_second
+    set x [expr {$x + [lindex $ends 2] + 3.0}]
+}
+
+# divider pair, interleaved with a dummy at each end; dummy contacts go to VSS
+set pitch [expr {0.83 * $divider_segments}]
+set ends [resistor RDUMMY1 $dummy_segments $divider_length $x $row_b_top]
+resistor_drops [lrange $ends 0 1] VSS VSS
+set x [expr {$x + 0.83 * $dummy_segments}]
+for {set block 1} {$block <= $divider_blocks} {incr block} {
+    set upper_first [expr {$block == 1 ? "G3" : "rup[expr {$block - 1}]"}]
+    set upper_second [expr {$block == $divider_blocks ? "G2" : "rup$block"}]
+    set lower_first [expr {$block == 1 ? "G2" : "rlo[expr {$block - 1}]"}]
+    set lower_second [expr {$block == $divider_blocks ? "G1" : "rlo$block"}]
+    set ends [resistor RUPPER$block $divider_segments $divider_length $x $row_b_top]
+    resistor_drops [lrange $ends 0 1] $upper_first $upper_second
+    set x [expr {$x + $pitch}]
+    set ends [resistor RLOWER$block $divider_segments $divider_length $x $row_b_top]
+    resistor_drops [lrange $ends 0 1] $lower_first $lower_second
+    set x [expr {$x + $pitch}]
+}
+set ends [resistor RDUMMY2 $dummy_segments $divider_length $x $row_b_top]
+resistor_drops [lrange $ends 0 1] VSS VSS
+set row_b_x1 [expr {$x + 0.83 * $dummy_segments}]
+
+# MIM capacitors over the resistor bodies
+set x [expr {$row_b_x + 2.0}]
+set cap_top [expr {$row_b_top - 14.0}]
+foreach {name w l net_top net_bottom} $capacitors {
+    set y0 [expr {$cap_top - $l - 0.4}]
+    box values ${x}um ${y0}um ${x}um ${y0}um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    lassign [cell_box $name] x0 y0 x1 y1
+    set top_x [free_x [expr {$x0 + 1.0}] [expr {$x1 - 2.5}]]
+    rect metal4 [expr {$top_x - 0.2}] [expr {$y1 - 1.0}] [expr {$top_x + 0.2}] $y1
+    drop $net_top $top_x [expr {$y1 - 0.6}] 4
+    set bottom_x [expr {$x1 - 0.26}]
+    if {[free_x $bottom_x $bottom_x] eq ""} {
+        error "$name: bottom plate run meets a resistor contact"
+    }
+    drop $net_bottom $bottom_x [expr {$y1 - 0.6}] 4
+    set x [expr {$x1 + 4.0}]
+}
+
+# MOS ROW
+set x [expr {$column_x0 + 14.0}]
+foreach {name model w l nf drain gate source body} $devices {
+    set tie [expr {$body eq $source ? "source" : "body"}]
+    set device [mos $name $model $w $l $nf $x $row_a_y left $tie]
+    foreach terminal {gate source drain} net [list $gate $source $drain] {
+        lassign [dict get $device $terminal] px py
+        via_stack $px $py 2 3
+        drop $net $px $py 3
+    }
+    if {$tie eq "body"} {
+        lassign [dict get $device body] px py
+        via_stack $px $py 2 3
+        drop $body $px $py 3
+    }
+    set x [expr {$x + [dict get $device width] + 5.0}]
+}
+
+# TRACKS
+draw_drops
+check_drops
+set routed {}
+foreach entry $pads {
+    if {[lindex $entry 0] ni $routed} {
+        lappend routed [lindex $entry 0]
+    }
+}
+foreach net $tracks {
+    if {$net ni $routed && $net ni {rup rlo}} {
+        error "track $net has no connection"
+    }
+}
+foreach net $routed {
+    set xs {}
+    foreach entry $pads {
+        if {[lindex $entry 0] eq $net} {
+            lappend xs [lindex $entry 1]
+        }
+    }
+    set y [track_of $net]
+    set xs [lsort -real $xs]
+    set right [lindex $xs end]
+    set left [lindex $xs 0]
+    if {$net in {VSS VHH VDD IREP}} {
+        set left [expr {$column_x0 - 1.0}]
+    }
+    rect metal2 [expr {$left - 0.2}] [expr {$y - 0.25}] [expr {$right + 0.2}] [expr {$y + 0.25}]
+}
+
+# PORTS
+proc port_label {net layer x0 y0 x1 y1 index} {
+    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+    label $net c $layer
+    port make $index
+}
+set index 1
+port_label SUM metal2 $plate_x0 $sum_lo $plate_x1 [expr {$sum_lo + 0.5}] $index
+incr index
+port_label OUT metal2 $plate_x0 [expr {$out_hi - 0.5}] $plate_x1 $out_hi $index
+incr index
+foreach net {VHH VDD IREP VSS} {
+    set y [dict get $track_y $net]
+    set left [expr {$column_x0 - 1.2}]
+    port_label $net metal2 $left [expr {$y - 0.25}] [expr {$left + 0.5}] [expr {$y + 0.25}] $index
+    incr index
+}
+
+# OUTPUT
+select top cell
+gds write sol_stage.gds
+quit -noprompt
