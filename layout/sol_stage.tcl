@@ -20,6 +20,7 @@ set resistors {
 set divider_blocks 5      ;# RUPPER and RLOWER are each cut into this many snakes, interleaved
 set divider_segments 16
 set divider_length 93.75
+set divider_gap 2.0       ;# poly to poly between snakes, for the rpm spacing
 set dummy_segments 4
 
 # First x from lo to hi whose met4 run stays clear of every run recorded so far.
@@ -100,11 +101,11 @@ proc via_stack {x y from to} {
             }
             2 {
                 rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-                rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
                 rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
             }
             3 {
-                rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
                 rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
                 rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
             }
@@ -235,7 +236,7 @@ proc mos {name model w l nf x y gate_side tie} {
 
     # ring contacts on the bottom side
     rect metal1 [expr {$x + 0.395}] [expr {$y - 0.145}] [expr {$x + $ring_w - 0.395}] [expr {$y + 0.145}]
-    rect viali [expr {$x + 0.395}] [expr {$y - 0.085}] [expr {$x + $ring_w - 0.395}] [expr {$y + 0.085}]
+    rect viali [expr {$x + 0.455}] [expr {$y - 0.085}] [expr {$x + $ring_w - 0.455}] [expr {$y + 0.085}]
     rect via1 [expr {$x + 0.6}] [expr {$y - 0.13}] [expr {$x + $ring_w - 0.6}] [expr {$y + 0.13}]
     if {$tie eq "source"} {
         rect metal2 [expr {$x + 0.4}] [expr {$y - 0.16}] [expr {$x + $ring_w - 0.4}] $source_hi
@@ -405,10 +406,10 @@ foreach {name segments length net_first net_second} $resistors {
 }
 
 # divider pair, interleaved with a dummy at each end; dummy contacts go to VSS
-set pitch [expr {0.83 * $divider_segments}]
+set pitch [expr {0.83 * ($divider_segments - 1) + 0.35 + $divider_gap}]
 set ends [resistor RDUMMY1 $dummy_segments $divider_length $x $row_b_top]
 resistor_drops [lrange $ends 0 1] VSS VSS
-set x [expr {$x + 0.83 * $dummy_segments}]
+set x [expr {$x + 0.83 * ($dummy_segments - 1) + 0.35 + $divider_gap}]
 for {set block 1} {$block <= $divider_blocks} {incr block} {
     set upper_first [expr {$block == 1 ? "G3" : "rup[expr {$block - 1}]"}]
     set upper_second [expr {$block == $divider_blocks ? "G2" : "rup$block"}]
