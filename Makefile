@@ -43,6 +43,9 @@ build/layout/sol_stage.gds: layout/sol_stage.tcl
 	  || { tail -20 sol_stage.log; exit 1; }
 	@test -s build/layout/sol_stage.gds || { tail -20 build/layout/sol_stage.log; exit 1; }
 
+layout-png: layout
+	$(PYTHON_EXE) doc/layout_png.py build/layout/sol_stage.gds doc/sol_stage_layout.png
+
 # MAIN JOB
 # The whole DAC with its logic at the typical corner: ten codes from a trim load.
 typical: setup

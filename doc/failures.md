@@ -104,3 +104,27 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: the deck kept the default code source beside the sweep's own code source, so two voltage sources drove node code.
 - Fix: dc_sources leaves the code, selection and trim sources out when the caller drives them.
 - Run: inl at tt, samples 1 and 2.
+
+## Well junctions missing from the drawn stage
+- Symptom: the first LVS of the drawn sol_stage found 0 pw2dn and 0 ps2dn diodes in the layout against 4 and 1 in the schematic, and left N1, N2 and sum_replica unmatched.
+- Cause: Magic's sky130A extraction has no device for a p-well over deep n-well or for the deep n-well over the substrate. It extracts only their area capacitance (SUM to VHH 41 fF, VHH to VSS 198 fF).
+- Fix: the five junction diodes carry lvs_ignore=open, and `make netlists` writes spice/lvs/sol_stage.spice without them for LVS. Their area and perimeter are now the drawn ones (308 um2 for each stacked p-well, 19.3 um2 for MREP, 1461 um2 of deep n-well) so the schematic and the extracted stage carry similar junctions.
+- Run: `signoff extract signoff/sol_stage.toml sol_stage`.
+
+## Divider links shorted on one track
+- Symptom: LVS read RUPPER and RLOWER as 2995.6 um long against 7500 um.
+- Cause: the four links between RUPPER's snakes shared one track, drawn as one wire, so three snakes were bypassed. RLOWER had the same fault.
+- Fix: each link is its own net (rup1 to rup4, rlo1 to rlo4). Links still share a track, drawn as separate pieces.
+- Run: `signoff extract signoff/sol_stage.toml sol_stage`.
+
+## Short snakes extract short
+- Symptom: RBOT and RFLOOR extracted 4.03 um short of 130 and 200 um, 2 to 3% and outside LVS's 1%.
+- Cause: a two-segment res_high_po snake from the kit's generator extracts about 4 um less than its segments add up to. Longer snakes lose under 0.3%.
+- Fix: both are drawn with segments 2.015 um longer.
+- Run: `signoff extract signoff/sol_stage.toml sol_stage`.
+
+## rpm notches between divider snakes
+- Symptom: 22 rpm.1a and 22 rpm.2 errors in KLayout's deck along the ends of the divider array.
+- Cause: neighbouring snakes 0.48 um apart leave a 0.22 um notch in the resistor implant where their bends do not line up.
+- Fix: 2.0 um of space between snakes. Every snake of RUPPER and RLOWER keeps the same neighbours, with a dummy at each end.
+- Run: `signoff run signoff/sol_stage.toml`.
