@@ -10,7 +10,7 @@ BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 all: netlists cosim
 
 # SET-UP
-setup: netlists cosim
+setup: netlists cosim layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # NETLISTS

@@ -361,11 +361,9 @@ proc column_line {net x y} {
     if {![info exists column_of($net)]} {
         set column_of($net) [expr {$column_x0 + $column * 1.0}]
         incr column
-        drop $net $column_of($net) $y 3
-    } else {
-        drop $net $column_of($net) $y 3
     }
     set xc $column_of($net)
+    drop $net $xc $y 3
     rect metal2 $x [expr {$y - 0.2}] [expr {$xc + 0.2}] [expr {$y + 0.2}]
     via_stack $xc $y 2 3
 }
