@@ -1,7 +1,7 @@
 """Both searches of the first MSB on transistors, against the best code from a DC run of the same sample."""
 import sys
 
-from runspice import MeasureError, ROOT, dc_sources, environment, header_lines, junction_fix, points, run
+from runspice import MeasureError, ROOT, dc_sources, environment, header_lines, solver_options, points, run
 
 sys.path.insert(0, str(ROOT / "benches" / "measure"))
 from waves import cli, column, interpolate, read_table, report  # noqa: E402
@@ -73,7 +73,7 @@ def main():
     # TRANSIENT CALIBRATION
     names = [f"v({CORE}.{node})" for node in SAVED[0]] + [f"v({LOGIC}.{node})" for node in SAVED[1]]
     aliases = [f"let {node} = {name}" for node, name in zip(SAVED[0] + SAVED[1], names)]
-    control = junction_fix(f"{CORE}.xstage") + [f"tran 0.2n {STOP} 0 1n"] + aliases + ["set wr_singlescale", "set wr_vecnames",
+    control = solver_options() + [f"tran 0.2n {STOP} 0 1n"] + aliases + ["set wr_singlescale", "set wr_vecnames",
                                                      "wrdata calibration.txt " + " ".join(SAVED[0] + SAVED[1])]
     body = header_lines(TRANSIENT_INCLUDES) + transient_body(vdd, vhh)
     run("calibration", "cal_tr: calibration of the first MSB on transistors", body, control)
@@ -109,7 +109,7 @@ def main():
     probe = ["let va = v(xdac.xcore.cala)", "let vb = v(xdac.xcore.calb)", "let vd = v(vdd)",
              "let il = i(v.xlaser.vdrop)", "let idd = -i(Vdd)"]
     echo = "echo \"{tag} $&va $&vb $&vd $&il $&idd\""
-    control = junction_fix("xdac.xcore.xstage") + [f"alter Vtc0 dc = {stored}", f"alter Vtc1 dc = {trial}",
+    control = solver_options() + [f"alter Vtc0 dc = {stored}", f"alter Vtc1 dc = {trial}",
                f"alter Vsela dc = {on_a[0]}", f"alter Vselb dc = {on_b[0]}", "op"] + probe + [echo.format(tag="repeat")]
     control += ["alter Vtc1 dc = 8", "alter Vsela dc = 15", "alter Vselb dc = -1", "op"] + probe
     control.append(echo.format(tag="reference"))

@@ -50,13 +50,6 @@ Xlaser vhh out 0 laser
 Xdut vdd vhh 0 out iref clk rst_n en trim_load code0 code1 code2 code3 code4 code5 code6 code7 done dac_tr
 
 .control
-* The kit's junction cards carry rs near 1e-12 Ohm at areas in um2, which breaks the stage's
-* current balance in ngspice 45, so the series resistance is removed.
-altermod xdut.xdac.xcore.xstage.xdw1:diodeint rs=0
-altermod xdut.xdac.xcore.xstage.xdw2:diodeint rs=0
-altermod xdut.xdac.xcore.xstage.xdw3:diodeint rs=0
-altermod xdut.xdac.xcore.xstage.xdwr:diodeint rs=0
-altermod xdut.xdac.xcore.xstage.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 option klu
 
 tran 0.2n 4u 0 1n

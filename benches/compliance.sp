@@ -22,13 +22,6 @@ Vout out 0 2.5
 Xdac vdd vhh 0 out iref code selidxa selidxb tc tc tc tc tc tc tc tc tc tc tc tc tc tc tc dec dac_dc
 
 .control
-* The kit's junction cards carry rs near 1e-12 Ohm at areas in um2, which breaks the stage's
-* current balance in ngspice 45, so the series resistance is removed.
-altermod xdac.xcore.xstage.xdw1:diodeint rs=0
-altermod xdac.xcore.xstage.xdw2:diodeint rs=0
-altermod xdac.xcore.xstage.xdw3:diodeint rs=0
-altermod xdac.xcore.xstage.xdwr:diodeint rs=0
-altermod xdac.xcore.xstage.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 option klu
 
 dc Vout 1.2 4.6 0.05

@@ -3,7 +3,7 @@ import argparse
 import math
 import sys
 
-from runspice import MeasureError, ROOT, dc_sources, environment, header_lines, junction_fix, points, run
+from runspice import MeasureError, ROOT, dc_sources, environment, header_lines, solver_options, points, run
 
 sys.path.insert(0, str(ROOT / "benches" / "measure"))
 import linearity  # noqa: E402
@@ -61,7 +61,7 @@ def main(argv=None):
     body = header_lines(INCLUDES) + dc_sources(vdd, vhh)
 
     units_body = header_lines(INCLUDES) + dc_sources(vdd, vhh, controls=False) + unit_sources()
-    control = junction_fix("xdac.xcore.xstage") + temperature(args.search_temp)
+    control = solver_options() + temperature(args.search_temp)
     control += [f"dc Vstep 0 {len(UNIT_CODES) - 1} 1", "let i_out = i(v.xlaser.vdrop)", "set wr_singlescale",
                 "set wr_vecnames", "wrdata units.txt i_out"]
     control += [f"alter Vstep dc = {len(UNIT_CODES) - 1}", "alter Vsela dc = 0", "op", "let va = v(xdac.xcore.cala)", "let vd = v(vdd)",
@@ -82,7 +82,7 @@ def main(argv=None):
 
     # The sweep is its own ngspice run of the same netlist, so it repeats the unit sweep's first
     # operating point as a check that the mismatch draw is the same.
-    sweep = junction_fix("xdac.xcore.xstage") + temperature(args.search_temp)
+    sweep = solver_options() + temperature(args.search_temp)
     sweep += ["alter Vsela dc = 0", "op", "let va = v(xdac.xcore.cala)", "let vd = v(vdd)",
               "echo \"repeat $&va $&vd\""]
     sweep += temperature(args.sweep_temp)

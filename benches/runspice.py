@@ -64,12 +64,9 @@ def points(output, tag, count, width):
     return rows
 
 
-def junction_fix(stage):
-    """The kit's junction cards carry rs near 1e-12 Ohm at areas in um2, which breaks the stage's
-    current balance in ngspice 45, so the series resistance is removed before any analysis.
-    The KLU solver is chosen here too, because it halves the time of the DC sweeps."""
-    lines = [f"altermod {stage}.{diode}:diodeint rs=0" for diode in ("xdw1", "xdw2", "xdw3", "xdwr")]
-    return lines + [f"altermod {stage}.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0", "option klu"]
+def solver_options():
+    """KLU halves the time of the whole-DAC DC sweeps."""
+    return ["option klu"]
 
 
 def dc_sources(vdd, vhh, controls=True):

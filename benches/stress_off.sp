@@ -50,16 +50,12 @@ Rcode7 code7_s code7 1k
 Rout vhh out 5
 Xdut vdd vhh 0 out iref clk rst_n en trim_load code0 code1 code2 code3 code4 code5 code6 code7 done dac_tr
 
+.csparam vhh_top={vhh}
+.csparam vhh_step={vhh / 50}
+
 .save v(xdut.xdac.xcore.xstage.g1) v(xdut.xdac.xcore.xstage.g1_replica) v(xdut.xdac.xcore.xstage.g2) v(xdut.xdac.xcore.xstage.g3) v(xdut.xdac.xcore.xstage.ladder_foot) v(xdut.xdac.xcore.xstage.n1) v(xdut.xdac.xcore.xstage.n2) v(xdut.xdac.xcore.xstage.pass_gate) v(xdut.xdac.xcore.xstage.sum_replica) v(xdut.xdac.xcore.xstage.unit_drain) v(xdut.xdac.xcore.xstage.vbn_local) v(xdut.xdac.xcore.sum) v(xdut.xdac.xcore.irep) v(out) v(vhh) v(vdd)
 
 .control
-* The kit's junction cards carry rs near 1e-12 Ohm at areas in um2, which breaks the stage's
-* current balance in ngspice 45, so the series resistance is removed.
-altermod xdut.xdac.xcore.xstage.xdw1:diodeint rs=0
-altermod xdut.xdac.xcore.xstage.xdw2:diodeint rs=0
-altermod xdut.xdac.xcore.xstage.xdw3:diodeint rs=0
-altermod xdut.xdac.xcore.xstage.xdwr:diodeint rs=0
-altermod xdut.xdac.xcore.xstage.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 option klu
 
 tran 0.1n 2.4u 0 1n
@@ -80,5 +76,29 @@ let vss = 0 * v(out)
 set wr_singlescale
 set wr_vecnames
 wrdata stage.txt g1 g1_replica g2 g3 ladder_foot n1 n2 pass_gate sum_replica unit_drain vbn_local sum irep vss out vhh vdd
+
+* STEADY STATE WITH VDD AT 0 V
+* The bias network settles over microseconds after VDD falls, so its end state is taken from a DC
+* sweep of VHH up to its top with VDD and EN at 0 V, which also covers a VHH ramp too slow to couple.
+let off_wave = vector(4)
+let off_wave[2] = 1
+alter @vdd[pwl] = off_wave
+alter @ven[pwl] = off_wave
+dc Vhh 0 $&vhh_top $&vhh_step
+let g1 = v(xdut.xdac.xcore.xstage.g1)
+let g1_replica = v(xdut.xdac.xcore.xstage.g1_replica)
+let g2 = v(xdut.xdac.xcore.xstage.g2)
+let g3 = v(xdut.xdac.xcore.xstage.g3)
+let ladder_foot = v(xdut.xdac.xcore.xstage.ladder_foot)
+let n1 = v(xdut.xdac.xcore.xstage.n1)
+let n2 = v(xdut.xdac.xcore.xstage.n2)
+let pass_gate = v(xdut.xdac.xcore.xstage.pass_gate)
+let sum_replica = v(xdut.xdac.xcore.xstage.sum_replica)
+let unit_drain = v(xdut.xdac.xcore.xstage.unit_drain)
+let vbn_local = v(xdut.xdac.xcore.xstage.vbn_local)
+let sum = v(xdut.xdac.xcore.sum)
+let irep = v(xdut.xdac.xcore.irep)
+let vss = 0 * v(out)
+wrdata stage_off.txt g1 g1_replica g2 g3 ladder_foot n1 n2 pass_gate sum_replica unit_drain vbn_local sum irep vss out vhh vdd
 .endc
 .end

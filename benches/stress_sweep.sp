@@ -24,13 +24,6 @@ Xdac vdd vhh 0 out iref code selidxa selidxb tc tc tc tc tc tc tc tc tc tc tc tc
 .csparam vhh_step={vhh / 50}
 
 .control
-* The kit's junction cards carry rs near 1e-12 Ohm at areas in um2, which breaks the stage's
-* current balance in ngspice 45, so the series resistance is removed.
-altermod xdac.xcore.xstage.xdw1:diodeint rs=0
-altermod xdac.xcore.xstage.xdw2:diodeint rs=0
-altermod xdac.xcore.xstage.xdw3:diodeint rs=0
-altermod xdac.xcore.xstage.xdwr:diodeint rs=0
-altermod xdac.xcore.xstage.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 option klu
 set wr_singlescale
 set wr_vecnames

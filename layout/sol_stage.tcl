@@ -3,8 +3,9 @@
 set capacitors {
     CG1  30 30 G1 VSS
     CG3  30 30 G3 OUT
-    CG2A 22 22 G2 OUT
+    CG2A 28 28 G2 OUT
     CG2B 22 22 G2 VSS
+    CG1T 24 24 G1 VHH
 }
 
 # RESISTORS

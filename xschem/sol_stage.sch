@@ -144,14 +144,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 250 0 0 {name=CG1 model=cap_mim_m3_1 W=30
 C {lab_pin.sym} 3200 220 0 1 {name=l143 lab=G1}
 C {lab_pin.sym} 3200 280 0 1 {name=l144 lab=VSS}
 T {about 1.9 pF} 3260 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 850 0 0 {name=CG1T model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
+C {lab_pin.sym} 3200 820 0 1 {name=l160 lab=G1}
+C {lab_pin.sym} 3200 880 0 1 {name=l161 lab=VHH}
+T {about 1.2 pF, G1 takes 0.3 of a VHH edge so M1 conducts and SUM follows} 3260 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 400 0 0 {name=CG3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {lab_pin.sym} 3200 370 0 1 {name=l147 lab=G3}
 C {lab_pin.sym} 3200 430 0 1 {name=l148 lab=OUT}
 T {about 1.9 pF, G3 follows OUT on steps and ramps} 3260 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 550 0 0 {name=CG2A model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 550 0 0 {name=CG2A model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {lab_pin.sym} 3200 520 0 1 {name=l151 lab=G2}
 C {lab_pin.sym} 3200 580 0 1 {name=l152 lab=OUT}
-T {about 1 pF} 3260 530 0 0 0.2 0.2 {}
+T {about 1.6 pF, G2 takes 0.55 of an OUT edge, midway between G1 and G3} 3260 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 700 0 0 {name=CG2B model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {lab_pin.sym} 3200 670 0 1 {name=l155 lab=G2}
 C {lab_pin.sym} 3200 730 0 1 {name=l156 lab=VSS}
