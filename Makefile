@@ -5,7 +5,7 @@ CONFIG := signoff/soltrack.toml
 PYTHON ?= python3
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all setup netlists layout layout-png typical check pytest blocks clean
+.PHONY: all setup netlists layout layout-png typical check pytest crossings blocks clean
 
 all: netlists cosim
 
@@ -59,6 +59,20 @@ pytest:
 check: setup pytest test reset-test
 	@status=0; signoff run $(CONFIG) || status=$$?; \
 	  echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+CROSSINGS := slow_cold fast_hot_low slow_passives_low fast_passives_high
+CROSSING_BENCHES := comparator compliance stress_sweep codes bias_loop
+
+crossings: setup
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSINGS); do \
+	      signoff sim benches/crossings/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    done ) & \
+	done; wait
+	$(PYTHON) scripts/crossings_table.py build/crossings/*.log | tee build/crossings/table.md
 
 # BLOCK DECKS
 # Development decks of single blocks, run from the project root with signoff's start-up settings.
