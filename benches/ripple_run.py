@@ -3,6 +3,7 @@
 Each run is its own ngspice process, because a reset does not restart the d_cosim logic."""
 import argparse
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -10,16 +11,44 @@ from runspice import MeasureError, ROOT, environment
 
 sys.path.insert(0, str(ROOT / "benches" / "measure"))
 import ripple  # noqa: E402
-from waves import cli  # noqa: E402
+from waves import cli, column, interpolate, read_table  # noqa: E402
+
+MID_CODE_MA = 4.0
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+
+
+def inlined(line):
+    """An include of the project inlined with $ROOT resolved, because the d_cosim model line inside
+    soltrack.spice names its library through $ROOT too."""
+    match = INCLUDE.match(line.strip())
+    if not match:
+        return [line.replace("$ROOT", str(ROOT))]
+    try:
+        text = (ROOT / match.group(1)).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {match.group(1)}: {error}") from error
+    return text.replace("$ROOT", str(ROOT)).splitlines()
 
 
 def deck_text(template, amplitude, frequency):
-    lines = template.read_text().replace("$ROOT", str(ROOT)).splitlines()
+    lines = template.read_text().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise MeasureError(f"{template} does not end with .end")
     body = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
-    return "\n".join([lines[0]] + body + lines[1:-1] + [f".param ripple={amplitude}", f".param f_ripple={frequency}",
-                                                       ".end", ""])
+    for line in lines[1:-1]:
+        body += inlined(line)
+    return "\n".join([lines[0]] + body + [f".param ripple={amplitude}", f".param f_ripple={frequency}", ".end", ""])
+
+
+def checked_log(folder, result):
+    """ngspice exits 0 when a d_cosim library fails to load, so its messages are read too."""
+    text = result.stdout + result.stderr
+    (folder / "run.log").write_text(text)
+    if result.returncode != 0 or not (folder / "ripple.txt").exists():
+        raise MeasureError(f"ngspice failed in {folder} (exit {result.returncode}); see its run.log")
+    for line in text.splitlines():
+        if re.search(r"\berror\b|failed to load", line, re.IGNORECASE) and "error(s)" not in line.lower():
+            raise MeasureError(f"ngspice reported a failure in {folder}: {line.strip()}")
 
 
 def main(argv=None):
@@ -37,10 +66,14 @@ def main(argv=None):
         folder.mkdir(exist_ok=True)
         (folder / "run.sp").write_text(deck_text(template, amplitude, frequency))
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "run.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or not (folder / "ripple.txt").exists():
-            raise MeasureError(f"ngspice failed in {folder} (exit {result.returncode}); see its run.log")
+        checked_log(folder, result)
         tables[name] = folder / "ripple.txt"
+
+    # DAC ON AT MID CODE
+    quiet = read_table(tables["quiet"])
+    level = interpolate(column(quiet, "time"), column(quiet, "i_out"), args.start) * 1e3
+    if abs(level / MID_CODE_MA - 1) > 0.1:
+        raise MeasureError(f"the laser current is {level:.4g} mA when the ripple starts, not about {MID_CODE_MA} mA")
 
     ripple.main([str(tables["quiet"]), str(tables["rippled"]), "--start", str(args.start),
                  "--frequency", str(frequency)])

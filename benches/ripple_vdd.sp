@@ -6,6 +6,8 @@ ripple_vdd: mid-code laser current under a 50 mV sine on VDD (ripple_run.py also
 .include $ROOT/benches/lib/dac_tr.spice
 .param ripple=0.05 f_ripple=1e6
 .csparam tstop={0.8u + 3 / f_ripple + 20n}
+* Largest step: 100 points a ripple period, and 2.5 ns at 1 MHz, where 1 ns gave the same deviation.
+.csparam tmax={min(2.5n, 0.01 / f_ripple)}
 .save i(v.xlaser.vdrop)
 
 * SUPPLIES
@@ -55,7 +57,7 @@ Xdut vdd vhh 0 out iref clk rst_n en trim_load code0 code1 code2 code3 code4 cod
 .control
 option klu
 
-tran 0.2n $&tstop 0 1n
+tran 0.2n $&tstop 0 $&tmax
 let i_out = i(v.xlaser.vdrop)
 set wr_singlescale
 set wr_vecnames

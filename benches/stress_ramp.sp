@@ -91,7 +91,7 @@ foreach case 1 2 3 4 5
   end
   alter @vdd[pwl] = vdd_wave
   alter @vhh[pwl] = vhh_wave
-  let step = stop / 2000
+  let step = stop / 500
   tran $&step $&stop 0 $&step
 
   let g1 = v(xdac.xcore.xstage.g1)
