@@ -33,13 +33,13 @@ C {lab_pin.sym} 820 30 0 1 {name=l10 lab=Y1}
 C {lab_pin.sym} 780 0 0 0 {name=l11 lab=VSW}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
 T {W=2.5u L=0.15u nf=1  switch at 1 LSB density, Y1 equals the unit Y} 835 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=M3 W=20 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 1100 0 0 0 {name=M3 W=80 L=0.9 nf=16 mult=1 model=nfet_05v0_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1120 -30 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 1120 -30 0 1 {name=l13 lab=FOLLOWER_DRAIN}
 C {lab_pin.sym} 1120 30 0 1 {name=l14 lab=VBN}
 C {lab_pin.sym} 1080 0 0 0 {name=l15 lab=IREF}
 C {lab_pin.sym} 1120 0 0 1 {name=l16 lab=VSS}
-T {W=20u L=0.5u nf=4  VBN follower at 2 LSB, lvt keeps IREF 0.13 V below VDD at ss} 1135 40 0 0 0.2 0.2 {}
+T {W=80u L=0.9u nf=16  native VBN follower at 2 LSB, 0.36 V of Vgs at ss -20 C holds IREF 0.54 V below VDD} 1135 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M5 W=16 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1420 -30 0 1 {name=l17 lab=VBN}
@@ -159,6 +159,13 @@ C {lab_pin.sym} 1420 630 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 1380 600 0 0 {name=l83 lab=EN}
 C {lab_pin.sym} 1420 600 0 1 {name=l84 lab=VSS}
 T {W=0.5u L=0.15u nf=1  logic inverter} 1435 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=M22 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1720 570 0 1 {name=l115 lab=VDD}
+C {lab_pin.sym} 1720 630 0 1 {name=l116 lab=FOLLOWER_DRAIN}
+C {lab_pin.sym} 1680 600 0 0 {name=l117 lab=ENB}
+C {lab_pin.sym} 1720 600 0 1 {name=l118 lab=VDD}
+T {W=4u L=0.15u nf=1  opens the follower in power-down, where the native conducts at zero Vgs} 1735 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 900 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 0 {name=l85 lab=IREF}
 C {lab_pin.sym} 200 930 0 0 {name=l86 lab=VSS}
