@@ -4,6 +4,7 @@ ripple_vdd: mid-code laser current under a 50 mV sine on VDD (ripple_run.py also
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/trim_store.spice
 .include $ROOT/benches/lib/dac_tr.spice
+.include $ROOT/benches/lib/reference.spice
 .param ripple=0.05 f_ripple=1e6
 .csparam tstop={0.8u + 3 / f_ripple + 20n}
 .save i(v.xlaser.vdrop)
@@ -15,9 +16,10 @@ Vhh vhh_s 0 {vhh}
 Rhh vhh_s vhh 0.1
 
 * REFERENCE CURRENT
+* The reference supply carries no ripple, because the supply rejection of the reference itself
+* belongs to the chip's reference and not to the DAC.
 Vref ref_s 0 {vdd}
-Iref ref_s iref 31.25u
-Rref ref_s iref 10Meg
+Xreference ref_s iref 0 reference
 Cref iref 0 1p
 
 * CLOCK, RESET AND CONTROL PINS

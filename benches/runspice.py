@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT / "benches" / "measure"))
 
 from waves import MeasureError  # noqa: E402
 
-UPPER_LEVELS = ["spice/sol_array.spice", "spice/soltrack.spice", "benches/lib/laser.spice"]
+UPPER_LEVELS = ["spice/sol_array.spice", "spice/soltrack.spice", "benches/lib/laser.spice",
+                "benches/lib/reference.spice"]
 
 
 def environment(name):
@@ -78,8 +79,7 @@ def dc_sources(vdd, vhh, controls=True):
         f"Vdd vdd 0 {vdd}",
         f"Vhh vhh 0 {vhh}",
         f"Vref ref_s 0 {vdd}",
-        "Iref ref_s iref 31.25u",
-        "Rref ref_s iref 10Meg",
+        "Xreference ref_s iref 0 reference",
         "",
     ]
     if controls:

@@ -4,6 +4,7 @@ settle: whole DAC, full-scale steps 0 to 255 and back into the laser model
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/trim_store.spice
 .include $ROOT/benches/lib/dac_tr.spice
+.include $ROOT/benches/lib/reference.spice
 
 * SUPPLIES
 Vdd vdd_s 0 {vdd}
@@ -13,8 +14,7 @@ Rhh vhh_s vhh 0.1
 
 * REFERENCE CURRENT
 Vref ref_s 0 {vdd}
-Iref ref_s iref 31.25u
-Rref ref_s iref 10Meg
+Xreference ref_s iref 0 reference
 Cref iref 0 1p
 
 * CLOCK, RESET AND CONTROL PINS

@@ -4,6 +4,7 @@ stress_off: terminal pairs of the stage through power-down from full scale and w
 .include $ROOT/benches/lib/laser.spice
 .include $ROOT/benches/lib/trim_store.spice
 .include $ROOT/benches/lib/dac_tr.spice
+.include $ROOT/benches/lib/reference.spice
 
 * SUPPLIES
 * VDD falls to 0 V after the DAC is disabled.
@@ -13,9 +14,9 @@ Vhh vhh_s 0 {vhh}
 Rhh vhh_s vhh 0.1
 
 * REFERENCE CURRENT
-Vref ref_s 0 {vdd}
-Iref ref_s iref 31.25u
-Rref ref_s iref 10Meg
+* The reference supply falls with VDD.
+Vref ref_s 0 pwl(0 {vdd} 1.4u {vdd} 1.5u 0)
+Xreference ref_s iref 0 reference
 Cref iref 0 1p
 
 * CLOCK, RESET AND CONTROL PINS

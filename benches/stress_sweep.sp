@@ -3,13 +3,13 @@ stress_sweep: terminal pairs of the stage with the output swept from 0 V to VHH 
 .include $ROOT/spice/soltrack.spice
 .include $ROOT/benches/lib/drive_dc.spice
 .include $ROOT/benches/lib/dac_dc.spice
+.include $ROOT/benches/lib/reference.spice
 
 * SUPPLIES AND REFERENCE
 Vdd vdd 0 {vdd}
 Vhh vhh 0 {vhh}
 Vref ref_s 0 {vdd}
-Iref ref_s iref 31.25u
-Rref ref_s iref 10Meg
+Xreference ref_s iref 0 reference
 
 * CONTROLS
 Vcode code 0 255
