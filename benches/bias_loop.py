@@ -6,7 +6,7 @@ import pathlib
 import re
 import sys
 
-from runspice import MeasureError, ROOT, environment, points, run
+from runspice import MeasureError, ROOT, environment, points, run, solver_options
 
 sys.path.insert(0, str(ROOT / "benches" / "measure"))
 from waves import cli, column, read_table, report  # noqa: E402
@@ -17,7 +17,7 @@ BREAK_PORT = "PROBE_GATE"
 INCLUDES = ["spice/sol_array.spice", "benches/lib/laser.spice", "benches/lib/reference.spice"]
 MSBS = 15
 SWEEP = "ac dec 40 1k 10G"
-SOLVERS = {"sparse": [], "klu": ["option klu"]}
+SOLVERS = {"sparse": [], "klu": solver_options()}
 SOLVER_SPREAD_DEG = 0.5
 
 
@@ -103,7 +103,7 @@ def bench(ports, vdd, vhh):
         "Cpin iref 0 1p",
         "",
         "* LOOP BROKEN AT THE FOLLOWER GATE",
-        f"Vprobe probe_gate iref dc 0 ac 1",
+        "Vprobe probe_gate iref dc 0 ac 1",
         "Iprobe 0 iref dc 0 ac 0",
         "",
         "* LOGIC LEVELS",
@@ -125,10 +125,7 @@ def bench(ports, vdd, vhh):
 
 def control(solver):
     """Operating point, then Middlebrook's voltage and current injections in two AC runs."""
-    stage = "xstage"
-    lines = [f"altermod {stage}.{diode}:diodeint rs=0" for diode in ("xdw1", "xdw2", "xdw3", "xdwr")]
-    lines.append(f"altermod {stage}.xdnw:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0")
-    lines += SOLVERS[solver]
+    lines = list(SOLVERS[solver])
     lines += [
         "op",
         "let iref_v = v(iref)",
