@@ -7,13 +7,14 @@ sol_array full-scale headroom at the slow corner
 .include spice/sol_ref.spice
 .include spice/sol_drv.spice
 .include spice/sol_array.spice
+.include benches/lib/reference.spice
 .param vdd=1.71
 .temp -20
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
-Iref vdd iref 31.25u
-Rref vdd iref 100meg
+Vref ref_s 0 {vdd}
+Xreference ref_s iref 0 reference
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 Xbias vdd 0 iref en vbn vcn vsw irep sol_bias

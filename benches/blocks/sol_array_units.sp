@@ -4,13 +4,14 @@ sol_array unit currents at trim code 8
 .include spice/sol_msb.spice
 .include spice/sol_lsb.spice
 .include spice/sol_ref.spice
+.include benches/lib/reference.spice
 .param vdd=1.8 vsum=0.8
 .temp 27
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
-Iref vdd iref 31.25u
-Rref vdd iref 100meg
+Vref ref_s 0 {vdd}
+Xreference ref_s iref 0 reference
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 Xbias vdd 0 iref en vbn vcn vsw irep sol_bias
