@@ -86,3 +86,103 @@ or test that now covers the case, and what it has shown so far.
      - The VHH - 0.8 V limit comes from the res_high_po pull-up and the G3 to G1 divider, so no MOS sits
        between VHH and G3.
      - The network figure of the stress benches, at OUT = 0 V and OUT = VHH.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was reviewed in the same way, by working cases on its schematic at the
+worst corner. A second reading of that review and of the revised plan added V1 to V5, whose fixes
+are folded into R10 to R12. The last column names the bench that now covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - VHH ramping to 5.25 V in 1 us with VDD at 0 V put 2.55 V across M1 (tt and ff), and a 10 us
+       ramp left 1.78 to 1.82 V on M2. With VDD absent the gate ladder follows a VHH edge through
+       its capacitors only.
+     - serious
+     - The gate ladder is a compensated divider for an edge on VHH with OUT at VHH: CG1T (24 x 24 um
+       MIM) from G1 to VHH gives G1 its DC share of the edge, and CG2A grew from 22 to 28 um.
+     - stress_ramp (1, 10 and 100 us ramps with VDD at 0 V, VDD rising after VHH, VHH falling with
+       VDD on), with rows of our own for the stack and the network.
+   * - R11
+     - The IREF pin sat at up to 1.58 V at ss, which leaves a PMOS reference source 0.13 V.
+     - serious
+     - A native VBN follower (nfet_05v0_nvt) with its drain switched off in power-down, so the pin
+       sits 0.53 V below VDD at ss. Every bench feeds IREF from a PMOS mirror on a quiet supply at
+       VDD's DC value.
+     - bias_loop prints iref_v and iref_headroom_v at every corner.
+   * - R12
+     - The search ends on the largest trim code at or below the reference, so every MSB sits 0 to
+       0.25 LSB low, and the common part of that residue reaches the INL.
+     - moderate
+     - REF_OFFSET_FIX
+     - inl prints reference_lsb. `make inl-samples` runs eight samples at each corner.
+   * - R13
+     - CI took 28.5 minutes (184 core-minutes), each inl sample 12 to 22 minutes.
+     - moderate
+     - R13_FIX
+     - The minutes table in the README, from the run folders of the clean-clone CI run.
+   * - R14
+     - stress_off stopped 0.9 us after VDD fell, while G3 and the G1 floor settle over microseconds.
+     - moderate
+     - After its transient, stress_off sets VDD and EN to 0 V and sweeps VHH in DC from 0 V to the
+       top of its range, so the steady state with VDD absent is part of the figure.
+     - stress_off.
+   * - R15
+     - The leaf schematics were grids of devices joined only by net labels.
+     - moderate
+     - sol_stage.sch is drawn with wires, the stack in a column and the network beside it. Its
+       generated netlists were compared before and after and are identical. The other leaves follow.
+     - `make netlists`, checked by CI against the committed netlists.
+   * - R16
+     - The VBN loop's phase margin came only from block decks with a hand-kept copy of sol_bias.
+     - moderate
+     - bias_loop opens the loop at the follower's gate on sol_bias as netlisted, with the whole array,
+       the stage and the comparator attached, and measures it by voltage and current injection.
+       The hand-kept decks are gone.
+     - bias_stability, at least 45 degrees at every corner.
+   * - R17
+     - ripple_vhh at 10 MHz is bounded by the load itself. The laser model's 1 pF pad carries
+       6.3 uA (0.079 % of full scale) at 100 mV and 10 MHz.
+     - minor
+     - None, because the stretch row cannot be met with that pad. Its pending reason carries the
+       analysis.
+     - ripple_vhh (stretch, gates nothing).
+   * - V1
+     - A capacitor that only matched the floor's resistive ratio left M1 near 2.0 V and moved the
+       stress to M2 (about 2.5 V) on a 1 us ramp.
+     - serious
+     - Capacitors on all three gates (R10).
+     - stress_ramp prints all three stacked devices and the network.
+   * - V2
+     - A reference mirror on the rippled VDD would carry the ripple into every unit (0.25 % of full
+       scale at code 128).
+     - serious
+     - The benches' mirror runs from its own quiet supply at VDD's DC value, and both ripple decks
+       say that they leave out the reference's own supply rejection.
+     - ripple_vdd and ripple_vhh.
+   * - V3
+     - A fixed larger reference centres the residue only at zero comparator offset.
+     - serious
+     - The reference offset minimises the largest common residue over the comparator's offset spread
+       (R12).
+     - inl, and the model when it is built.
+   * - V4
+     - A 100 us ramp on the whole DAC with its logic would take hours a corner.
+     - moderate
+     - With VDD at 0 V the logic is unpowered, so stress_ramp runs the core with the DC logic
+       stand-in, and its 100 us ramp stays in CI.
+     - stress_ramp.
+   * - V5
+     - The plan tied the reference driver's D low and put the laser pad capacitance from OUT to VHH.
+     - minor
+     - The plan now matches the circuit: D is tied high and the pad capacitance runs from OUT to VSS.
+     - idd, and the laser model in benches/lib.

@@ -162,7 +162,7 @@ T {W=0.5u L=0.15u nf=1  logic inverter} 1435 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=M22 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 570 0 1 {name=l115 lab=VDD}
-C {lab_pin.sym} 1720 630 0 1 {name=l116 lab=FOLLOWER_DRAIN}
+C {lab_pin.sym} 1720 630 0 1 {name=l116 lab=SWITCHED}
 C {lab_pin.sym} 1680 600 0 0 {name=l117 lab=ENB}
 C {lab_pin.sym} 1720 600 0 1 {name=l118 lab=VDD}
 T {W=4u L=0.15u nf=1  opens the follower in power-down, where the native conducts at zero Vgs} 1735 640 0 0 0.2 0.2 {}
@@ -226,3 +226,23 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=C15 model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 2000 1170 0 0 {name=l113 lab=VSW}
 C {lab_pin.sym} 2000 1230 0 0 {name=l114 lab=VSS}
 T {W=30u L=30u  VSW reservoir for 80 switch gates} 2035 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 2000 600 0 0 {name=M23 W=80 L=0.9 nf=16 mult=1 model=nfet_05v0_nvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2020 570 0 1 {name=l119 lab=SWITCHED}
+C {lab_pin.sym} 2020 630 0 1 {name=l120 lab=FOLLOWER_DRAIN}
+C {lab_pin.sym} 1980 600 0 0 {name=l121 lab=VFILT}
+C {lab_pin.sym} 2020 600 0 1 {name=l122 lab=VSS}
+T {W=80u L=0.9u nf=16  cascode under the follower's drain, so VDD ripple reaches VBN divided by its gm ro} 2035 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2300 600 0 0 {name=R1 W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 570 0 0 {name=l123 lab=VDD}
+C {lab_pin.sym} 2300 630 0 0 {name=l124 lab=VFILT}
+C {lab_pin.sym} 2280 600 0 0 {name=l125 lab=VSS}
+T {W=0.35u L=200u  about 200 kOhm, no DC current, with C16 and C17 a pole near 220 kHz} 2335 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 1200 0 0 {name=C16 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2300 1170 0 0 {name=l126 lab=VFILT}
+C {lab_pin.sym} 2300 1230 0 0 {name=l127 lab=VSS}
+T {W=30u L=30u  filters the cascode gate} 2335 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1200 0 0 {name=C17 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 1170 0 0 {name=l128 lab=VFILT}
+C {lab_pin.sym} 2600 1230 0 0 {name=l129 lab=VSS}
+T {W=30u L=30u  filters the cascode gate} 2635 1240 0 0 0.2 0.2 {}
