@@ -128,3 +128,21 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: neighbouring snakes 0.48 um apart leave a 0.22 um notch in the resistor implant where their bends do not line up.
 - Fix: 2.0 um of space between snakes. Every snake of RUPPER and RLOWER keeps the same neighbours, with a dummy at each end.
 - Run: `signoff run signoff/sol_stage.toml`.
+
+## Ripple benches ran without the logic
+- Symptom: with the logic loaded, ripple_vdd read 0.216 % of full scale at tt and 10 MHz, against 0.00017 % before. In the earlier runs the laser current of both the quiet and the rippled run stayed at 1.87 uA from the first time point.
+- Cause: benches/ripple_run.py resolved $ROOT in the ripple deck but not in the files it includes, so the d_cosim model line of soltrack.spice named "$ROOT/build/cosim/sol_cosim.so". ngspice printed "d_cosim failed to load simulation binary" and still exited 0. The logic never left reset, the DAC stayed at code 0, and both runs compared an idle DAC. Every ripple figure before this fix (the README of the CI run of 057a9b0 among them) is void.
+- Fix: ripple_run.py inlines the project's includes with $ROOT resolved, fails on an error or load message in the ngspice log, and fails when the quiet run's laser current at the start of the ripple is not within 10 % of 4 mA.
+- Run: `signoff sim signoff/soltrack.toml ripple_vdd --corner tt --at f_ripple=1e7`, before and after the fix.
+
+## Whole-DAC DC points fall back to gmin stepping
+- Symptom: stress_sweep took 10.2 minutes at tt, and one DC sweep of 51 output points at code 255 took 16,545 Newton iterations, each point ending in dynamic gmin stepping. A DC sweep of a source that is connected to nothing behaves the same, so it is not the circuit's response to the swept value.
+- Cause: sol_bias's VBN loop. A deck of sol_bias alone with its reference current takes about 250 iterations a point. With sol_bias replaced by sources at its operating point, the whole DAC takes about 3. Raising itl2, tightening or loosening the tolerances, changing the pivoting and adding rshunt change nothing. Lengthening the loop switch XM21 from 0.15 to 0.18 um removes the gmin stepping, but so small a change should not matter to a loop, so we have not found the cause inside ngspice.
+- Fix: stress_sweep and compliance ramp OUT slowly in a transient (10 ms, at most 50 us a step) instead of sweeping it in DC. A time step needs two or three iterations. stress_sweep at tt takes 50 s and gives 1.5505 V against 1.555 V from the DC sweep. compliance takes 24 s and gives 0.01086 % against 0.0108 %.
+- Run: `signoff sim signoff/soltrack.toml stress_sweep --corner tt` and `compliance --corner tt`, before and after. The bisection used decks copied from those run folders.
+
+## VDD ripple through the VBN follower's drain
+- Symptom: once the ripple benches ran with the logic, 50 mV of VDD ripple at 10 MHz moved the mid-code current by 0.22 % of full scale at tt with the lvt follower and by 0.44 % with the native follower, against 0.1 %. VBN carried 0.38 and 0.83 mV of ripple, and the array's transconductance at mid code turns that into 16 and 35 uA.
+- Cause: the follower that drives VBN had its drain on VDD, and at 10 MHz the VBN loop has no gain left to reject what the drain couples through the follower's finite gm ro. A larger capacitor on IREF (4 and 8 times) did not help.
+- Fix: a native cascode (W=80 L=0.9) between the power-down switch and the follower's drain, its gate on VDD through about 200 kOhm and 3.6 pF. VBN ripple falls to 0.12 mV and the deviation to 0.055 % at tt and 0.045 % at ff. At ss it is 0.136 %, now set by G1, whose replica feed runs out of headroom at 1.71 V and passes 8.8 mV of ripple to G1 and SUM (SUM's capacitance then carries about 11 uA).
+- Run: `signoff sim signoff/soltrack.toml ripple_vdd --corner tt` and `--corner ss,ff`, and decks copied from those runs with the bias nodes saved.
