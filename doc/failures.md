@@ -146,3 +146,15 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: the follower that drives VBN had its drain on VDD, and at 10 MHz the VBN loop has no gain left to reject what the drain couples through the follower's finite gm ro. A larger capacitor on IREF (4 and 8 times) did not help.
 - Fix: a native cascode (W=80 L=0.9) between the power-down switch and the follower's drain, its gate on VDD through about 200 kOhm and 3.6 pF. VBN ripple falls to 0.12 mV and the deviation to 0.055 % at tt and 0.045 % at ff. At ss it is 0.136 %, now set by G1, whose replica feed runs out of headroom at 1.71 V and passes 8.8 mV of ripple to G1 and SUM (SUM's capacitance then carries about 11 uA).
 - Run: `signoff sim signoff/soltrack.toml ripple_vdd --corner tt` and `--corner ss,ff`, and decks copied from those runs with the bias nodes saved.
+
+## IREF pin too close to VDD
+- Symptom: the IREF pin sat at 1.39 to 1.58 V (ff to ss), which left a PMOS reference mirror 0.13 V at ss. With IREF fed from such a mirror the full scale fell to 7.18 mA at ss.
+- Cause: the lvt VBN follower stacked its gate-source voltage on top of VBN.
+- Fix: a native follower (nfet_05v0_nvt, W=80 L=0.9) whose drain a PMOS switch opens in power-down, because a native device conducts at zero gate-source voltage.
+- Run: bias_loop gives iref_v 1.173 V at ss (0.537 V below VDD), 1.058 V at tt and 0.930 V at ff (schematic bias, extracted stage). The 7.18 mA came from the block deck sol_bias_startup at ss with the earlier cell.
+
+## Output overshoot at enable
+- Symptom: with code 255 already set, the laser current peaks at 18.0 mA (tt), 14.0 mA (ss) and 21.3 mA (ff) about 0.25 us after EN rises, against 7.92 mA at rest. IREF reaches VDD and VBN reaches 1.04 to 1.15 V against 0.73 to 0.80 V at rest. The ripple benches show the same at code 128 (8 to 11.5 mA near 0.65 us).
+- Cause: the reference branch closes its loop through M2 and M21, whose gates VCN and VSW start at 0 V from the power-down clamps and are biased from VBN through PB. Until they rise nothing sinks the reference current, so IREF charges to VDD and the follower drives VBN high, and the units conduct as soon as VCN and VSW come up. The native follower lets VBN go higher than the lvt follower did (10.9 mA peak at tt).
+- Fix: none yet. It stays open on the pending list (bias-start-up).
+- Run: block deck sol_bias_startup at ss, and copies of it at tt and ff.
