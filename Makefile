@@ -55,10 +55,14 @@ typical: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# signoff's verdict is its last line; only SIGNOFF PASS is signed off.
+# signoff's verdict is its last line; only SIGNOFF PASS is signed off. The drawn stage is signed off
+# on its own first, then the whole DAC, whose verdict ends the output.
+STAGE_CONFIG := signoff/sol_stage.toml
+
 check: setup pytest test reset-test
-	@status=0; signoff run $(CONFIG) || status=$$?; \
-	  echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
+	@echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending
+	@status=0; signoff run $(STAGE_CONFIG) || status=$$?; \
+	  signoff run $(CONFIG) || status=$$?; exit $$status
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
