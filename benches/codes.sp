@@ -52,7 +52,7 @@ Xdut vdd vhh 0 out iref clk rst_n en trim_load code0 code1 code2 code3 code4 cod
 .control
 option klu
 
-tran 0.2n 4u 0 1n
+tran 0.2n 4u 0 2.5n
 
 * AVERAGE OF EACH HOLD
 meas tran i0 avg i(v.xlaser.vdrop) from=1.20u to=1.29u

@@ -54,7 +54,7 @@ Xdut vdd vhh 0 out iref clk rst_n en trim_load code0 code1 code2 code3 code4 cod
 .control
 option klu
 
-tran 0.2n 2u 0 1n
+tran 0.2n 2u 0 2.5n
 meas tran idd_avg avg i(Vdd) from=1.5u to=2u
 meas tran iout_avg avg i(v.xlaser.vdrop) from=1.5u to=2u
 let idd_ma = -idd_avg * 1e3
