@@ -158,3 +158,9 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: the reference branch closes its loop through M2 and M21, whose gates VCN and VSW start at 0 V from the power-down clamps and are biased from VBN through PB. Until they rise nothing sinks the reference current, so IREF charges to VDD and the follower drives VBN high, and the units conduct as soon as VCN and VSW come up. The native follower lets VBN go higher than the lvt follower did (10.9 mA peak at tt).
 - Fix: none yet. It stays open on the pending list (bias-start-up).
 - Run: block deck sol_bias_startup at ss, and copies of it at tt and ff.
+
+## Comparator without a decision at slow process, cold, low resistors
+- Symptom: at ss, -20 C and 1.71 V with the resistors at their low corner (crossing slow_passives_low), the comparator deck read DEC high for 1 uA either way. It works at the three sign-off corners and the other crossings.
+- Cause: 500 uA in the 1.6 kOhm load puts CALA at 0.904 V. The input PMOS pair, its tail at VDD during the decide phase, gets 0.81 V of source-gate voltage and charges PA and PB by only 0.15 V in 50 ns, so the latch never regenerates. Calibration cannot run at this crossing.
+- Fix: none yet. An lvt input pair decides at that crossing but inverts its decision at ff, 85 C, 1.71 V, so it was not taken. The case stays open on the pending list (crossing-comparator).
+- Run: `make crossings`, then the comparator deck at that crossing with the pair's nodes saved.
