@@ -246,3 +246,52 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1200 0 0 {name=C17 model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 2600 1170 0 0 {name=l128 lab=VFILT}
 C {lab_pin.sym} 2600 1230 0 0 {name=l129 lab=VSS}
 T {W=30u L=30u  filters the cascode gate} 2635 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1500 0 0 {name=M24 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 220 1470 0 1 {name=l130 lab=IREF}
+C {lab_pin.sym} 220 1530 0 1 {name=l131 lab=X1}
+C {lab_pin.sym} 180 1500 0 0 {name=l132 lab=START}
+C {lab_pin.sym} 220 1500 0 1 {name=l133 lab=VSS}
+T {W=1u L=0.15u nf=1  start-up path from IREF into M1 while VSW is low, so VBN never runs ahead of VCN and VSW} 235 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1500 0 0 {name=M25 W=1 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 520 1470 0 1 {name=l134 lab=VDD}
+C {lab_pin.sym} 520 1530 0 1 {name=l135 lab=START}
+C {lab_pin.sym} 480 1500 0 0 {name=l136 lab=PB}
+C {lab_pin.sym} 520 1500 0 1 {name=l137 lab=VDD}
+T {W=1u L=1u nf=1  0.25 LSB pull-up on START, 1 LSB while boosted} 535 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=M26 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 820 1470 0 1 {name=l138 lab=START}
+C {lab_pin.sym} 820 1530 0 1 {name=l139 lab=SENSE}
+C {lab_pin.sym} 780 1500 0 0 {name=l140 lab=VSW}
+C {lab_pin.sym} 820 1500 0 1 {name=l141 lab=VSS}
+T {W=2.5u L=0.15u nf=1  half of M10, trips START as VSW reaches its 2 LSB level} 835 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1500 0 0 {name=M27 W=0.8 L=1.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1120 1470 0 1 {name=l142 lab=SENSE}
+C {lab_pin.sym} 1120 1530 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 1080 1500 0 0 {name=l144 lab=VSW}
+C {lab_pin.sym} 1120 1500 0 1 {name=l145 lab=VSS}
+T {W=0.8u L=1.1u nf=1  half of M11} 1135 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1500 0 0 {name=M28 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 1470 0 1 {name=l146 lab=VDD}
+C {lab_pin.sym} 1420 1530 0 1 {name=l147 lab=START}
+C {lab_pin.sym} 1380 1500 0 0 {name=l148 lab=EN}
+C {lab_pin.sym} 1420 1500 0 1 {name=l149 lab=VDD}
+T {W=1u L=0.15u nf=1  presets START high in power-down} 1435 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1500 0 0 {name=M29 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1720 1470 0 1 {name=l150 lab=PB}
+C {lab_pin.sym} 1720 1530 0 1 {name=l151 lab=BOOST}
+C {lab_pin.sym} 1680 1500 0 0 {name=l152 lab=START}
+C {lab_pin.sym} 1720 1500 0 1 {name=l153 lab=VSS}
+T {W=1u L=0.15u nf=1  boost switch} 1735 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=M30 W=24 L=1 nf=12 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2020 1470 0 1 {name=l154 lab=BOOST}
+C {lab_pin.sym} 2020 1530 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 1980 1500 0 0 {name=l156 lab=VBN}
+C {lab_pin.sym} 2020 1500 0 1 {name=l157 lab=VSS}
+T {W=24u L=1u nf=12  3 LSB more into PB during start-up, so VCN and VSW charge four times faster} 2035 1540 0 0 0.2 0.2 {}

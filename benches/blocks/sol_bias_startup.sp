@@ -79,11 +79,15 @@ let out_settle_us = (out_ready - 100.25n) * 1e6
 meas tran out_at_900n find i(v.xlaser.vdrop) at=1.0u
 let out_error_900n_lsb = (out_at_900n - out_end) / 31.25u
 let full_scale_ma = out_end * 1e3
+let out_peak_ma = out_peak * 1e3
+let out_overshoot_lsb = (out_peak - out_end) / 31.25u
 echo "vbn_settle_us = $&vbn_settle_us"
 echo "vcn_settle_us = $&vcn_settle_us"
 echo "vsw_settle_us = $&vsw_settle_us"
 echo "out_settle_us = $&out_settle_us"
 echo "out_error_900n_lsb = $&out_error_900n_lsb"
 echo "full_scale_ma = $&full_scale_ma"
+echo "out_peak_ma = $&out_peak_ma"
+echo "out_overshoot_lsb = $&out_overshoot_lsb"
 .endc
 .end
