@@ -274,13 +274,13 @@ C {lab_pin.sym} 1120 1530 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 1080 1500 0 0 {name=l144 lab=VSW}
 C {lab_pin.sym} 1120 1500 0 1 {name=l145 lab=VSS}
 T {W=0.8u L=1.1u nf=1  half of M11} 1135 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1500 0 0 {name=M28 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1500 0 0 {name=M28 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1420 1470 0 1 {name=l146 lab=VDD}
 C {lab_pin.sym} 1420 1530 0 1 {name=l147 lab=START}
-C {lab_pin.sym} 1380 1500 0 0 {name=l148 lab=EN}
+C {lab_pin.sym} 1380 1500 0 0 {name=l148 lab=VSW}
 C {lab_pin.sym} 1420 1500 0 1 {name=l149 lab=VDD}
-T {W=1u L=0.15u nf=1  presets START high in power-down} 1435 1540 0 0 0.2 0.2 {}
+T {W=0.42u L=1u nf=1  holds START at VDD until VSW passes about 0.8 V, long against leakage at ff 85 C} 1435 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 1500 0 0 {name=M29 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 1470 0 1 {name=l150 lab=PB}
