@@ -154,10 +154,11 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Run: bias_loop gives iref_v 1.173 V at ss (0.537 V below VDD), 1.058 V at tt and 0.930 V at ff (schematic bias, extracted stage). The 7.18 mA came from the block deck sol_bias_startup at ss with the earlier cell.
 
 ## Output overshoot at enable
-- Symptom: with code 255 already set, the laser current peaks at 18.0 mA (tt), 14.0 mA (ss) and 21.3 mA (ff) about 0.25 us after EN rises, against 7.92 mA at rest. IREF reaches VDD and VBN reaches 1.04 to 1.15 V against 0.73 to 0.80 V at rest. The ripple benches show the same at code 128 (8 to 11.5 mA near 0.65 us).
-- Cause: the reference branch closes its loop through M2 and M21, whose gates VCN and VSW start at 0 V from the power-down clamps and are biased from VBN through PB. Until they rise nothing sinks the reference current, so IREF charges to VDD and the follower drives VBN high, and the units conduct as soon as VCN and VSW come up. The native follower lets VBN go higher than the lvt follower did (10.9 mA peak at tt).
-- Fix: none yet. It stays open on the pending list (bias-start-up).
-- Run: block deck sol_bias_startup at ss, and copies of it at tt and ff.
+- Symptom: with code 255 already set, the laser current peaked at 17.9 mA (tt), 13.9 mA (ss) and 21.3 mA (ff) about 0.25 us after EN rose, against 7.92 mA at rest. IREF reached VDD and VBN reached 1.04 to 1.15 V against 0.73 to 0.80 V at rest. The ripple benches showed the same at code 128 (8 to 11.5 mA near 0.65 us).
+- Cause: the reference branch closes its loop through M2 and M21, whose gates VCN and VSW start at 0 V from the power-down clamps and are biased from VBN through PB. Until they rise nothing sinks the reference current, so IREF charges to VDD and the follower drives VBN high. The units conduct as soon as VCN and VSW come up, and VBN comes down only as fast as M5 discharges the array's gates.
+- Fix: a start-up path (M24, W=1 L=0.15) from IREF into M1's drain closes the VBN loop before VCN and VSW are up. Its gate START is held at VDD by M28 while VSW is low, and a half-size copy of the VSW replica (M26, M27) against a 0.25 LSB pull-up from PB (M25) pulls START low once VSW reaches its level. While START is high, M29 and M30 add 3 LSB into PB, so VCN and VSW charge four times faster. The peak is now 7.916 mA (tt), 7.934 mA (ss) and 7.912 mA (ff), and the output settles within a quarter LSB 0.46, 0.53 and 0.43 us after EN. The pull-up adds about 8 uA to the idle VDD current.
+- Attempts: a PMOS from IREF to X1 with its gate on VSW carried under 5 uA, because its n-well sits on VDD. An inverter on VSW driving M24 tripped near 0.8 V at ss, before M21 could carry the reference current, and the hand-over peaked at 8.9 mA. With START preset from EN, START coupled up to 2.09 V through M24 as IREF rose. A short-channel holder leaked 12 uA at ff 85 C, so M28 is W=0.42 L=1.
+- Run: block deck sol_bias_startup at ss and copies at tt and ff (schematic), before and after; bias_loop at tt, ss and ff; ripple_vdd at tt and 10 MHz; settle, codes and idd at tt.
 
 ## Comparator without a decision at slow process, cold, low resistors
 - Symptom: at ss, -20 C and 1.71 V with the resistors at their low corner (crossing slow_passives_low), the comparator deck read DEC high for 1 uA either way. It works at the three sign-off corners and the other crossings.
