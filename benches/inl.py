@@ -1,6 +1,7 @@
 """INL after calibration on transistors, with trims searched from the measured currents of this sample."""
 import argparse
 import math
+import re
 import sys
 
 from runspice import MeasureError, ROOT, dc_sources, environment, header_lines, solver_options, points, run
@@ -11,24 +12,51 @@ from waves import cli, column, read_table, report  # noqa: E402
 
 MSBS = 15
 REFERENCE = 15
+IDLE = -1
 INCLUDES = ["benches/lib/drive_dc.spice", "benches/lib/dac_dc.spice"]
-# Codes of the unit sweep, from full scale down
-UNIT_CODES = [16 * (MSBS - step) for step in range(MSBS)] + [15, 0]
+
+# Unit steps as (code, source on load A), from full scale down. The first MSB and the reference take
+# load A in turn at code 0, and the binary bits then come on one at a time up to code 15.
+UNIT_STEPS = ([(16 * (MSBS - step), IDLE) for step in range(MSBS)]
+              + [(0, IDLE), (0, 0), (0, IDLE), (0, REFERENCE), (0, IDLE), (1, IDLE), (3, IDLE), (7, IDLE), (15, IDLE)])
+MSB0_ON_A = UNIT_STEPS.index((0, 0))
+REFERENCE_ON_A = UNIT_STEPS.index((0, REFERENCE))
 
 
-def unit_sources():
-    """One sweep variable walks the codes 240, 224, ... 16, 15 and 0 with every trim at 8."""
-    step = "v(step)"
-    lines = ["* UNIT STEPS", "Vstep step 0 0",
-             f"Bcode code 0 V = {step} < {MSBS - 0.5} ? 16 * ({MSBS} - {step}) : ({step} < {MSBS + 0.5} ? 15 : 0)",
-             "Vsela selidxa 0 -1", "Vselb selidxb 0 -1"]
-    lines += [f"Vtc{index} tc{index} 0 8" for index in range(MSBS)]
+def sweep_order():
+    """Every code once, ordered so that each step turns exactly one source on or off. The binary
+    bits walk a Gray code inside each MSB level and walk it backwards in the next level."""
+    order = []
+    for level in range(MSBS + 1):
+        for index in range(16):
+            gray = index ^ (index >> 1)
+            order.append(16 * level + (gray ^ 8 if level % 2 else gray))
+    return order
+
+
+def lookup(name, node, values):
+    """A behavioural source that maps the sweep index on node step to values[index]."""
+    pairs = [f"{index}, {value}" for index, value in enumerate(values)]
+    lines = [f"B{name} {node} 0 V = pwl(v(step),"]
+    for start in range(0, len(pairs), 12):
+        tail = ")" if start + 12 >= len(pairs) else ","
+        lines.append("+ " + ", ".join(pairs[start:start + 12]) + tail)
     return lines
 
 
-def unit_currents(outputs):
-    """MSB currents at trim code 8 and the binary section's LSB from the laser current at UNIT_CODES."""
-    by_code = dict(zip(UNIT_CODES, outputs))
+def step_sources(codes, load_a):
+    """The sweep index and the logic stand-in's control inputs, all trims at 8 until altered."""
+    lines = ["* STEPPED CONTROLS", "Vstep step 0 0"]
+    lines += lookup("code", "code", codes)
+    lines += lookup("sela", "selidxa", load_a) if load_a else ["Vsela selidxa 0 -1"]
+    lines += ["Vselb selidxb 0 -1"] + [f"Vtc{index} tc{index} 0 8" for index in range(MSBS)]
+    return lines
+
+
+def unit_currents(table):
+    """MSB currents at trim code 8, the binary section's LSB, and load A's voltage at each step."""
+    outputs = column(table, "i_out")
+    by_code = {code: current for (code, load), current in zip(UNIT_STEPS, outputs) if load == IDLE}
     msbs = [by_code[16 * (msb + 1)] - by_code[16 * msb] for msb in range(MSBS)]
     lsb = (by_code[15] - by_code[0]) / 15
     return msbs, lsb
@@ -43,6 +71,14 @@ def search(msbs, reference, step):
         code = 8 + math.floor((reference - current) / step + 1e-9)
         trims.append(min(15, max(0, code)))
     return trims
+
+
+def iterations(output):
+    """Newton iterations of the run so far, from the last rusage line."""
+    counts = re.findall(r"^Total iterations\s*=\s*(\d+)", output, re.MULTILINE)
+    if not counts:
+        raise MeasureError("ngspice printed no iteration count")
+    return int(counts[-1])
 
 
 def temperature(value):
@@ -60,44 +96,52 @@ def main(argv=None):
     vhh = float(environment("SIGNOFF_VHH"))
     body = header_lines(INCLUDES) + dc_sources(vdd, vhh)
 
-    units_body = header_lines(INCLUDES) + dc_sources(vdd, vhh, controls=False) + unit_sources()
+    units_body = header_lines(INCLUDES) + dc_sources(vdd, vhh, controls=False)
+    units_body += step_sources([code for code, _ in UNIT_STEPS], [load for _, load in UNIT_STEPS])
     control = solver_options() + temperature(args.search_temp)
-    control += [f"dc Vstep 0 {len(UNIT_CODES) - 1} 1", "let i_out = i(v.xlaser.vdrop)", "set wr_singlescale",
-                "set wr_vecnames", "wrdata units.txt i_out"]
-    control += [f"alter Vstep dc = {len(UNIT_CODES) - 1}", "alter Vsela dc = 0", "op", "let va = v(xdac.xcore.cala)", "let vd = v(vdd)",
-                "echo \"msb0_on_a $&va $&vd\"", "alter Vsela dc = 15", "op", "let va = v(xdac.xcore.cala)",
-                "let vd = v(vdd)", "echo \"reference_on_a $&va $&vd\""]
+    control += [f"dc Vstep 0 {len(UNIT_STEPS) - 1} 1", "rusage totiter", "let i_out = i(v.xlaser.vdrop)",
+                "let va = v(xdac.xcore.cala)", "let vd = v(vdd)", "set wr_singlescale", "set wr_vecnames",
+                "wrdata units.txt i_out va vd"]
     output = run("units", "inl: unit currents at trim code 8 and the reference against the first MSB", units_body,
                  control)
     table = read_table(f"{environment('SIGNOFF_DIR')}/units.txt")
-    if [round(value) for value in column(table, "v-sweep")] != list(range(len(UNIT_CODES))):
+    if [round(value) for value in column(table, "v-sweep")] != list(range(len(UNIT_STEPS))):
         raise MeasureError("the unit sweep did not cover every step")
-    msbs, unit_lsb = unit_currents(column(table, "i_out"))
-    msb0_on_a = points(output, "msb0_on_a", 1, 2)[0]
-    reference_on_a = points(output, "reference_on_a", 1, 2)[0]
-    reference = msbs[0] * (msb0_on_a[1] - reference_on_a[0]) / (msb0_on_a[1] - msb0_on_a[0])
+    msbs, unit_lsb = unit_currents(table)
+    loads, supplies = column(table, "va"), column(table, "vd")
+    msb0_on_a = loads[MSB0_ON_A]
+    reference_on_a = loads[REFERENCE_ON_A]
+    supply = supplies[MSB0_ON_A]
+    reference = msbs[0] * (supply - reference_on_a) / (supply - msb0_on_a)
     trims = search(msbs, reference, unit_lsb / 4)
     print("# trims " + " ".join(str(trim) for trim in trims))
     report("reference_lsb", reference / unit_lsb)
+    report("units_iterations", iterations(output))
 
     # The sweep is its own ngspice run of the same netlist, so it repeats the unit sweep's first
-    # operating point as a check that the mismatch draw is the same.
+    # MSB on load A as an operating point of its own, a check that the mismatch draw is the same.
+    order = sweep_order()
+    body = header_lines(INCLUDES) + dc_sources(vdd, vhh, controls=False) + step_sources(order, None)
     sweep = solver_options() + temperature(args.search_temp)
     sweep += ["alter Vsela dc = 0", "op", "let va = v(xdac.xcore.cala)", "let vd = v(vdd)",
               "echo \"repeat $&va $&vd\""]
     sweep += temperature(args.sweep_temp)
     sweep += ["alter Vsela dc = -1"] + [f"alter Vtc{msb} dc = {trim}" for msb, trim in enumerate(trims)]
-    sweep += ["dc Vcode 255 0 -1", "let i_out = i(v.xlaser.vdrop)", "set wr_singlescale", "set wr_vecnames",
-              "wrdata sweep.txt i_out"]
+    sweep += [f"dc Vstep 0 {len(order) - 1} 1", "rusage totiter", "let i_out = i(v.xlaser.vdrop)",
+              "set wr_singlescale", "set wr_vecnames", "wrdata sweep.txt i_out"]
     output = run("sweep", "inl: DC sweep of every code with the searched trims", body, sweep)
+    report("sweep_iterations", iterations(output))
 
-    difference = abs(points(output, "repeat", 1, 2)[0][0] - msb0_on_a[0])
+    difference = abs(points(output, "repeat", 1, 2)[0][0] - msb0_on_a)
     report("draw_repeat_uv", difference * 1e6)
     if difference > 50e-6:
         raise MeasureError(f"the mismatch draw did not repeat between runs: load A differs by {difference:g} V")
 
     table = read_table(f"{environment('SIGNOFF_DIR')}/sweep.txt")
-    rows = sorted(zip((round(value) for value in column(table, "v-sweep")), column(table, "i_out")))
+    indices = [round(value) for value in column(table, "v-sweep")]
+    if indices != list(range(len(order))):
+        raise MeasureError("the sweep did not cover every step")
+    rows = sorted(zip(order, column(table, "i_out")))
     codes = [code for code, _ in rows]
     currents = [current for _, current in rows]
     if codes != list(range(256)):
