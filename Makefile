@@ -5,7 +5,7 @@ CONFIG := signoff/soltrack.toml
 PYTHON ?= python3
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all setup netlists layout layout-png typical check pytest crossings blocks clean
+.PHONY: all setup netlists layout layout-png typical check pytest crossings comparator-offset inl-samples blocks clean
 
 all: netlists cosim
 
@@ -73,6 +73,31 @@ crossings: setup
 	    done ) & \
 	done; wait
 	$(PYTHON) scripts/crossings_table.py build/crossings/*.log | tee build/crossings/table.md
+
+# COMPARATOR OFFSET
+# Thirty mismatch samples of sol_cmp at each corner, outside CI, and the reference unit's
+# centring offset sized from them.
+comparator-offset: netlists
+	@mkdir -p build/offset
+	@for corner in tt ss ff; do \
+	  signoff sim benches/offset/offset.toml comparator_offset --corner $$corner --samples 30 -j 2 \
+	    --out build/offset/$$corner > build/offset/$$corner.log 2>&1; \
+	done
+	$(PYTHON) scripts/reference_offset.py 'build/offset/*/spec/comparator_offset/*/run.log' \
+	  | tee build/offset/reference_offset.txt
+
+# INL SAMPLES
+# inl on eight mismatch samples at each corner, outside CI, with every figure in one table.
+INL_CORNERS := tt ss ff
+
+inl-samples: setup
+	@mkdir -p build/inl_samples
+	@for corner in $(INL_CORNERS); do \
+	  signoff sim $(CONFIG) inl --corner $$corner --samples 8 -j 2 \
+	    --out build/inl_samples/$$corner > build/inl_samples/$$corner.log 2>&1; \
+	done
+	$(PYTHON) scripts/inl_samples_table.py $(addprefix build/inl_samples/,$(INL_CORNERS)) \
+	  | tee build/inl_samples/table.md
 
 # BLOCK DECKS
 # Development decks of single blocks, run from the project root with signoff's start-up settings.
