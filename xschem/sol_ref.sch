@@ -13,13 +13,17 @@ C {ipin.sym} -200 150 0 0 {name=p6 lab=G_CALA}
 C {ipin.sym} -200 180 0 0 {name=p7 lab=G_CALB}
 C {ipin.sym} -200 210 0 0 {name=p8 lab=G_DUMP}
 C {iopin.sym} -200 240 0 0 {name=p9 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=128 L=1 nf=64 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=128.64 L=1 nf=64 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=X}
 C {lab_pin.sym} 220 30 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} 180 0 0 0 {name=l3 lab=VBN}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
-T {W=128u L=1u nf=64  16 LSB, 128 um2 to match the binary section} 235 40 0 0 0.2 0.2 {}
+T {W=128.64u L=1u nf=64  16 LSB plus 0.08 LSB, 2.01 um fingers against the binary section's 2 um.
+The search leaves each MSB 0 to 0.25 LSB low, by 0.125 LSB on average at zero comparator offset
+and by 0 at half a trim step. The comparator's 0.1 LSB sigma covers both, so 0.0625 LSB centres
+the common residue. Of the two finger widths on the 5 nm grid around it, 0.08 LSB
+leaves the smaller largest residue (make comparator-offset).} 235 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 W=256 L=0.5 nf=32 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=Y}
