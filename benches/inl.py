@@ -44,6 +44,14 @@ def lookup(name, node, values):
     return lines
 
 
+def warm_start():
+    """An event-driven instance tied to VDD, so that each DC point starts from the one before.
+    Under the HSPICE compatibility mode of signoff's start-up file, ngspice solves every point of
+    a purely analog DC sweep from scratch, about 400 Newton iterations a point here. With an
+    event-driven instance present it warm-starts each point, and this one never changes state."""
+    return ["* WARM START", "Awarm [vdd] [warm] warm", ".model warm adc_bridge(in_low=0.5 in_high=1.0)"]
+
+
 def step_sources(codes, load_a):
     """The sweep index and the logic stand-in's control inputs, all trims at 8 until altered."""
     lines = ["* STEPPED CONTROLS", "Vstep step 0 0"]
@@ -94,10 +102,9 @@ def main(argv=None):
 
     vdd = float(environment("SIGNOFF_VDD"))
     vhh = float(environment("SIGNOFF_VHH"))
-    body = header_lines(INCLUDES) + dc_sources(vdd, vhh)
 
     units_body = header_lines(INCLUDES) + dc_sources(vdd, vhh, controls=False)
-    units_body += step_sources([code for code, _ in UNIT_STEPS], [load for _, load in UNIT_STEPS])
+    units_body += step_sources([code for code, _ in UNIT_STEPS], [load for _, load in UNIT_STEPS]) + warm_start()
     control = solver_options() + temperature(args.search_temp)
     control += [f"dc Vstep 0 {len(UNIT_STEPS) - 1} 1", "rusage totiter", "let i_out = i(v.xlaser.vdrop)",
                 "let va = v(xdac.xcore.cala)", "let vd = v(vdd)", "set wr_singlescale", "set wr_vecnames",
@@ -121,7 +128,7 @@ def main(argv=None):
     # The sweep is its own ngspice run of the same netlist, so it repeats the unit sweep's first
     # MSB on load A as an operating point of its own, a check that the mismatch draw is the same.
     order = sweep_order()
-    body = header_lines(INCLUDES) + dc_sources(vdd, vhh, controls=False) + step_sources(order, None)
+    body = header_lines(INCLUDES) + dc_sources(vdd, vhh, controls=False) + step_sources(order, None) + warm_start()
     sweep = solver_options() + temperature(args.search_temp)
     sweep += ["alter Vsela dc = 0", "op", "let va = v(xdac.xcore.cala)", "let vd = v(vdd)",
               "echo \"repeat $&va $&vd\""]
