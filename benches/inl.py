@@ -89,6 +89,12 @@ def iterations(output):
     return int(counts[-1])
 
 
+def options():
+    """KLU, and no direct Newton attempt before gmin stepping: where a warm-started point fails
+    (an 8 LSB or MSB source switching), a direct attempt from scratch fails as well."""
+    return solver_options() + ["option noopiter"]
+
+
 def temperature(value):
     """Control lines that move the run to another temperature; none keeps the corner's own."""
     return [] if value is None else [f"option temp={value}"]
@@ -105,7 +111,7 @@ def main(argv=None):
 
     units_body = header_lines(INCLUDES) + dc_sources(vdd, vhh, controls=False)
     units_body += step_sources([code for code, _ in UNIT_STEPS], [load for _, load in UNIT_STEPS]) + warm_start()
-    control = solver_options() + temperature(args.search_temp)
+    control = options() + temperature(args.search_temp)
     control += [f"dc Vstep 0 {len(UNIT_STEPS) - 1} 1", "rusage totiter", "let i_out = i(v.xlaser.vdrop)",
                 "let va = v(xdac.xcore.cala)", "let vd = v(vdd)", "set wr_singlescale", "set wr_vecnames",
                 "wrdata units.txt i_out va vd"]
@@ -129,7 +135,7 @@ def main(argv=None):
     # MSB on load A as an operating point of its own, a check that the mismatch draw is the same.
     order = sweep_order()
     body = header_lines(INCLUDES) + dc_sources(vdd, vhh, controls=False) + step_sources(order, None) + warm_start()
-    sweep = solver_options() + temperature(args.search_temp)
+    sweep = options() + temperature(args.search_temp)
     sweep += ["alter Vsela dc = 0", "op", "let va = v(xdac.xcore.cala)", "let vd = v(vdd)",
               "echo \"repeat $&va $&vd\""]
     sweep += temperature(args.sweep_temp)
