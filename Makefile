@@ -94,7 +94,8 @@ inl-samples: setup
 	@mkdir -p build/inl_samples
 	@for corner in $(INL_CORNERS); do \
 	  signoff sim $(CONFIG) inl --corner $$corner --samples 8 -j 2 \
-	    --out build/inl_samples/$$corner > build/inl_samples/$$corner.log 2>&1; \
+	    --out build/inl_samples/$$corner > build/inl_samples/$$corner.log 2>&1 \
+	    || echo "signoff sim inl at $$corner exited non-zero; the table shows each sample"; \
 	done
 	$(PYTHON) scripts/inl_samples_table.py $(addprefix build/inl_samples/,$(INL_CORNERS)) \
 	  | tee build/inl_samples/table.md
