@@ -1,7 +1,7 @@
 """Both searches of the first MSB on transistors, against the best code from a DC run of the same sample."""
 import sys
 
-from runspice import MeasureError, ROOT, dc_sources, environment, header_lines, solver_options, points, run
+from runspice import MeasureError, ROOT, dc_sources, environment, header_lines, solver_options, points, run, warm_start
 
 sys.path.insert(0, str(ROOT / "benches" / "measure"))
 from waves import cli, column, interpolate, read_table, report  # noqa: E402
@@ -118,7 +118,7 @@ def main():
     control += [f"alter Vtc0 dc = {stored}", "op"] + probe + [echo.format(tag="load")]
     control += ["alter Vsela dc = -1", "alter Vcode dc = 16", "op"] + probe + [echo.format(tag="sum")]
     output = run("dc", "cal_tr: the first MSB against the reference on one load, DC", header_lines(DC_INCLUDES)
-                 + dc_sources(vdd, vhh), control)
+                 + dc_sources(vdd, vhh) + warm_start(), control)
 
     repeat = points(output, "repeat", 1, 5)[0]
     drift = max(abs(repeat[0] - expected[0]), abs(repeat[1] - expected[1]))

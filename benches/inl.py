@@ -4,7 +4,7 @@ import math
 import re
 import sys
 
-from runspice import MeasureError, ROOT, dc_sources, environment, header_lines, solver_options, points, run
+from runspice import MeasureError, ROOT, dc_sources, environment, header_lines, solver_options, points, run, warm_start
 
 sys.path.insert(0, str(ROOT / "benches" / "measure"))
 import linearity  # noqa: E402
@@ -42,14 +42,6 @@ def lookup(name, node, values):
         tail = ")" if start + 12 >= len(pairs) else ","
         lines.append("+ " + ", ".join(pairs[start:start + 12]) + tail)
     return lines
-
-
-def warm_start():
-    """An event-driven instance tied to VDD, so that each DC point starts from the one before.
-    Under the HSPICE compatibility mode of signoff's start-up file, ngspice solves every point of
-    a purely analog DC sweep from scratch, about 400 Newton iterations a point here. With an
-    event-driven instance present it warm-starts each point, and this one never changes state."""
-    return ["* WARM START", "Awarm [vdd] [warm] warm", ".model warm adc_bridge(in_low=0.5 in_high=1.0)"]
 
 
 def step_sources(codes, load_a):

@@ -33,6 +33,14 @@ def header_lines(extra_includes):
     return lines
 
 
+def warm_start():
+    """An event-driven instance tied to VDD, so that each DC point starts from the one before.
+    Under the HSPICE compatibility mode of signoff's start-up file, ngspice solves every point of
+    a purely analog DC sweep from scratch, about 400 Newton iterations a point here. With an
+    event-driven instance present it warm-starts each point, and this one never changes state."""
+    return ["* WARM START", "Awarm [vdd] [warm] warm", ".model warm adc_bridge(in_low=0.5 in_high=1.0)"]
+
+
 def run(name, title, body, control):
     """Write NAME.sp in the run folder, run ngspice on it, return its output."""
     folder = pathlib.Path(environment("SIGNOFF_DIR"))

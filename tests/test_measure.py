@@ -289,7 +289,10 @@ def test_unit_currents_from_the_sweep():
     for index, current in enumerate(msbs):
         total += current
         outputs[16 * (index + 1)] = total
-    found, unit = inl.unit_currents([outputs[code] for code in inl.UNIT_CODES])
+    for code in (1, 3, 7):
+        outputs[code] = 2e-6 + code * 15.3 / 15 * LSB
+    table = {"i_out": [outputs[code] if load == inl.IDLE else 0.0 for code, load in inl.UNIT_STEPS]}
+    found, unit = inl.unit_currents(table)
     assert found == pytest.approx(msbs, rel=1e-9)
     assert unit == pytest.approx(15.3 / 15 * LSB, rel=1e-9)
 
