@@ -136,10 +136,11 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Run: `signoff sim signoff/soltrack.toml ripple_vdd --corner tt --at f_ripple=1e7`, before and after the fix.
 
 ## Whole-DAC DC points fall back to gmin stepping
-- Symptom: stress_sweep took 10.2 minutes at tt, and one DC sweep of 51 output points at code 255 took 16,545 Newton iterations, each point ending in dynamic gmin stepping. A DC sweep of a source that is connected to nothing behaves the same, so it is not the circuit's response to the swept value.
-- Cause: sol_bias's VBN loop. A deck of sol_bias alone with its reference current takes about 250 iterations a point. With sol_bias replaced by sources at its operating point, the whole DAC takes about 3. Raising itl2, tightening or loosening the tolerances, changing the pivoting and adding rshunt change nothing. Lengthening the loop switch XM21 from 0.15 to 0.18 um removes the gmin stepping, but so small a change should not matter to a loop, so we have not found the cause inside ngspice.
-- Fix: stress_sweep and compliance ramp OUT slowly in a transient (10 ms, at most 50 us a step) instead of sweeping it in DC. A time step needs two or three iterations. stress_sweep at tt takes 50 s and gives 1.5505 V against 1.555 V from the DC sweep. compliance takes 24 s and gives 0.01086 % against 0.0108 %.
-- Run: `signoff sim signoff/soltrack.toml stress_sweep --corner tt` and `compliance --corner tt`, before and after. The bisection used decks copied from those run folders.
+- Symptom: stress_sweep took 10.2 minutes at tt, and one DC sweep of 51 output points at code 255 took 16,545 Newton iterations, each point ending in dynamic gmin stepping. inl took 12 to 22 minutes a sample. A DC sweep of a source that is connected to nothing behaved the same, so six identical points cost six full operating points.
+- Cause: signoff's start-up file sets ngbehavior=hsa, and in that HSPICE compatibility mode ngspice solves every point of a purely analog DC sweep from scratch. A deck of sol_bias alone takes about 250 iterations a point this way. Raising itl2, changing the tolerances or the pivoting and adding rshunt changed nothing.
+- Fix: the DC decks of inl and cal_tr carry one idle adc_bridge tied to VDD. With an event-driven instance present ngspice starts each point from the one before, and this bridge never changes state. inl at tt went from 14.6 to 3.2 minutes a sample with the same INL (0.230636 LSB). stress_sweep and compliance ramp OUT slowly in a transient instead (10 ms, at most 50 us a step): stress_sweep at tt takes 50 s and gives 1.5505 V against 1.555 V from the DC sweep, compliance takes 24 s and gives 0.01086 % against 0.0108 %.
+- Still open: even warm-started, 20 to 56 of the 256 inl points fall back to about 400 iterations of gmin stepping where the 8 LSB source or an MSB switches, more at ss, so an ss sample takes 5 to 14 minutes. The cause needs both sol_bias and the stage and was not found.
+- Run: `signoff sim signoff/soltrack.toml stress_sweep --corner tt` and `compliance --corner tt` before and after, decks copied from those runs, and `make inl-samples`.
 
 ## VDD ripple through the VBN follower's drain
 - Symptom: once the ripple benches ran with the logic, 50 mV of VDD ripple at 10 MHz moved the mid-code current by 0.22 % of full scale at tt with the lvt follower and by 0.44 % with the native follower, against 0.1 %. VBN carried 0.38 and 0.83 mV of ripple, and the array's transconductance at mid code turns that into 16 and 35 uA.
@@ -165,3 +166,15 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: 500 uA in the 1.6 kOhm load puts CALA at 0.904 V. The input PMOS pair, its tail at VDD during the decide phase, gets 0.81 V of source-gate voltage and charges PA and PB by only 0.15 V in 50 ns, so the latch never regenerates. Calibration cannot run at this crossing.
 - Fix: none yet. An lvt input pair decides at that crossing but inverts its decision at ff, 85 C, 1.71 V, so it was not taken. The case stays open on the pending list (crossing-comparator).
 - Run: `make crossings`, then the comparator deck at that crossing with the pair's nodes saved.
+
+## Comparator offset above its budget
+- Symptom: the comparator's offset over 30 mismatch samples a corner is 0.096 to 0.107 LSB (1 sigma) against the plan's 5 mV (0.08 LSB), with a range of -0.21 to +0.26 LSB over all 90.
+- Cause: not analysed yet. The search range at 3 sigma is still inside -2 to +1.75 LSB, so calibration works.
+- Fix: none yet. The reference offset below is sized from the measured spread.
+- Run: benches/offset/comparator_offset.sp through benches/offset/offset.toml (`make comparator-offset`), 30 samples at tt, ss and ff.
+
+## Reference offset rounded to the grid
+- Symptom: the offset that minimises the largest common residue is 0.0625 LSB, but the reference fingers can only be 2.005 or 2.010 um on the 5 nm grid.
+- Cause: 0.0625 LSB falls between the two widths (+0.04 and +0.08 LSB).
+- Fix: 2.010 um fingers, a largest common residue of 0.080 LSB against 0.0625 at the ideal width and 0.125 without the offset. reference_lsb rose by 0.085 at tt and 0.090 at ss on the same sample, and inl_lsb fell from 0.2306 to 0.1591 (tt) and from 0.2445 to 0.1480 (ss).
+- Run: scripts/reference_offset.py on the comparator offset runs, then inl at tt and ss, sample 1.
