@@ -123,12 +123,18 @@ are folded into R10 to R12. The last column names the bench that now covers each
      - The search ends on the largest trim code at or below the reference, so every MSB sits 0 to
        0.25 LSB low, and the common part of that residue reaches the INL.
      - moderate
-     - REF_OFFSET_FIX
+     - The reference unit is 0.08 LSB larger than 16 LSB (2.01 um fingers), the grid step nearest
+       the 0.0625 LSB that minimises the largest common residue over the comparator's measured
+       offset spread (1 sigma 0.10 LSB). scripts/reference_offset.py gives the number.
      - inl prints reference_lsb. `make inl-samples` runs eight samples at each corner.
    * - R13
      - CI took 28.5 minutes (184 core-minutes), each inl sample 12 to 22 minutes.
      - moderate
-     - R13_FIX
+     - The DC decks of inl and cal_tr warm-start every point through an idle event-driven
+       instance, stress_sweep and compliance ramp OUT slowly in a transient, and codes, idd and the
+       1 MHz ripple runs take larger steps where they only average. The clean-clone CI of 187fc65
+       still took 29.4 minutes and 156 core-minutes, with an inl sample at ss at 14.5 minutes, so
+       the item stays open on the pending list.
      - The minutes table in the README, from the run folders of the clean-clone CI run.
    * - R14
      - stress_off stopped 0.9 us after VDD fell, while G3 and the G1 floor settle over microseconds.

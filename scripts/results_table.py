@@ -4,6 +4,9 @@ import json
 import pathlib
 import sys
 
+# Every transistor bench lists sol_stage, whose configuration entry gives its layout.
+VIEW = "schematic, stage extracted"
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
@@ -23,7 +26,7 @@ def main(argv=None):
     for item in items:
         text = item.get("text", "").split(";")[0].replace("|", "/")
         measured = "(at most" in text or "(at least" in text
-        view = ("RTL" if item["name"].startswith("logic") else "schematic") if measured else ""
+        view = ("RTL" if item["name"].startswith("logic") else VIEW) if measured else ""
         status = "met" if item.get("status") == "pass" else ("not met" if measured else "not measured")
         print(f"| {item['name']} | {text if measured else ''} | {view} | {status} |")
     for note in report["checks"]["spec"].get("notes", []):
