@@ -21,73 +21,166 @@ comparator's offset cancels.
  CLK           +--------------------------- DEC -------------------+
 ```
 
-The leaf cells are xschem schematics in xschem/, netlisted into spice/ by `make netlists`.
-spice/sol_array.spice and spice/soltrack.spice are hand-written levels above them; soltrack.spice
-holds sol_core (the analog part) and soltrack (sol_core with the logic attached through d_cosim).
+The leaf cells are xschem schematics in xschem/, netlisted into spice/ by `make netlists`. The
+stacked stage sol_stage is also drawn in Magic, and every whole-DAC bench simulates its extracted
+netlist. spice/sol_array.spice and spice/soltrack.spice are hand-written levels above them;
+soltrack.spice holds sol_core (the analog part) and soltrack (sol_core with the logic attached through d_cosim).
 The logic is SystemVerilog in rtl/, built into an ngspice d_cosim library with Verilator.
 
 ## Results
 
-The table comes from the CI run of commit 057a9b0 on a clean clone (`.ci/run`, 2026-12-22), made
-from its report by scripts/results_table.py. A worst figure is the worst over the three corners
-(tt 1.8 V 27 C, ss 1.71 V -20 C, ff 1.89 V 85 C) and, where a row has samples, over its mismatch
-samples. Logic rows come from the RTL.
+The table comes from the CI run of commit 187fc65 on a clean clone with an empty HOME (`.ci/run`,
+2026-12-23), made from its report by scripts/results_table.py. A worst figure is the worst over the
+three corners (tt 1.8 V 27 C, ss 1.71 V -20 C, ff 1.89 V 85 C) and, where a row has samples, over
+its mismatch samples. Every transistor figure comes from the schematic of the leaf cells with the
+extracted stage (sol_stage from Magic, capacitance only). Logic rows come from the RTL.
 
 | row | worst figure, where | view | status |
 |---|---|---|---|
-| inl | 0.456615 LSB (at most 0.5) at ff sample 2 | schematic | met |
+| inl | 0.249635 LSB (at most 0.5) at ss sample 1 | schematic, stage extracted | met |
 | model_agree |  |  | not measured |
-| compliance | 0.02216646 % (at most 0.5) at ff | schematic | met |
-| settle | 58.6 ns (at most 100) at ff | schematic | met |
-| stress_sweep | 1.60198 V (at most 1.98) at ss vhh=5.25 | schematic | met |
-| stress_step | 1.75329 V (at most 1.98) at ff vhh=5.25 | schematic | met |
-| stress_off | 1.83228 V (at most 1.98) at ss vhh=5.25 | schematic | met |
-| ripple_vdd | 0.000150965 % of full scale (at most 0.1) at ff f_ripple=10000000.0 | schematic | met |
-| idd | 0.304027 mA (at most 0.4) at tt | schematic | met |
-| codes | 0.0201916 LSB (at most 0.5) at ff | schematic | met |
-| cal_tr | 0 trim codes (at most 1) at tt sample 1 | schematic | met |
+| compliance | 0.02209094 % (at most 0.5) at ff | schematic, stage extracted | met |
+| settle | 54.159 ns (at most 100) at ff | schematic, stage extracted | met |
+| bias_stability | 63.0022 degrees (at least 45) at ff | schematic, stage extracted | met |
+| stress_sweep | 1.59606 V (at most 1.98) at ss vhh=5.25 | schematic, stage extracted | met |
+| stress_step | 1.72457 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
+| stress_off | 1.71025 V (at most 1.98) at ss vhh=5.25 | schematic, stage extracted | met |
+| ripple_vdd | 0.136105 % of full scale (at most 0.1) at ss f_ripple=10000000.0 | schematic, stage extracted | not met |
+| idd | 0.311575 mA (at most 0.4) at tt | schematic, stage extracted | met |
+| codes | 0.0196915 LSB (at most 0.5) at ff | schematic, stage extracted | met |
+| cal_tr | 0 trim codes (at most 1) at tt sample 1 | schematic, stage extracted | met |
 | cal_time |  |  | not measured |
 | logic_bench |  |  | not measured |
 | logic_reset | 0 (at most 0) at tt | RTL | met |
 | flow_route |  |  | not measured |
 | flow_setup |  |  | not measured |
 | flow_hold |  |  | not measured |
-| inl_xtemp | 0.345292 LSB (at most 0.5) at tt sample 2 | schematic | met |
-| stress_sweep_network | 1.89 V (at most 1.98) at ff vhh=5.25 | schematic | met |
-| stress_step_network | 1.89302 V (at most 1.98) at ff vhh=5.25 | schematic | met |
-| stress_off_network | 1.89236 V (at most 1.98) at ff vhh=5.25 | schematic | met |
-| ripple_vhh (stretch) | missed on the schematic: 0.163725 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
+| inl_xtemp | 0.234617 LSB (at most 0.5) at tt sample 1 | schematic, stage extracted | met |
+| stress_ramp | 1.72889 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
+| stress_ramp_network | 1.88988 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
+| stress_sweep_network | 1.89 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
+| stress_step_network | 1.8953 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
+| stress_off_network | 1.89002 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
+| ripple_vhh (stretch) | missed on the schematic: 0.211719 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
 | dnl_yield (stretch) | not measured: there is no [[bench]] named yield yet | | |
 
-Verdict of that run: OPEN.
 
-Every simulated figure comes from the schematic, because the stage is not drawn yet. Rows not met
-or not built are listed in signoff/pending with their reasons, together with the parts of the
-specification that do not exist yet (the stage layout, the Python model, the logic bench around the
-model, the OpenROAD flow, the datasheet and two of the four planted faults).
+The drawn stage's own configuration (signoff/sol_stage.toml) ended SIGNOFF PASS in the same run:
+DRC clean, LVS matched, stage_compliance 0.0156 % (at most 0.5) at ff on the extracted netlist, and
+its planted layout fault caught. The whole DAC ended SIGNOFF OPEN. Every failure is on
+signoff/pending, together with the parts of the specification that are not built yet (the Python
+model and its rows, the logic bench around the model, the OpenROAD flow, the datasheet, one planted
+fault and the drawing of six leaf schematics). All three planted faults of soltrack.toml were caught.
 
-Some points an integrator should know, from the same runs and from the block decks:
+The rows missed on transistors:
 
-- The IREF pin sits at 1.39 to 1.58 V (ff to ss), so the reference current source has as little as
-  0.13 V of headroom below VDD at the slow corner (sol_array_units and sol_bias block decks).
-- After EN rises, VBN overshoots to 1.3 to 1.5 V and VSW needs 0.5 to 0.7 us to settle (sol_bias
-  block decks). The benches apply their first code 1.0 us after reset.
-- A VHH ramp of 0.5 us with VDD at 0 V put 2.22 V across M1 in one run at tt. Slower ramps have
-  not been simulated.
-- The loop that drives VBN has 61 to 62 degrees of phase margin at the three corners (sol_bias_tt,
-  sol_bias_ss and sol_bias_ff, block decks that CI does not run).
+- ripple_vdd misses at ss and 10 MHz (0.136 % against 0.1 %). The replica feed of G1 in the stage
+  runs out of headroom at 1.71 V and passes about 9 mV of VDD ripple to G1 and SUM. It meets at tt
+  (0.055 %) and ff (0.045 %). The ripple figures of earlier runs were void, because the ripple
+  benches ran without the logic (doc/failures.md).
+- ripple_vhh, a stretch row, reads 0.212 % at ss and 10 MHz. The laser model's 1 pF pad alone
+  carries 0.079 % of full scale at that frequency.
+
+## Layout of the stage
+
+The stacked stage is drawn in Magic by layout/sol_stage.tcl (`make layout`, which writes
+build/layout/sol_stage.gds) with the kit's device generators. M1, M2 and M3 each sit in their own
+p-well with a tap ring tied to the device's source, inside one deep n-well whose ring is tied to VHH.
+The replica MREP has a p-well of its own. RUPPER and RLOWER are one interdigitated array with a
+dummy at each end, and the MIM capacitors of the tracking network lie over it. signoff/sol_stage.toml
+signs the stage off alone (DRC, LVS against spice/lvs/sol_stage.spice, and stage_compliance on the
+extracted netlist), and signoff/soltrack.toml simulates the extracted stage in every whole-DAC bench.
+
+![sol_stage layout](doc/sol_stage_layout.png)
+
+The plot is made by doc/layout_png.py (`make layout-png`).
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of the specification's
+ranges, outside CI (benches/crossings/crossings.toml; the corners' own VHH). The figures below come
+from the run of commit 014b3e1 (schematic cells, extracted stage), before the start-up circuit was
+added to sol_bias. scripts/crossings_table.py writes the full table into build/crossings/table.md.
+
+| crossing | comparator, DEC for +1 / -1 uA | compliance fs_dev_pct | stress_sweep vmax_v, network | codes err_lsb, full scale | bias_loop pm_deg, iref_v |
+|---|---|---|---|---|---|
+| ss, -20 C, 1.71 V, VHH 4.75 V | 1.71 / 0.00 V | 0.0098 % | 1.575 V, 1.71 V | 0.0125 LSB, 7.920 mA | 64.8, 1.180 V |
+| ff, 85 C, 1.71 V, VHH 4.75 V | 1.71 / 0.00 V | 0.0264 % | 1.403 V, 1.71 V | 0.0261 LSB, 7.889 mA | 64.8, 0.940 V |
+| ss, -20 C, 1.71 V, res and cap low | **1.71 / 1.71 V, no decision** | 0.0107 % | 1.572 V, 1.71 V | 0.0127 LSB, 7.921 mA | 63.2, 1.180 V |
+| ff, 85 C, 1.89 V, res and cap high, VHH 5.25 V | 1.89 / 0.00 V | 0.0207 % | 1.521 V, 1.89 V | 0.0200 LSB, 7.912 mA | 66.2, 0.936 V |
+
+The comparator makes no decision at the slow, cold crossing with low resistors. Its 1.6 kOhm loads
+put CALA at 0.904 V, and the input PMOS pair then has too little source-gate voltage to regenerate
+within the 50 ns decide phase, so calibration cannot run there. The case is listed in
+signoff/pending (crossing-comparator) and in doc/failures.md. Every other block works at every
+crossing.
+
+## INL over eight samples
+
+`make inl-samples` runs inl on eight mismatch samples at each corner, outside CI, and
+scripts/inl_samples_table.py writes every figure, misses too, into build/inl_samples/table.md. The
+run below was made on the state of commit 2922f58, which has the centred reference unit but the
+sol_bias of commit 156adbc (before the native follower's cascode and the start-up circuit). Every
+sample meets 0.5 LSB.
+
+| corner | sample | inl_lsb | dnl_lsb | reference_lsb | minutes |
+|---|---|---|---|---|---|
+| tt | 1 | 0.159 | 0.088 | 16.165 | 2.4 |
+| tt | 2 | 0.243 | 0.109 | 16.086 | 2.3 |
+| tt | 3 | 0.152 | 0.105 | 16.014 | 3.8 |
+| tt | 4 | 0.144 | 0.082 | 16.162 | 2.0 |
+| tt | 5 | 0.246 | 0.140 | 16.169 | 1.6 |
+| tt | 6 | 0.173 | 0.093 | 16.134 | 4.8 |
+| tt | 7 | 0.271 | 0.242 | 16.027 | 6.3 |
+| tt | 8 | 0.215 | 0.259 | 15.983 | 3.4 |
+| ss | 1 | 0.148 | 0.179 | 16.198 | 7.6 |
+| ss | 2 | 0.267 | 0.105 | 16.113 | 7.0 |
+| ss | 3 | 0.162 | 0.101 | 16.035 | 5.3 |
+| ss | 4 | 0.248 | 0.179 | 16.194 | 7.5 |
+| ss | 5 | 0.275 | 0.164 | 16.205 | 9.4 |
+| ss | 6 | 0.262 | 0.149 | 16.167 | 6.5 |
+| ss | 7 | 0.283 | 0.242 | 16.049 | 10.5 |
+| ss | 8 | 0.218 | 0.260 | 16.001 | 14.1 |
+| ff | 1 | 0.159 | 0.079 | 16.135 | 2.0 |
+| ff | 2 | 0.214 | 0.112 | 16.062 | 1.3 |
+| ff | 3 | 0.135 | 0.108 | 15.995 | 1.3 |
+| ff | 4 | 0.130 | 0.087 | 16.132 | 1.1 |
+| ff | 5 | 0.228 | 0.118 | 16.138 | 1.6 |
+| ff | 6 | 0.169 | 0.098 | 16.106 | 1.8 |
+| ff | 7 | 0.346 | 0.256 | 16.008 | 3.3 |
+| ff | 8 | 0.334 | 0.275 | 15.968 | 3.7 |
+
+The minutes are wall minutes with two runs at once on a shared machine. model_agree is not measured
+on any sample, because the model is not built yet.
+
+## Notes for an integrator
+
+- The IREF pin sits 0.53 V below VDD at ss (1.18 V), 0.74 V at tt and 0.95 V at ff (bias_loop in
+  the CI run of 187fc65). The benches feed IREF from a PMOS mirror on a quiet supply at VDD's DC
+  value, so the ripple rows leave out the supply rejection of the chip's own reference.
+- The loop that drives VBN has 63.0 to 66.2 degrees of phase margin at the three corners
+  (bias_stability, same run).
+- After EN rises with a code already set, the full-scale current settles within a quarter LSB in
+  0.43 to 0.53 us without overshoot (block deck sol_bias_startup at tt, ss and ff, schematic). The
+  benches apply their first code about 1 us after reset.
+- The stack stays within 1.98 V for VHH ramps of 1, 10 and 100 us with VDD at 0 V, for VDD rising
+  after VHH and for VHH falling with VDD on (stress_ramp, 1.73 V stack and 1.89 V network at ff).
 
 ## Running it
 
-The project needs the machine's chip tools on PATH: ngspice 45, xschem, Verilator, Icarus Verilog,
-the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command. signoff's last line
-is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the pending list.
+The project needs the machine's chip tools on PATH: ngspice 45, xschem, Magic, Netgen, Verilator,
+Icarus Verilog, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command.
+signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make typical` | sets up (netlists, d_cosim library, Python packages) and runs the whole DAC with its logic at the typical corner, printing its figures |
-| `make check` | sets up, runs the Python and RTL tests and `signoff run signoff/soltrack.toml` (which also compares the locked limits), then prints the open items |
+| `make typical` | sets up (netlists, d_cosim library, stage layout, Python packages) and runs the whole DAC with its logic at the typical corner, printing its figures |
+| `make check` | sets up, runs the Python and RTL tests, prints signoff/pending, then `signoff run signoff/sol_stage.toml` and `signoff run signoff/soltrack.toml`, whose verdict ends the output |
+| `make crossings` | the short benches at the crossings of the specification's ranges (table above) |
+| `make inl-samples` | inl on eight samples at each corner (table above) |
+| `make comparator-offset` | the comparator's offset over 30 samples at each corner, and the reference offset sized from it |
+| `make layout`, `make layout-png` | the stage's GDS in build/layout, and the plot in doc/ |
 
 `make check` is the test command, and CI (.ci/run) calls it after regenerating the netlists and
 checking them against the committed ones. `make blocks` runs the development decks of single
@@ -95,40 +188,49 @@ blocks in benches/blocks/, which CI does not run.
 
 ## Run time
 
-The minutes of each bench and corner in the same CI run, summed over samples and swept parameters,
-from its run folders by scripts/bench_minutes.py. The whole run took 34 minutes on 8 cores. Two
-figures miss the plan's budget of 100 core-minutes and 15 minutes for any one run: the total, and
-each inl sample, which takes up to 22 minutes because every DC point of its 256-code sweep needs
-about 100 Newton iterations.
+The minutes of each bench and corner in the CI run of 187fc65, summed over samples and swept
+parameters, from its run folders by scripts/bench_minutes.py. The whole `.ci/run` took 29.4 minutes
+on 8 cores and 156 core-minutes (user time), against the budget of 20 minutes and 100 core-minutes.
+Five single runs took longer than 8 minutes: inl at ss samples 1 and 2 (16.5 and 12.6 minutes),
+inl at tt sample 2 (11.8), inl at ff sample 1 (9.3) and inl_xtemp sample 1 (11.7). Both misses are listed in signoff/pending
+(ci-time).
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| cal_tr | 11.2 |  |  |
-| codes | 2.4 | 2.5 | 2.4 |
-| compliance | 3.5 | 4.7 | 3.6 |
-| idd | 1.2 |  |  |
-| inl | 28.1 | 43.7 | 23.2 |
-| inl_xtemp | 15.3 |  |  |
+| bias_loop | 0.7 | 0.6 | 0.5 |
+| cal_tr | 12.4 |  |  |
+| codes | 2.0 | 1.8 | 1.8 |
+| compliance | 0.3 | 0.3 | 0.2 |
+| idd | 0.9 |  |  |
+| inl | 18.7 | 29.1 | 14.1 |
+| inl_xtemp | 18.0 |  |  |
 | logic_reset | 0.0 |  |  |
-| ripple_vdd | 5.9 | 5.4 | 5.5 |
-| ripple_vhh | 4.6 | 4.8 | 4.7 |
-| settle | 1.8 | 1.9 | 2.0 |
-| stress_off | 1.4 | 1.4 | 1.3 |
-| stress_step | 2.2 | 2.1 | 2.1 |
-| stress_sweep | 7.4 | 7.3 | 8.9 |
+| ripple_vdd | 4.2 | 4.4 | 4.9 |
+| ripple_vhh | 4.2 | 3.9 | 4.2 |
+| settle | 2.1 | 2.2 | 1.9 |
+| stress_off | 1.4 | 1.5 | 1.5 |
+| stress_ramp | 1.3 | 1.3 | 1.1 |
+| stress_step | 1.9 | 1.9 | 1.9 |
+| stress_sweep | 0.6 | 0.6 | 0.6 |
+| fault stack_body_to_vss (stress_off) | 1.4 | 1.4 | 1.3 |
+| fault trim_bus_reversed (codes) | 1.5 | 1.5 | 1.4 |
 
-Total: 212 core-minutes.
+The benches total 149 core-minutes and the two faults that rerun benches 8 more. The stage's own
+configuration (extraction, DRC, LVS, stage_compliance at three corners and its layout fault) took
+under a minute. inl and inl_xtemp take 80 of the 149: 20 to 60 of the 256 warm-started DC points of
+each sweep still fall back to gmin stepping where a large source switches.
 
 ## Layout of the project
 
 | folder | holds |
 |---|---|
 | xschem/ | leaf schematics |
-| spice/ | netlisted leaves (generated, each says so in its first line), sol_array and soltrack |
+| spice/ | netlisted leaves (generated, each says so in its first line), the LVS netlist of the stage in lvs/, sol_array and soltrack |
+| layout/ | sol_stage.tcl, the Magic script that draws the stage |
 | rtl/ | sol_ctrl.sv, its d_cosim wrapper sol_cosim.sv, and rtl.mk |
-| benches/ | signoff decks, the command benches inl.py and cal_tr.py, bench libraries in lib/, block decks in blocks/ |
+| benches/ | signoff decks, the command benches inl.py, cal_tr.py and bias_loop.py, bench libraries in lib/, block decks in blocks/, the crossings and comparator offset configurations in crossings/ and offset/ |
 | benches/measure/ | measurement scripts (INL, settling, ripple deviation, largest terminal pair) |
-| signoff/ | soltrack.toml, the locked limits copy, pending |
-| tests/ | pytest tests of the measurement scripts (inputs in cases/), the RTL testbench and reset test in rtl/ |
-| doc/ | design review table, design failures |
-| scripts/ | the generators of the README's results and minutes tables, from a signoff run's folder |
+| signoff/ | soltrack.toml, sol_stage.toml, the locked limits copies, pending |
+| tests/ | pytest tests of the measurement scripts (inputs in cases/), planted faults in faults/, the RTL testbench and reset test in rtl/ |
+| doc/ | design review table, design failures, the layout plot and its script |
+| scripts/ | the generators of the README's tables and the reference offset |
