@@ -73,7 +73,7 @@ def main():
     # TRANSIENT CALIBRATION
     names = [f"v({CORE}.{node})" for node in SAVED[0]] + [f"v({LOGIC}.{node})" for node in SAVED[1]]
     aliases = [f"let {node} = {name}" for node, name in zip(SAVED[0] + SAVED[1], names)]
-    control = solver_options() + [f"tran 0.2n {STOP} 0 1n"] + aliases + ["set wr_singlescale", "set wr_vecnames",
+    control = solver_options() + [f"tran 0.2n {STOP} 0 2.5n"] + aliases + ["set wr_singlescale", "set wr_vecnames",
                                                      "wrdata calibration.txt " + " ".join(SAVED[0] + SAVED[1])]
     body = header_lines(TRANSIENT_INCLUDES) + transient_body(vdd, vhh)
     run("calibration", "cal_tr: calibration of the first MSB on transistors", body, control)
