@@ -36,8 +36,9 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 ## Stage currents lost to the junction model
 - Symptom: the full-scale current drifted 2.2% over OUT 1.2 to 4.6 V, and the three stacked devices carried currents about 170 uA apart. KCL over the supply currents missed by 0.42 mA.
 - Cause: the kit's p-well to deep n-well card has rs = 900e-12, about 1e-12 Ohm at areas in um2. ngspice 45 adds an internal node with a conductance near 1e12 S, and rounding at an anode near 4 V loses current in steps of 2^-14 A. It depends on the exact area (901 um2 was clean, 968 um2 was not).
-- Fix: every deck that holds the stage sets rs = 0 on its junction models with altermod before the first analysis. KCL then closes to the nanoampere.
+- Fix: every deck that held the schematic stage set rs = 0 on its junction models with altermod before the first analysis. KCL then closed to the nanoampere.
 - Run: sol_stage_dc, tt.
+- Since the stage is drawn, the workaround is no longer needed. Magic extracts no p-well to deep n-well or deep n-well to substrate device, only their area capacitance, so the extracted netlist has no junction card with that rs, and every altermod rs line was taken out of the signoff decks. stage_compliance on the extracted stage gives 0.0098 to 0.0156 % (`signoff run signoff/sol_stage.toml`), and compliance on the whole DAC 0.0109 % at tt.
 
 ## Reference left on after calibration
 - Symptom: the reference's driver had D tied low, so outside calibration the 16 LSB reference sat on its dump switch and drew 0.5 mA from VDD, more than the 0.4 mA that VDD may draw.
