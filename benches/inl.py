@@ -83,10 +83,8 @@ def iterations(output):
 
 def options():
     """KLU, and no direct Newton attempt before gmin stepping: where a warm-started point fails
-    (an 8 LSB or MSB source switching), a direct attempt from scratch fails as well. Steps of 100
-    in dynamic gmin stepping cut the sweep's iterations by about a third, and the point it ends on
-    is solved at the normal gmin and tolerances all the same."""
-    return solver_options() + ["option noopiter", "option gminfactor=100"]
+    (an 8 LSB or MSB source switching), a direct attempt from scratch fails as well."""
+    return solver_options() + ["option noopiter"]
 
 
 def temperature(value):
