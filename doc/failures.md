@@ -179,3 +179,9 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: 0.0625 LSB falls between the two widths (+0.04 and +0.08 LSB).
 - Fix: 2.010 um fingers, a largest common residue of 0.080 LSB against 0.0625 at the ideal width and 0.125 without the offset. reference_lsb rose by 0.085 at tt and 0.090 at ss on the same sample, and inl_lsb fell from 0.2306 to 0.1591 (tt) and from 0.2445 to 0.1480 (ss).
 - Run: scripts/reference_offset.py on the comparator offset runs, then inl at tt and ss, sample 1.
+
+## Larger gmin steps made inl slower
+- Symptom: with `option gminfactor=100` the inl sweeps of the clean-clone CI of 81034aa took 91k to 116k Newton iterations at ff sample 1, ss and tt sample 2, against 65k to 105k with the default steps in the run of 187fc65, and the whole CI did not get shorter.
+- Cause: the first 41 points of one tt sweep, on which the option was tried, took a third fewer iterations, but that did not hold over whole sweeps and other samples.
+- Fix: back to the default gmin steps. CI time stays open on the pending list.
+- Run: `.ci/run` on clean clones of 187fc65 and 81034aa.
