@@ -132,8 +132,8 @@ are folded into R10 to R12. The last column names the bench that now covers each
      - moderate
      - The DC decks of inl and cal_tr warm-start every point through an idle event-driven
        instance, stress_sweep and compliance ramp OUT slowly in a transient, and codes, idd and the
-       1 MHz ripple runs take larger steps where they only average. The clean-clone CI of 187fc65
-       still took 29.4 minutes and 156 core-minutes, with inl runs of up to 16.5 minutes, so
+       1 MHz ripple runs take larger steps where they only average. The clean-clone CI of 88e34c6
+       still took 28.6 minutes and 149 core-minutes, with inl runs of up to 16.0 minutes, so
        the item stays open on the pending list.
      - The minutes table in the README, from the run folders of the clean-clone CI run.
    * - R14

@@ -29,7 +29,7 @@ The logic is SystemVerilog in rtl/, built into an ngspice d_cosim library with V
 
 ## Results
 
-The table comes from the CI run of commit 187fc65 on a clean clone with an empty HOME (`.ci/run`,
+The table comes from the CI run of commit 88e34c6 on a clean clone with an empty HOME (`.ci/run`,
 2026-12-23), made from its report by scripts/results_table.py. A worst figure is the worst over the
 three corners (tt 1.8 V 27 C, ss 1.71 V -20 C, ff 1.89 V 85 C) and, where a row has samples, over
 its mismatch samples. Every transistor figure comes from the schematic of the leaf cells with the
@@ -156,9 +156,9 @@ on any sample, because the model is not built yet.
 ## Notes for an integrator
 
 - The IREF pin sits 0.53 V below VDD at ss (1.18 V), 0.74 V at tt and 0.95 V at ff (bias_loop in
-  the CI run of 187fc65). The benches feed IREF from a PMOS mirror on a quiet supply at VDD's DC
+  the CI run of 88e34c6). The benches feed IREF from a PMOS mirror on a quiet supply at VDD's DC
   value, so the ripple rows leave out the supply rejection of the chip's own reference.
-- The loop that drives VBN has 63.0 to 66.2 degrees of phase margin at the three corners
+- The loop that drives VBN has 63.0 to 66.0 degrees of phase margin at the three corners
   (bias_stability, same run).
 - After EN rises with a code already set, the full-scale current settles within a quarter LSB in
   0.43 to 0.53 us without overshoot (block deck sol_bias_startup at tt, ss and ff, schematic). The
@@ -188,36 +188,36 @@ blocks in benches/blocks/, which CI does not run.
 
 ## Run time
 
-The minutes of each bench and corner in the CI run of 187fc65, summed over samples and swept
-parameters, from its run folders by scripts/bench_minutes.py. The whole `.ci/run` took 29.4 minutes
-on 8 cores and 156 core-minutes (user time), against the budget of 20 minutes and 100 core-minutes.
-Five single runs took longer than 8 minutes: inl at ss samples 1 and 2 (16.5 and 12.6 minutes),
-inl at tt sample 2 (11.8), inl at ff sample 1 (9.3) and inl_xtemp sample 1 (11.7). Both misses are listed in signoff/pending
+The minutes of each bench and corner in the CI run of 88e34c6, summed over samples and swept
+parameters, from its run folders by scripts/bench_minutes.py. The whole `.ci/run` took 28.6 minutes
+on 8 cores and 149 core-minutes (user time), against the budget of 20 minutes and 100 core-minutes.
+Five single runs took longer than 8 minutes: inl at ss samples 1 and 2 (16.0 and 12.8 minutes),
+inl at tt sample 2 (11.3), inl at ff sample 1 (9.5) and inl_xtemp sample 1 (10.8). Both misses are listed in signoff/pending
 (ci-time).
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| bias_loop | 0.7 | 0.6 | 0.5 |
-| cal_tr | 12.4 |  |  |
-| codes | 2.0 | 1.8 | 1.8 |
-| compliance | 0.3 | 0.3 | 0.2 |
-| idd | 0.9 |  |  |
-| inl | 18.7 | 29.1 | 14.1 |
-| inl_xtemp | 18.0 |  |  |
+| bias_loop | 0.7 | 0.7 | 0.5 |
+| cal_tr | 8.3 |  |  |
+| codes | 1.7 | 1.6 | 1.7 |
+| compliance | 0.2 | 0.2 | 0.2 |
+| idd | 0.8 |  |  |
+| inl | 17.8 | 28.8 | 13.9 |
+| inl_xtemp | 16.9 |  |  |
 | logic_reset | 0.0 |  |  |
-| ripple_vdd | 4.2 | 4.4 | 4.9 |
-| ripple_vhh | 4.2 | 3.9 | 4.2 |
-| settle | 2.1 | 2.2 | 1.9 |
-| stress_off | 1.4 | 1.5 | 1.5 |
-| stress_ramp | 1.3 | 1.3 | 1.1 |
-| stress_step | 1.9 | 1.9 | 1.9 |
+| ripple_vdd | 4.4 | 4.2 | 4.3 |
+| ripple_vhh | 4.5 | 4.2 | 4.3 |
+| settle | 2.2 | 2.1 | 2.1 |
+| stress_off | 1.5 | 1.5 | 1.6 |
+| stress_ramp | 1.1 | 1.2 | 1.1 |
+| stress_step | 2.0 | 2.0 | 1.8 |
 | stress_sweep | 0.6 | 0.6 | 0.6 |
 | fault stack_body_to_vss (stress_off) | 1.4 | 1.4 | 1.3 |
-| fault trim_bus_reversed (codes) | 1.5 | 1.5 | 1.4 |
+| fault trim_bus_reversed (codes) | 1.5 | 1.4 | 1.4 |
 
-The benches total 149 core-minutes and the two faults that rerun benches 8 more. The stage's own
+The benches total 142 core-minutes and the two faults that rerun benches 8 more. The stage's own
 configuration (extraction, DRC, LVS, stage_compliance at three corners and its layout fault) took
-under a minute. inl and inl_xtemp take 80 of the 149: 20 to 60 of the 256 warm-started DC points of
+under a minute. inl and inl_xtemp take 77 of the 142: 20 to 60 of the 256 warm-started DC points of
 each sweep still fall back to gmin stepping where a large source switches.
 
 ## Layout of the project
