@@ -7,7 +7,7 @@ import re
 import subprocess
 import sys
 
-from runspice import MeasureError, ROOT, environment
+from runspice import MeasureError, ROOT, environment, reported_failure
 
 sys.path.insert(0, str(ROOT / "benches" / "measure"))
 import ripple  # noqa: E402
@@ -41,14 +41,13 @@ def deck_text(template, amplitude, frequency):
 
 
 def checked_log(folder, result):
-    """ngspice exits 0 when a d_cosim library fails to load, so its messages are read too."""
     text = result.stdout + result.stderr
     (folder / "run.log").write_text(text)
     if result.returncode != 0 or not (folder / "ripple.txt").exists():
         raise MeasureError(f"ngspice failed in {folder} (exit {result.returncode}); see its run.log")
-    for line in text.splitlines():
-        if re.search(r"\berror\b|failed to load", line, re.IGNORECASE) and "error(s)" not in line.lower():
-            raise MeasureError(f"ngspice reported a failure in {folder}: {line.strip()}")
+    failure = reported_failure(text)
+    if failure:
+        raise MeasureError(f"ngspice reported a failure in {folder}: {failure}")
 
 
 def main(argv=None):

@@ -50,10 +50,19 @@ def run(name, title, body, control):
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {deck} (exit {result.returncode}); see {name}.log")
-    for line in (result.stdout + result.stderr).splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "error(s)" not in line.lower():
-            raise MeasureError(f"ngspice reported an error in {name}: {line.strip()}")
+    failure = reported_failure(result.stdout + result.stderr)
+    if failure:
+        raise MeasureError(f"ngspice reported a failure in {name}: {failure}")
     return result.stdout
+
+
+def reported_failure(log):
+    """The first error or load message of an ngspice log. ngspice exits 0 when a d_cosim library
+    fails to load, so its messages are read too."""
+    for line in log.splitlines():
+        if re.search(r"\berror\b|failed to load", line, re.IGNORECASE) and "error(s)" not in line.lower():
+            return line.strip()
+    return None
 
 
 def points(output, tag, count, width):
