@@ -82,9 +82,17 @@ def iterations(output):
 
 
 def options():
-    """KLU, and no direct Newton attempt before gmin stepping: where a warm-started point fails
-    (an 8 LSB or MSB source switching), a direct attempt from scratch fails as well."""
-    return solver_options() + ["option noopiter"]
+    """KLU; no direct Newton attempt before gmin stepping, because where a warm-started point fails
+    a direct attempt from scratch fails as well; and 10 GOhm from every node to ground.
+
+    Without the shunt, Newton from the previous code failed at 148 of the 256 points of an ss sweep,
+    each then taking about 600 iterations of gmin stepping. Shunting the nodes of each block in turn
+    traced it to the gates of the calibration switches (G_CALA, G_CALB of sol_drv): their pull-down
+    runs through the make-before-break interlock, so while Newton moves the output and dump gates of
+    a changing bit those gates lose their path to VSS within the iteration. With the shunt, 22 points
+    fall back and the ss sweep takes 140 s instead of 677 s; the INL of every code moved by at most
+    0.0003 LSB and no current by more than 0.16 uA (ss sample 1, same deck with and without)."""
+    return solver_options() + ["option noopiter", "option rshunt=1e10"]
 
 
 def temperature(value):

@@ -54,7 +54,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("deck", help="ripple deck that writes ripple.txt with the laser current i_out")
     parser.add_argument("--amplitude", type=float, required=True, help="ripple amplitude in V")
-    parser.add_argument("--start", type=float, default=0.8e-6, help="start of the ripple in s")
+    parser.add_argument("--start", type=float, default=1.5e-6, help="start of the ripple in s, as in the decks")
     args = parser.parse_args(argv)
 
     frequency = float(environment("SIGNOFF_F_RIPPLE"))

@@ -295,3 +295,11 @@ C {lab_pin.sym} 2020 1530 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 1980 1500 0 0 {name=l156 lab=VBN}
 C {lab_pin.sym} 2020 1500 0 1 {name=l157 lab=VSS}
 T {W=24u L=1u nf=12  3 LSB more into PB during start-up, so VCN and VSW charge four times faster} 2035 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1800 0 0 {name=C18 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 1770 0 0 {name=l158 lab=PB}
+C {lab_pin.sym} 200 1830 0 0 {name=l159 lab=VDD}
+T {W=30u L=30u  top plate on PB, so the PMOS mirror gates follow VDD ripple: at 10 MHz their currents into VCN and VSW then stay put} 235 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1800 0 0 {name=C19 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 1770 0 0 {name=l160 lab=PB}
+C {lab_pin.sym} 500 1830 0 0 {name=l161 lab=VDD}
+T {W=30u L=30u  second half of the PB to VDD capacitance (3.6 pF in all)} 535 1840 0 0 0.2 0.2 {}

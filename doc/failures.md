@@ -140,13 +140,13 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Symptom: stress_sweep took 10.2 minutes at tt, and one DC sweep of 51 output points at code 255 took 16,545 Newton iterations, each point ending in dynamic gmin stepping. inl took 12 to 22 minutes a sample. A DC sweep of a source that is connected to nothing behaved the same, so six identical points cost six full operating points.
 - Cause: signoff's start-up file sets ngbehavior=hsa, and in that HSPICE compatibility mode ngspice solves every point of a purely analog DC sweep from scratch. A deck of sol_bias alone takes about 250 iterations a point this way. Raising itl2, changing the tolerances or the pivoting and adding rshunt changed nothing.
 - Fix: the DC decks of inl and cal_tr carry one idle adc_bridge tied to VDD. With an event-driven instance present ngspice starts each point from the one before, and this bridge never changes state. inl at tt went from 14.6 to 3.2 minutes a sample with the same INL (0.230636 LSB). stress_sweep and compliance ramp OUT slowly in a transient instead (10 ms, at most 50 us a step): stress_sweep at tt takes 50 s and gives 1.5505 V against 1.555 V from the DC sweep, compliance takes 24 s and gives 0.01086 % against 0.0108 %.
-- Still open: even warm-started, 20 to 56 of the 256 inl points fall back to about 400 iterations of gmin stepping where the 8 LSB source or an MSB switches, more at ss, so an ss sample takes 5 to 14 minutes. The cause needs both sol_bias and the stage and was not found.
+- Left after this fix: even warm-started, 20 to 148 of the 256 inl points fell back to about 400 iterations of gmin stepping, so an ss sample took 5 to 14 minutes; the cause is in the note "Warm-started inl points fall back at the calibration switch gates" below. (rshunt changed nothing here only because every point then started from scratch.)
 - Run: `signoff sim signoff/soltrack.toml stress_sweep --corner tt` and `compliance --corner tt` before and after, decks copied from those runs, and `make inl-samples`.
 
 ## VDD ripple through the VBN follower's drain
 - Symptom: once the ripple benches ran with the logic, 50 mV of VDD ripple at 10 MHz moved the mid-code current by 0.22 % of full scale at tt with the lvt follower and by 0.44 % with the native follower, against 0.1 %. VBN carried 0.38 and 0.83 mV of ripple, and the array's transconductance at mid code turns that into 16 and 35 uA.
 - Cause: the follower that drives VBN had its drain on VDD, and at 10 MHz the VBN loop has no gain left to reject what the drain couples through the follower's finite gm ro. A larger capacitor on IREF (4 and 8 times) did not help.
-- Fix: a native cascode (W=80 L=0.9) between the power-down switch and the follower's drain, its gate on VDD through about 200 kOhm and 3.6 pF. VBN ripple falls to 0.12 mV and the deviation to 0.055 % at tt and 0.045 % at ff. At ss it is 0.136 %, now set by G1, whose replica feed runs out of headroom at 1.71 V and passes 8.8 mV of ripple to G1 and SUM (SUM's capacitance then carries about 11 uA).
+- Fix: a native cascode (W=80 L=0.9) between the power-down switch and the follower's drain, its gate on VDD through about 200 kOhm and 3.6 pF. VBN ripple falls to 0.12 mV and the deviation to 0.055 % at tt and 0.045 % at ff. At ss it was 0.136 %. This note first put that on G1's replica feed, which runs out of headroom at 1.71 V and passes 8.8 mV of ripple to G1 and SUM; the note "VDD ripple at ss through the PMOS mirror gate PB" below shows that this path is not what moves the output, and mends the one that does.
 - Run: `signoff sim signoff/soltrack.toml ripple_vdd --corner tt` and `--corner ss,ff`, and decks copied from those runs with the bias nodes saved.
 
 ## IREF pin too close to VDD
@@ -185,3 +185,15 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: the first 41 points of one tt sweep, on which the option was tried, took a third fewer iterations, but that did not hold over whole sweeps and other samples.
 - Fix: back to the default gmin steps. CI time stays open on the pending list.
 - Run: `.ci/run` on clean clones of 187fc65 and 81034aa.
+
+## Warm-started inl points fall back at the calibration switch gates
+- Symptom: in the clean-clone CI of 0d6e288 the inl sweeps took 27k to 105k Newton iterations, and 36 to 183 of the 256 warm-started points of a sweep ended in dynamic gmin stepping; inl at ss sample 1 took 11.3 minutes for its sweep. Splitting each code change into eight linear steps of the changing bit (2,048 points) still gave 176 fallbacks, raising itl2 to 400 kept every fallback and tripled the iterations, repeating each code at a second point gave no fallback on the repeats, and abstol 1e-10 with vntol 1e-5 changed nothing. So a point fails on the new code however small the change, and not on a poor predictor or a tolerance.
+- Cause: traced by adding 10 GOhm from the nodes of one cell type at a time to its VSS on the first 32 points at ss sample 1 (22 fallbacks without): sol_stage, sol_bias, sol_cmp, sol_msb, sol_lsb and sol_ref left 19 to 22, sol_drv 7, and within sol_drv the G_CALA and G_CALB outputs alone 8. Those gates of the calibration switches are pulled down through the make-before-break interlock (MN13 with MN13a or MN13b), which conducts only while the output or dump gate of the same source is high. While Newton moves the output and dump gates of a changing bit, the calibration gates of that source lose their path to VSS within the iteration, and the iteration does not settle.
+- Fix: inl runs with `option rshunt=1e10` (10 GOhm from every node to ground). At ss sample 1 the sweep fell from 677 to 140 s (105k to 18.5k iterations, 148 to 22 fallbacks); the INL of every code moved by at most 0.0003 LSB, inl_lsb from 0.249635 to 0.249400, and no current by more than 0.16 uA, comparing the same deck with and without the shunt. The interlock stays as it is in the circuit: it is what keeps each source's current flowing through every transition.
+- Run: the sweep deck of inl at ss sample 1 from the clean-clone CI of 0d6e288, copied, with its points traced through ngspice's shared library; then `signoff sim signoff/soltrack.toml inl --corner ss` (3.3 minutes for both samples, inl_lsb 0.2494 and 0.0865).
+
+## VDD ripple at ss through the PMOS mirror gate PB
+- Symptom: 50 mV of VDD ripple at 10 MHz moved the mid-code current by 0.136 % of full scale at ss (CI of 0d6e288), against 0.1 %. The earlier note put this on G1's replica feed; a deck copied from that run disproves it: making MPASS four times as resistive halved the ripple on G1 and SUM (11.5 to 5.1 mV peak to peak) and left the output deviation at 10.6 uA.
+- Cause: the same deck with the bias nodes saved shows VCN carrying 5.9 mV and VSW 4.5 mV peak to peak. VCN sets the drains X of the units through their cascodes, and at ss, -20 C, 1.71 V those drains sit at 0.198 V, just inside saturation, so X's ripple (4.9 mV) moves every conducting unit's current. VCN and VSW are fed by PMOS mirrors (M7, M8) whose gate PB had its capacitance to VSS only, so at 10 MHz PB did not follow VDD and the mirrors' source-gate voltage carried the ripple.
+- Fix: 3.6 pF of MIM capacitance from PB to VDD (C18, C19 in sol_bias). With the ripple started after the output settles, the deviation at ss and 10 MHz is 0.140 % without them, 0.103 % with 1.8 pF, 0.072 % with 3.6 pF and 0.045 % with 7.2 pF; 3.6 pF was taken because it delays the turn-on by about 0.1 us where 7.2 pF delayed it by 0.2 us. The ripple benches now start the ripple at 1.5 us instead of 0.8 us, because with the capacitors the output is still 14 uA from its final value at 0.8 us and within 0.1 uA at 1.5 us.
+- Run: the ripple_vdd decks of ss at 10 MHz from the clean-clone CI of 0d6e288, copied, with the stage's and sol_bias's nodes saved, each variant edited into the copied cells; then `signoff sim signoff/soltrack.toml ripple_vdd --corner ss` (0.0367 % at 1 MHz, 0.0722 % at 10 MHz), and codes, settle, ripple_vhh and bias_loop at ss and cal_tr and idd at tt with the same figures as before or within their rows.
