@@ -132,9 +132,11 @@ are folded into R10 to R12. The last column names the bench that now covers each
      - moderate
      - The DC decks of inl and cal_tr warm-start every point through an idle event-driven
        instance, stress_sweep and compliance ramp OUT slowly in a transient, and codes, idd and the
-       1 MHz ripple runs take larger steps where they only average. The clean-clone CI of 88e34c6
-       still took 28.6 minutes and 149 core-minutes, with inl runs of up to 16.0 minutes, so
-       the item stays open on the pending list.
+       1 MHz ripple runs take larger steps where they only average. That still left most inl
+       points in gmin stepping, because the gates of the calibration switches lose their path to
+       VSS inside a Newton iteration; inl now shunts every node with 10 GOhm, which moves no code's
+       INL by more than 0.0003 LSB. The clean-clone CI of 5eb1eb4 took 18.0 minutes and 97.9
+       core-minutes of user time, its longest run 6.9 minutes.
      - The minutes table in the README, from the run folders of the clean-clone CI run.
    * - R14
      - stress_off stopped 0.9 us after VDD fell, while G3 and the G1 floor settle over microseconds.

@@ -29,7 +29,7 @@ The logic is SystemVerilog in rtl/, built into an ngspice d_cosim library with V
 
 ## Results
 
-The table comes from the CI run of commit 88e34c6 on a clean clone with an empty HOME (`.ci/run`,
+The table comes from the CI run of commit 5eb1eb4 on a clean clone with an empty HOME (`.ci/run`,
 2026-12-23), made from its report by scripts/results_table.py. A worst figure is the worst over the
 three corners (tt 1.8 V 27 C, ss 1.71 V -20 C, ff 1.89 V 85 C) and, where a row has samples, over
 its mismatch samples. Every transistor figure comes from the schematic of the leaf cells with the
@@ -37,17 +37,17 @@ extracted stage (sol_stage from Magic, capacitance only). Logic rows come from t
 
 | row | worst figure, where | view | status |
 |---|---|---|---|
-| inl | 0.249635 LSB (at most 0.5) at ss sample 1 | schematic, stage extracted | met |
+| inl | 0.271135 LSB (at most 0.5) at ss sample 2 | schematic, stage extracted | met |
 | model_agree |  |  | not measured |
 | compliance | 0.02209094 % (at most 0.5) at ff | schematic, stage extracted | met |
-| settle | 54.159 ns (at most 100) at ff | schematic, stage extracted | met |
-| bias_stability | 63.0022 degrees (at least 45) at ff | schematic, stage extracted | met |
+| settle | 55.0566 ns (at most 100) at ff | schematic, stage extracted | met |
+| bias_stability | 64.1483 degrees (at least 45) at ff | schematic, stage extracted | met |
 | stress_sweep | 1.59606 V (at most 1.98) at ss vhh=5.25 | schematic, stage extracted | met |
-| stress_step | 1.72457 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
-| stress_off | 1.71025 V (at most 1.98) at ss vhh=5.25 | schematic, stage extracted | met |
-| ripple_vdd | 0.136105 % of full scale (at most 0.1) at ss f_ripple=10000000.0 | schematic, stage extracted | not met |
+| stress_step | 1.7251 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
+| stress_off | 1.71036 V (at most 1.98) at ss vhh=5.25 | schematic, stage extracted | met |
+| ripple_vdd | 0.0722213 % of full scale (at most 0.1) at ss f_ripple=10000000.0 | schematic, stage extracted | met |
 | idd | 0.311575 mA (at most 0.4) at tt | schematic, stage extracted | met |
-| codes | 0.0196915 LSB (at most 0.5) at ff | schematic, stage extracted | met |
+| codes | 0.0193679 LSB (at most 0.5) at ff | schematic, stage extracted | met |
 | cal_tr | 0 trim codes (at most 1) at tt sample 1 | schematic, stage extracted | met |
 | cal_time |  |  | not measured |
 | logic_bench |  |  | not measured |
@@ -55,13 +55,13 @@ extracted stage (sol_stage from Magic, capacitance only). Logic rows come from t
 | flow_route |  |  | not measured |
 | flow_setup |  |  | not measured |
 | flow_hold |  |  | not measured |
-| inl_xtemp | 0.234617 LSB (at most 0.5) at tt sample 1 | schematic, stage extracted | met |
+| inl_xtemp | 0.242611 LSB (at most 0.5) at tt sample 2 | schematic, stage extracted | met |
 | stress_ramp | 1.72889 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
 | stress_ramp_network | 1.88988 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
 | stress_sweep_network | 1.89 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
-| stress_step_network | 1.8953 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
+| stress_step_network | 1.89531 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
 | stress_off_network | 1.89002 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
-| ripple_vhh (stretch) | missed on the schematic: 0.211719 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
+| ripple_vhh (stretch) | missed on the schematic: 0.20641 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
 | dnl_yield (stretch) | not measured: there is no [[bench]] named yield yet | | |
 
 
@@ -72,14 +72,12 @@ signoff/pending, together with the parts of the specification that are not built
 model and its rows, the logic bench around the model, the OpenROAD flow, the datasheet, one planted
 fault and the drawing of six leaf schematics). All three planted faults of soltrack.toml were caught.
 
-The rows missed on transistors:
+Every transistor row is met at every corner. ripple_vdd reads 0.072 % at ss and 10 MHz (0.031 % at
+tt, 0.030 % at ff), since PB in sol_bias is decoupled to VDD; it read 0.136 % at ss before
+(doc/failures.md). The one row missed on transistors is a stretch row:
 
-- ripple_vdd misses at ss and 10 MHz (0.136 % against 0.1 %). The replica feed of G1 in the stage
-  runs out of headroom at 1.71 V and passes about 9 mV of VDD ripple to G1 and SUM. It meets at tt
-  (0.055 %) and ff (0.045 %). The ripple figures of earlier runs were void, because the ripple
-  benches ran without the logic (doc/failures.md).
-- ripple_vhh, a stretch row, reads 0.212 % at ss and 10 MHz. The laser model's 1 pF pad alone
-  carries 0.079 % of full scale at that frequency.
+- ripple_vhh reads 0.206 % at ss and 10 MHz (0.196 % at tt, 0.189 % at ff). The laser model's 1 pF
+  pad alone carries 0.079 % of full scale at that frequency.
 
 ## Layout of the stage
 
@@ -156,12 +154,13 @@ on any sample, because the model is not built yet.
 ## Notes for an integrator
 
 - The IREF pin sits 0.53 V below VDD at ss (1.18 V), 0.74 V at tt and 0.95 V at ff (bias_loop in
-  the CI run of 88e34c6). The benches feed IREF from a PMOS mirror on a quiet supply at VDD's DC
+  the CI run of 5eb1eb4). The benches feed IREF from a PMOS mirror on a quiet supply at VDD's DC
   value, so the ripple rows leave out the supply rejection of the chip's own reference.
-- The loop that drives VBN has 63.0 to 66.0 degrees of phase margin at the three corners
+- The loop that drives VBN has 64.1 to 67.1 degrees of phase margin at the three corners
   (bias_stability, same run).
 - After EN rises with a code already set, the full-scale current settles within a quarter LSB in
-  0.43 to 0.53 us without overshoot (block deck sol_bias_startup at tt, ss and ff, schematic). The
+  0.49 to 0.58 us, peaking at most 5 uA above its final value (block deck sol_bias_startup at ss
+  and copies at tt and ff, schematic with the stage's LVS netlist, run on commit 5eb1eb4). The
   benches apply their first code about 1 us after reset.
 - The stack stays within 1.98 V for VHH ramps of 1, 10 and 100 us with VDD at 0 V, for VDD rising
   after VHH and for VHH falling with VDD on (stress_ramp, 1.73 V stack and 1.89 V network at ff).
@@ -188,37 +187,39 @@ blocks in benches/blocks/, which CI does not run.
 
 ## Run time
 
-The minutes of each bench and corner in the CI run of 88e34c6, summed over samples and swept
-parameters, from its run folders by scripts/bench_minutes.py. The whole `.ci/run` took 28.6 minutes
-on 8 cores and 149 core-minutes (user time), against the budget of 20 minutes and 100 core-minutes.
-Five single runs took longer than 8 minutes: inl at ss samples 1 and 2 (16.0 and 12.8 minutes),
-inl at tt sample 2 (11.3), inl at ff sample 1 (9.5) and inl_xtemp sample 1 (10.8). Both misses are listed in signoff/pending
-(ci-time).
+The minutes of each bench and corner in the CI run of 5eb1eb4, summed over samples and swept
+parameters, from its run folders by scripts/bench_minutes.py. The whole `.ci/run` took 18.0 minutes
+on 8 cores and 97.9 core-minutes of user time (2.5 more of system time), against the budget of 20
+minutes and 100 core-minutes. The longest single run was inl at ff sample 1 with 6.9 minutes,
+against 8. The run before the inl fix (88e34c6) took 28.6 minutes and 149 core-minutes.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| bias_loop | 0.7 | 0.7 | 0.5 |
-| cal_tr | 8.3 |  |  |
-| codes | 1.7 | 1.6 | 1.7 |
+| bias_loop | 0.6 | 0.6 | 0.4 |
+| cal_tr | 6.5 |  |  |
+| codes | 1.3 | 1.3 | 1.3 |
 | compliance | 0.2 | 0.2 | 0.2 |
-| idd | 0.8 |  |  |
-| inl | 17.8 | 28.8 | 13.9 |
-| inl_xtemp | 16.9 |  |  |
+| idd | 0.6 |  |  |
+| inl | 7.5 | 6.7 | 12.4 |
+| inl_xtemp | 9.6 |  |  |
 | logic_reset | 0.0 |  |  |
-| ripple_vdd | 4.4 | 4.2 | 4.3 |
-| ripple_vhh | 4.5 | 4.2 | 4.3 |
-| settle | 2.2 | 2.1 | 2.1 |
-| stress_off | 1.5 | 1.5 | 1.6 |
-| stress_ramp | 1.1 | 1.2 | 1.1 |
-| stress_step | 2.0 | 2.0 | 1.8 |
-| stress_sweep | 0.6 | 0.6 | 0.6 |
-| fault stack_body_to_vss (stress_off) | 1.4 | 1.4 | 1.3 |
-| fault trim_bus_reversed (codes) | 1.5 | 1.4 | 1.4 |
+| ripple_vdd | 3.8 | 3.9 | 4.0 |
+| ripple_vhh | 4.2 | 4.0 | 4.3 |
+| settle | 1.8 | 1.8 | 1.9 |
+| stress_off | 1.2 | 1.3 | 1.2 |
+| stress_ramp | 0.9 | 1.1 | 0.9 |
+| stress_step | 1.6 | 1.6 | 1.7 |
+| stress_sweep | 0.5 | 0.6 | 0.5 |
+| fault stack_body_to_vss (stress_off) | 1.1 | 1.2 | 1.1 |
+| fault trim_bus_reversed (codes) | 1.1 | 1.2 | 1.1 |
 
-The benches total 142 core-minutes and the two faults that rerun benches 8 more. The stage's own
+The benches total 92 core-minutes and the two faults that rerun benches 7 more. The stage's own
 configuration (extraction, DRC, LVS, stage_compliance at three corners and its layout fault) took
-under a minute. inl and inl_xtemp take 77 of the 142: 20 to 60 of the 256 warm-started DC points of
-each sweep still fall back to gmin stepping where a large source switches.
+under a minute. inl and inl_xtemp take 36 of the 92, down from 77, since inl shunts every node with
+10 GOhm: without it the gates of the calibration switches lose their path to VSS inside a Newton
+iteration, and most warm-started DC points fell back to gmin stepping (doc/failures.md). The sweeps at
+85 C still fall back at 69 to 115 of 256 points (ff, and inl_xtemp, which sweeps at 85 C), against
+21 to 43 at ss and tt, so they take longest.
 
 ## Layout of the project
 
