@@ -195,5 +195,5 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 ## VDD ripple at ss through the PMOS mirror gate PB
 - Symptom: 50 mV of VDD ripple at 10 MHz moved the mid-code current by 0.136 % of full scale at ss (CI of 0d6e288), against 0.1 %. The earlier note put this on G1's replica feed; a deck copied from that run disproves it: making MPASS four times as resistive halved the ripple on G1 and SUM (11.5 to 5.1 mV peak to peak) and left the output deviation at 10.6 uA.
 - Cause: the same deck with the bias nodes saved shows VCN carrying 5.9 mV and VSW 4.5 mV peak to peak. VCN sets the drains X of the units through their cascodes, and at ss, -20 C, 1.71 V those drains sit at 0.198 V, just inside saturation, so X's ripple (4.9 mV) moves every conducting unit's current. VCN and VSW are fed by PMOS mirrors (M7, M8) whose gate PB had its capacitance to VSS only, so at 10 MHz PB did not follow VDD and the mirrors' source-gate voltage carried the ripple.
-- Fix: 3.6 pF of MIM capacitance from PB to VDD (C18, C19 in sol_bias). With the ripple started after the output settles, the deviation at ss and 10 MHz is 0.140 % without them, 0.103 % with 1.8 pF, 0.072 % with 3.6 pF and 0.045 % with 7.2 pF; 3.6 pF was taken because it delays the turn-on by about 0.1 us where 7.2 pF delayed it by 0.2 us. The ripple benches now start the ripple at 1.5 us instead of 0.8 us, because with the capacitors the output is still 14 uA from its final value at 0.8 us and within 0.1 uA at 1.5 us.
+- Fix: 3.6 pF of MIM capacitance from PB to VDD (C18, C19 in sol_bias). With the ripple started after the output settles, the deviation at ss and 10 MHz is 0.140 % without them, 0.103 % with 1.8 pF, 0.072 % with 3.6 pF and 0.045 % with 7.2 pF; 3.6 pF was taken: it meets the row with a quarter to spare at half the area of 7.2 pF, and delays the turn-on by less (the full-scale start-up deck settles within a quarter LSB 0.49 to 0.58 us after EN, against 0.43 to 0.53 us before). The ripple benches now start the ripple at 1.5 us instead of 0.8 us, because with the capacitors the output is still up to 14 uA from its final value between 0.8 and 0.9 us, and within 0.1 uA at 1.5 us.
 - Run: the ripple_vdd decks of ss at 10 MHz from the clean-clone CI of 0d6e288, copied, with the stage's and sol_bias's nodes saved, each variant edited into the copied cells; then `signoff sim signoff/soltrack.toml ripple_vdd --corner ss` (0.0367 % at 1 MHz, 0.0722 % at 10 MHz), and codes, settle, ripple_vhh and bias_loop at ss and cal_tr and idd at tt with the same figures as before or within their rows; the clean-clone CI of 5eb1eb4 gives 0.031 % at tt and 0.030 % at ff.
