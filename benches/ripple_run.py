@@ -30,14 +30,15 @@ def inlined(line):
     return text.replace("$ROOT", str(ROOT)).splitlines()
 
 
-def deck_text(template, amplitude, frequency):
+def deck_text(template, amplitude, frequency, start):
     lines = template.read_text().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise MeasureError(f"{template} does not end with .end")
     body = [f".include {environment('SIGNOFF_HEADER')}", f".include {environment('SIGNOFF_NETLIST')}"]
     for line in lines[1:-1]:
         body += inlined(line)
-    return "\n".join([lines[0]] + body + [f".param ripple={amplitude}", f".param f_ripple={frequency}", ".end", ""])
+    parameters = [f".param ripple={amplitude}", f".param f_ripple={frequency}", f".param t_ripple={start}"]
+    return "\n".join([lines[0]] + body + parameters + [".end", ""])
 
 
 def checked_log(folder, result):
@@ -54,7 +55,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("deck", help="ripple deck that writes ripple.txt with the laser current i_out")
     parser.add_argument("--amplitude", type=float, required=True, help="ripple amplitude in V")
-    parser.add_argument("--start", type=float, default=1.5e-6, help="start of the ripple in s, as in the decks")
+    parser.add_argument("--start", type=float, default=1.5e-6, help="start of the ripple in s, given to the deck as t_ripple")
     args = parser.parse_args(argv)
 
     frequency = float(environment("SIGNOFF_F_RIPPLE"))
@@ -63,7 +64,7 @@ def main(argv=None):
     for name, amplitude in (("quiet", 0.0), ("rippled", args.amplitude)):
         folder = pathlib.Path(environment("SIGNOFF_DIR")) / name
         folder.mkdir(exist_ok=True)
-        (folder / "run.sp").write_text(deck_text(template, amplitude, frequency))
+        (folder / "run.sp").write_text(deck_text(template, amplitude, frequency, args.start))
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
         checked_log(folder, result)
         tables[name] = folder / "ripple.txt"

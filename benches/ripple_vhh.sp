@@ -6,9 +6,10 @@ ripple_vhh: mid-code laser current under a 100 mV sine on VHH (ripple_run.py als
 .include $ROOT/benches/lib/dac_tr.spice
 .include $ROOT/benches/lib/reference.spice
 .param ripple=0.1 f_ripple=1e6
-* The ripple starts at 1.5 us, when the output has settled to within 0.1 uA of its final value
-* (the DAC turns on near 0.8 us at ss); ripple_run.py compares three periods from there.
-.csparam tstop={1.5u + 3 / f_ripple + 20n}
+* The ripple starts at t_ripple, which ripple_run.py sets (1.5 us, when the output has settled to
+* within 0.1 uA of its final value; the DAC turns on near 0.8 us at ss), and is compared over
+* three periods from there.
+.csparam tstop={t_ripple + 3 / f_ripple + 20n}
 * Largest step: 100 points a ripple period, and 2.5 ns at 1 MHz, where 1 ns gave the same deviation.
 .csparam tmax={min(2.5n, 0.01 / f_ripple)}
 .save i(v.xlaser.vdrop)
@@ -16,7 +17,7 @@ ripple_vhh: mid-code laser current under a 100 mV sine on VHH (ripple_run.py als
 * SUPPLIES
 Vdd vdd_s 0 {vdd}
 Rdd vdd_s vdd 0.1
-Vhh vhh_s 0 dc {vhh} sin({vhh} {ripple} {f_ripple} 1.5u 0)
+Vhh vhh_s 0 dc {vhh} sin({vhh} {ripple} {f_ripple} {t_ripple} 0)
 Rhh vhh_s vhh 0.1
 
 * REFERENCE CURRENT
