@@ -1,13 +1,18 @@
-"""INL after calibration on transistors, with trims searched from the measured currents of this sample."""
+"""INL after calibration on transistors, with the trims that the model's searches give for this sample."""
 import argparse
-import math
+import os
 import re
 import sys
+
+import numpy as np
 
 from runspice import MeasureError, ROOT, dc_sources, environment, header_lines, solver_options, points, run, warm_start
 
 sys.path.insert(0, str(ROOT / "benches" / "measure"))
+sys.path.insert(0, str(ROOT))
 import linearity  # noqa: E402
+from model import Parameters, Sample, endpoint_inl  # noqa: E402
+from model.characterise import comparator_noise, comparator_offsets  # noqa: E402
 from waves import cli, column, read_table, report  # noqa: E402
 
 MSBS = 15
@@ -15,12 +20,17 @@ REFERENCE = 15
 IDLE = -1
 INCLUDES = ["benches/lib/drive_dc.spice", "benches/lib/dac_dc.spice"]
 
-# Unit steps as (code, source on load A), from full scale down. The first MSB and the reference take
-# load A in turn at code 0, and the binary bits then come on one at a time up to code 15.
-UNIT_STEPS = ([(16 * (MSBS - step), IDLE) for step in range(MSBS)]
-              + [(0, IDLE), (0, 0), (0, IDLE), (0, REFERENCE), (0, IDLE), (1, IDLE), (3, IDLE), (7, IDLE), (15, IDLE)])
-MSB0_ON_A = UNIT_STEPS.index((0, 0))
-REFERENCE_ON_A = UNIT_STEPS.index((0, REFERENCE))
+# Unit steps as (code, source on load A, trim code of the first MSB), from full scale down. The first
+# MSB and the reference take load A in turn at code 0, the binary bits then come on one at a time up
+# to code 15, and last the first MSB alone steps through each of its trim sources.
+MID = 8
+UNIT_STEPS = ([(16 * (MSBS - step), IDLE, MID) for step in range(MSBS)]
+              + [(0, IDLE, MID), (0, 0, MID), (0, IDLE, MID), (0, REFERENCE, MID), (0, IDLE, MID), (1, IDLE, MID),
+                 (3, IDLE, MID), (7, IDLE, MID), (15, IDLE, MID)]
+              + [(16, IDLE, trim) for trim in (0, 1, 2, 4)])
+MSB0_ON_A = UNIT_STEPS.index((0, 0, MID))
+REFERENCE_ON_A = UNIT_STEPS.index((0, REFERENCE, MID))
+TRIM_STEPS = [UNIT_STEPS.index((16, IDLE, trim)) for trim in (0, 1, 2, 4)]
 
 
 def sweep_order():
@@ -44,33 +54,38 @@ def lookup(name, node, values):
     return lines
 
 
-def step_sources(codes, load_a):
+def step_sources(codes, load_a, first_trims=None):
     """The sweep index and the logic stand-in's control inputs, all trims at 8 until altered."""
     lines = ["* STEPPED CONTROLS", "Vstep step 0 0"]
     lines += lookup("code", "code", codes)
     lines += lookup("sela", "selidxa", load_a) if load_a else ["Vsela selidxa 0 -1"]
-    lines += ["Vselb selidxb 0 -1"] + [f"Vtc{index} tc{index} 0 8" for index in range(MSBS)]
+    lines += ["Vselb selidxb 0 -1"]
+    lines += lookup("tc0", "tc0", first_trims) if first_trims else ["Vtc0 tc0 0 8"]
+    lines += [f"Vtc{index} tc{index} 0 8" for index in range(1, MSBS)]
     return lines
 
 
 def unit_currents(table):
-    """MSB currents at trim code 8, the binary section's LSB, and load A's voltage at each step."""
+    """Each MSB's current at trim code 8 (its step in the staircase, so at its own SUM voltage), the
+    binary sources, the output at code 0, and the first MSB's trim sources."""
     outputs = column(table, "i_out")
-    by_code = {code: current for (code, load), current in zip(UNIT_STEPS, outputs) if load == IDLE}
+    by_code = {code: current for (code, load, trim), current in zip(UNIT_STEPS, outputs)
+               if load == IDLE and trim == MID}
     msbs = [by_code[16 * (msb + 1)] - by_code[16 * msb] for msb in range(MSBS)]
-    lsb = (by_code[15] - by_code[0]) / 15
-    return msbs, lsb
+    binary = [by_code[1] - by_code[0], by_code[3] - by_code[1], by_code[7] - by_code[3], by_code[15] - by_code[7]]
+    trims = [outputs[step] - outputs[TRIM_STEPS[0]] for step in TRIM_STEPS[1:]]
+    trims.append(by_code[16] - outputs[TRIM_STEPS[0]])
+    return msbs, binary, by_code[0], trims
 
 
-def search(msbs, reference, step):
-    """The calibration's search with an ideal comparator: the largest trim code whose current is not
-    above the reference, for trim sources of one nominal step each. Direct and swapped searches
-    then agree, so their rounded average is the same code."""
-    trims = []
-    for current in msbs:
-        code = 8 + math.floor((reference - current) / step + 1e-9)
-        trims.append(min(15, max(0, code)))
-    return trims
+def model_sample(msbs, binary, zero, trims, reference, offset, noise):
+    """The model of this sample: its measured sources, the first MSB's trim sources for every MSB,
+    and the comparator's offset and noise. The MSB currents are steps of the staircase, so they
+    already carry SUM's movement, and the model adds none."""
+    lsb = sum(binary) / 15
+    parameters = Parameters(lsb=lsb, trim_weights=tuple(trim / lsb for trim in trims), noise_rms=noise,
+                            offset_sigma=0.0, keeper=zero)
+    return Sample.from_currents(parameters, msbs, binary, reference, offset)
 
 
 def iterations(output):
@@ -110,7 +125,8 @@ def main(argv=None):
     vhh = float(environment("SIGNOFF_VHH"))
 
     units_body = header_lines(INCLUDES) + dc_sources(vdd, vhh, controls=False)
-    units_body += step_sources([code for code, _ in UNIT_STEPS], [load for _, load in UNIT_STEPS]) + warm_start()
+    units_body += step_sources([code for code, _, _ in UNIT_STEPS], [load for _, load, _ in UNIT_STEPS],
+                               [trim for _, _, trim in UNIT_STEPS]) + warm_start()
     control = options() + temperature(args.search_temp)
     control += [f"dc Vstep 0 {len(UNIT_STEPS) - 1} 1", "rusage totiter", "let i_out = i(v.xlaser.vdrop)",
                 "let va = v(xdac.xcore.cala)", "let vd = v(vdd)", "set wr_singlescale", "set wr_vecnames",
@@ -120,16 +136,27 @@ def main(argv=None):
     table = read_table(f"{environment('SIGNOFF_DIR')}/units.txt")
     if [round(value) for value in column(table, "v-sweep")] != list(range(len(UNIT_STEPS))):
         raise MeasureError("the unit sweep did not cover every step")
-    msbs, unit_lsb = unit_currents(table)
+    msbs, binary, zero, trim_sources = unit_currents(table)
+    unit_lsb = sum(binary) / 15
     loads, supplies = column(table, "va"), column(table, "vd")
     msb0_on_a = loads[MSB0_ON_A]
     reference_on_a = loads[REFERENCE_ON_A]
     supply = supplies[MSB0_ON_A]
     reference = msbs[0] * (supply - reference_on_a) / (supply - msb0_on_a)
-    trims = search(msbs, reference, unit_lsb / 4)
-    print("# trims " + " ".join(str(trim) for trim in trims))
     report("reference_lsb", reference / unit_lsb)
     report("units_iterations", iterations(output))
+
+    # MODEL TRIMS
+    # The comparator is a lone sol_cmp under the same seed, so its offset is a draw from this
+    # corner's spread rather than the offset of the comparator inside the DAC netlist.
+    offset = comparator_offsets(vdd, 1, setup=temperature(args.search_temp))[0]
+    noise, _ = comparator_noise(vdd, setup=temperature(args.search_temp))
+    report("comparator_offset_lsb", offset / unit_lsb)
+    report("comparator_noise_lsb", noise / unit_lsb)
+    sample = model_sample(msbs, binary, zero, trim_sources, reference, offset, noise)
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    trims = sample.calibrate(np.random.default_rng(seed))
+    print("# trims " + " ".join(str(trim) for trim in trims))
 
     # The sweep is its own ngspice run of the same netlist, so it repeats the unit sweep's first
     # MSB on load A as an operating point of its own, a check that the mismatch draw is the same.
@@ -163,7 +190,12 @@ def main(argv=None):
     index, value = linearity.worst(errors)
     steps = linearity.dnl(currents, lsb)
     step_index, step = linearity.worst(steps)
+    predicted, _ = endpoint_inl(sample.currents(trims))
+    difference = np.abs(predicted - np.array(errors))
     report("inl_lsb", abs(value))
+    report("model_inl_lsb", float(np.max(np.abs(predicted))))
+    report("model_err_lsb", float(np.max(difference)))
+    report("model_err_code", int(np.argmax(difference)))
     report("inl_code", codes[index])
     report("dnl_lsb", abs(step))
     report("dnl_code", codes[step_index + 1])
