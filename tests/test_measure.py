@@ -276,7 +276,7 @@ def test_cli_exits_non_zero_on_missing_input(tmp_path, script, argv):
     assert "error:" in result.stderr
 
 
-# TRIM SEARCH OF THE INL BENCH
+# UNIT CURRENTS OF THE INL BENCH
 import sys as _sys
 _sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import inl  # noqa: E402
@@ -284,6 +284,7 @@ import inl  # noqa: E402
 
 def test_unit_currents_from_the_sweep():
     msbs = [(16 + 0.1 * index) * LSB for index in range(15)]
+    trims = [0.26 * LSB, 0.49 * LSB, 1.02 * LSB, 1.97 * LSB]
     outputs = {0: 2e-6, 15: 2e-6 + 15.3 * LSB}
     total = 2e-6
     for index, current in enumerate(msbs):
@@ -291,24 +292,13 @@ def test_unit_currents_from_the_sweep():
         outputs[16 * (index + 1)] = total
     for code in (1, 3, 7):
         outputs[code] = 2e-6 + code * 15.3 / 15 * LSB
-    table = {"i_out": [outputs[code] if load == inl.IDLE else 0.0 for code, load in inl.UNIT_STEPS]}
-    found, unit = inl.unit_currents(table)
+    first_alone = {0: outputs[16] - trims[3]}
+    for bit, weight in enumerate(trims):
+        first_alone[1 << bit] = first_alone[0] + weight
+    table = {"i_out": [first_alone[trim] if code == 16 and trim != inl.MID
+                       else outputs[code] if load == inl.IDLE else 0.0 for code, load, trim in inl.UNIT_STEPS]}
+    found, binary, zero, found_trims = inl.unit_currents(table)
     assert found == pytest.approx(msbs, rel=1e-9)
-    assert unit == pytest.approx(15.3 / 15 * LSB, rel=1e-9)
-
-
-# The search keeps a trial bit while the MSB is not larger than the reference, so it lands on
-# the largest code at or below the reference, as the logic does.
-@pytest.mark.parametrize("error_lsb, expected", [(0.05, 7), (-0.05, 8), (0.6, 5), (-0.6, 10), (-1.9, 15),
-                                                 (-2.5, 15), (1.9, 0), (2.1, 0)])
-def test_search_known_answers(error_lsb, expected):
-    msbs = [(16 + error_lsb) * LSB] + [(16 - 0.05) * LSB] * 14
-    trims = inl.search(msbs, 16 * LSB, 0.25 * LSB)
-    assert trims[0] == expected
-    assert trims[1:] == [8] * 14
-
-
-def test_search_follows_the_reference_not_the_nominal():
-    msbs = [16 * LSB] * 15
-    assert inl.search(msbs, 16.3 * LSB, 0.25 * LSB) == [9] * 15
-    assert inl.search(msbs, 15.7 * LSB, 0.25 * LSB) == [6] * 15
+    assert sum(binary) / 15 == pytest.approx(15.3 / 15 * LSB, rel=1e-9)
+    assert zero == pytest.approx(2e-6)
+    assert found_trims == pytest.approx(trims, rel=1e-9)
