@@ -1,4 +1,6 @@
 """Behavioural model of Soltrack, for calibration statistics and the logic's testbench."""
-from .dac import (CODES, MSBS, TRIM_MID, Parameters, Sample, dnl, endpoint_inl, residues)
+from .dac import (CODES, MSBS, TRIM_MID, Parameters, Sample, centring_offset, dnl, endpoint_inl, mean_residue,
+                  residues)
 
-__all__ = ["CODES", "MSBS", "TRIM_MID", "Parameters", "Sample", "dnl", "endpoint_inl", "residues"]
+__all__ = ["CODES", "MSBS", "TRIM_MID", "Parameters", "Sample", "centring_offset", "dnl", "endpoint_inl",
+           "mean_residue", "residues"]

@@ -10,11 +10,13 @@ BENCHES = __import__("pathlib").Path(__file__).resolve().parent.parent / "benche
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES / "measure"))
 
-from runspice import MeasureError, header_lines, run  # noqa: E402
+from runspice import MeasureError, environment, header_lines, run  # noqa: E402
+from waves import column, read_table  # noqa: E402
 
 LOAD_CURRENT = 500e-6        # one MSB into one load during calibration
 BISECTION_BOUND = 20e-6      # A of load imbalance either way
 BISECTION_STEPS = 13         # 5 nA resolution
+CONDUCTANCE_STEP = 0.1       # V
 
 
 def comparator_offsets(vdd, count, name="comparator", setup=()):
@@ -113,4 +115,115 @@ def _single(output, tag, name):
         raise MeasureError(f"{name}: garbled '{tag}' line: {found[0]}") from error
 
 
-__all__ = ["MSBS", "comparator_offsets", "comparator_noise"]
+
+
+def array_copies(vdd, count, name="array_copies", node_voltage=0.8):
+    """Sources of COUNT copies of sol_msb, sol_lsb and sol_ref under one sol_bias, each copy's
+    outputs held at NODE_VOLTAGE by sources of their own. With mismatch on, each copy carries its
+    own draw. Returns, in amperes, each copy's MSB without trims, its four trim sources, its four
+    binary sources and its reference unit.
+
+    Steps: 0 has every trim and binary source dumped; step b + 1 turns on trim source b of every
+    MSB and binary source b of every sol_lsb; step 5 repeats step 0 with the outputs 0.1 V higher,
+    for the sources' output conductance."""
+    body = header_lines([]) + [
+        "* BIAS",
+        f"Vdd vdd 0 {vdd}",
+        f"Vref ref_s 0 {vdd}",
+        "Xreference ref_s iref 0 reference",
+        "Xbias vdd 0 iref vdd vbn vcn vsw irep sol_bias",
+        "Vrep irep_s 0 0.7",
+        "Rrep irep irep_s 1k",
+        "",
+        "* STEPPED CONTROLS",
+        "Vstep step 0 0",
+        "Voff off 0 0",
+        f"Bhold hold 0 V = {node_voltage} + (v(step) > 4.5 ? {CONDUCTANCE_STEP} : 0)",
+    ]
+    for bit in range(4):
+        body += [f"Btrim{bit} t{bit} 0 V = v(vdd) * (abs(v(step) - {bit + 1}) < 0.5 ? 1 : 0)",
+                 f"Bout{bit} gout{bit} 0 V = v(vsw) * (abs(v(step) - {bit + 1}) < 0.5 ? 1 : 0)",
+                 f"Bdump{bit} gdump{bit} 0 V = v(vsw) * (abs(v(step) - {bit + 1}) < 0.5 ? 0 : 1)"]
+    body += ["", "* COPIES"]
+    outs = " ".join(f"gout{bit}" for bit in (3, 2, 1, 0))
+    dumps = " ".join(f"gdump{bit}" for bit in (3, 2, 1, 0))
+    for index in range(count):
+        body += [f"Vmsb{index} msb{index} hold 0",
+                 f"Vlsb{index} lsb{index} hold 0",
+                 f"Vcal{index} cal{index} hold 0",
+                 f"Xmsb{index} msb{index} vdd off off vbn vcn vsw off off off t0 t1 t2 t3 0 sol_msb",
+                 f"Xlsb{index} lsb{index} vdd vbn vcn {outs} {dumps} 0 sol_lsb",
+                 f"Xref{index} vdd cal{index} off vbn vcn vsw off off 0 sol_ref"]
+    columns = []
+    for index in range(count):
+        columns += [f"i(vmsb{index})", f"i(vlsb{index})", f"i(vcal{index})"]
+    control = ["dc Vstep 0 5 1", "set wr_singlescale", "set wr_vecnames",
+               "wrdata " + name + ".txt " + " ".join(columns)]
+    run(name, f"{name}: unit, trim and binary sources of {count} copies", body, control)
+    table = read_table(f"{environment('SIGNOFF_DIR')}/{name}.txt")
+    if [round(value) for value in column(table, "v-sweep")] != list(range(6)):
+        raise MeasureError(f"{name}: the step sweep did not cover steps 0 to 5")
+
+    # A source's current flows out of its holding source's positive node, so it reads negative.
+    msbs, trims, binary, references, conductances = [], [], [], [], []
+    for index in range(count):
+        msb = [-value for value in column(table, f"i(vmsb{index})")]
+        lsb = [-value for value in column(table, f"i(vlsb{index})")]
+        msbs.append(msb[0])
+        trims.append([msb[bit + 1] - msb[0] for bit in range(4)])
+        binary.append([lsb[bit + 1] - lsb[0] for bit in range(4)])
+        references.append(-column(table, f"i(vcal{index})")[0])
+        conductances.append((msb[5] - msb[0]) / msb[0] / CONDUCTANCE_STEP)
+    return {"msb_fixed": msbs, "trims": trims, "binary": binary, "reference": references,
+            "conductance": conductances}
+
+
+def dac_staircase(vdd, vhh, name="dac_staircase"):
+    """The whole DAC with the DC logic stand-in at trim code 8: the output and SUM at five codes."""
+    from runspice import dc_sources, solver_options, warm_start
+
+    codes = [16, 64, 128, 192, 255]
+    body = header_lines(["benches/lib/drive_dc.spice", "benches/lib/dac_dc.spice"])
+    body += dc_sources(vdd, vhh, controls=False)
+    pairs = ", ".join(f"{index}, {code}" for index, code in enumerate(codes))
+    body += ["Vstep step 0 0", f"Bcode code 0 V = pwl(v(step), {pairs})", "Vsela selidxa 0 -1", "Vselb selidxb 0 -1"]
+    body += [f"Vtc{index} tc{index} 0 8" for index in range(MSBS)] + warm_start()
+    control = solver_options() + ["option rshunt=1e10", f"dc Vstep 0 {len(codes) - 1} 1",
+                                  "let i_out = i(v.xlaser.vdrop)", "let v_sum = v(xdac.xcore.sum)",
+                                  "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt i_out v_sum"]
+    run(name, f"{name}: output and SUM at each MSB level", body, control)
+    table = read_table(f"{environment('SIGNOFF_DIR')}/{name}.txt")
+    if [round(value) for value in column(table, "v-sweep")] != list(range(len(codes))):
+        raise MeasureError(f"{name}: the code sweep did not cover every level")
+    return {"codes": codes, "currents": column(table, "i_out"), "sums": column(table, "v_sum")}
+
+
+def dac_small_signal(vdd, vhh, name="dac_small"):
+    """The whole DAC at mid code, trim code 8: its coupling from VDD at 1 and 10 MHz (AC) and the
+    noise current that it puts into the laser at 1 MHz (.noise, default solver because KLU breaks
+    it)."""
+    from runspice import dc_sources
+
+    body = header_lines(["benches/lib/drive_dc.spice", "benches/lib/dac_dc.spice"])
+    sources = dc_sources(vdd, vhh, controls=True)
+    body += [line.replace(f"Vdd vdd 0 {vdd}", f"Vdd vdd 0 dc {vdd} ac 1").replace("Vcode code 0 0", "Vcode code 0 128")
+             for line in sources]
+    small = name
+    control = ["op",
+               "ac lin 1 1meg 1meg", "let coupling = abs(i(v.xlaser.vdrop))", "echo \"coupling $&coupling\"",
+               "ac lin 1 10meg 10meg", "let coupling = abs(i(v.xlaser.vdrop))", "echo \"coupling $&coupling\"",
+               "noise v(xlaser.drop, out) Vdd lin 1 1meg 1meg", "let density = onoise_spectrum",
+               "echo \"density $&density\""]
+    output = run(small, f"{small}: supply coupling and output noise at mid code", body, control)
+    coupling = [float(line.split()[1]) for line in output.splitlines() if line.split()[:1] == ["coupling"]]
+    if len(coupling) != 2:
+        raise MeasureError(f"{small}: expected two coupling lines, found {len(coupling)}")
+    density = float(_fields(output, "density", 1, small)[0]) / 5.0
+    return {"coupling": coupling, "noise": density}
+
+
+def _fields(output, tag, width, name):
+    found = [line.split()[1:] for line in output.splitlines() if line.split()[:1] == [tag]]
+    if len(found) != 1 or len(found[0]) != width:
+        raise MeasureError(f"{name}: expected one '{tag}' line of {width} values, found {found}")
+    return found[0]

@@ -156,3 +156,20 @@ def dnl(currents):
 def residues(sample, trims):
     """Each MSB less the reference after calibration, in LSB."""
     return (sample.msb_currents(trims) - sample.reference) / sample.parameters.lsb
+
+
+def mean_residue(offset_steps, points=2000):
+    """Stored code less the matching position, averaged over the position's fraction, in trim steps,
+    for a comparator offset in trim steps: the two searches end on floor(y - o) and floor(y + o)."""
+    positions = TRIM_MID + (np.arange(points) + 0.5) / points
+    stored = (np.floor(positions - offset_steps) + np.floor(positions + offset_steps) + 1) // 2
+    return float(np.mean(stored - positions))
+
+
+def centring_offset(offset_sigma_lsb, step_lsb=0.25, spread=3.0, points=401):
+    """Reference offset, in LSB, that minimises the largest common residue over the comparator's
+    offset spread of +/- SPREAD sigma, and that largest residue."""
+    bound = spread * offset_sigma_lsb / step_lsb
+    residues = np.array([mean_residue(offset) for offset in np.linspace(-bound, bound, points)]) * step_lsb
+    centre = -(residues.max() + residues.min()) / 2
+    return float(centre), float(np.max(np.abs(residues + centre)))
