@@ -1,7 +1,7 @@
 RTL_SOURCES := rtl/sol_ctrl.sv rtl/sol_cosim.sv
 RTL_BUILD := build/rtl
 
-.PHONY: cosim test reset-test
+.PHONY: cosim test reset-test logic-bench
 
 # COSIM LIBRARY
 cosim: build/cosim/sol_cosim.so
@@ -34,3 +34,12 @@ reset-test: rtl/sol_ctrl.sv tests/rtl/sol_ctrl_reset_tb.sv
 	iverilog -g2012 -o $(RTL_BUILD)/reset.vvp $^
 	timeout 60 vvp -n $(RTL_BUILD)/reset.vvp | tee $(RTL_BUILD)/reset.log
 	@grep -q '^unknown_outputs = 0$$' $(RTL_BUILD)/reset.log
+
+# COCOTB BENCH
+# The comparator's decisions come from the Python model. A second build folder lets two runs
+# go at once, and LOGIC_TIME renames the calibration time for a bench that reads it alone.
+LOGIC_BUILD ?= build/logic
+LOGIC_TIME ?= cal_time_us
+
+logic-bench: rtl/sol_ctrl.sv tests/logic/sol_ctrl_bench.py tests/logic/run.py
+	$(PYTHON) tests/logic/run.py --build $(LOGIC_BUILD) --time-name $(LOGIC_TIME)
