@@ -158,6 +158,15 @@ def main(argv=None):
     trims = sample.calibrate(np.random.default_rng(seed))
     print("# trims " + " ".join(str(trim) for trim in trims))
 
+    # BEFORE CALIBRATION
+    # The staircase at trim code 8 gives the transistors' INL at the 16 MSB levels, against the line
+    # through codes 0 and 240; the model gives it at every code.
+    levels = np.concatenate([[0.0], np.cumsum(msbs)])
+    level_errors, _ = endpoint_inl(levels)
+    report("untrimmed_levels_inl_lsb", 16 * float(np.max(np.abs(level_errors))))
+    untrimmed, _ = endpoint_inl(sample.currents(np.full(MSBS, MID)))
+    report("model_untrimmed_inl_lsb", float(np.max(np.abs(untrimmed))))
+
     # The sweep is its own ngspice run of the same netlist, so it repeats the unit sweep's first
     # MSB on load A as an operating point of its own, a check that the mismatch draw is the same.
     order = sweep_order()
