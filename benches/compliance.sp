@@ -39,5 +39,9 @@ let sum_fs_1v2_v = v(xdac.xcore.sum)[0]
 echo "sum_fs_1v2_v = $&sum_fs_1v2_v"
 let full_scale_ma = i_ref * 1e3
 echo "full_scale_ma = $&full_scale_ma"
+let v_out = v(out)
+set wr_singlescale
+set wr_vecnames
+wrdata compliance.txt v_out i_out
 .endc
 .end

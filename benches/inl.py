@@ -205,6 +205,10 @@ def main(argv=None):
     report("model_inl_lsb", float(np.max(np.abs(predicted))))
     report("model_err_lsb", float(np.max(difference)))
     report("model_err_code", int(np.argmax(difference)))
+    with open(f"{environment('SIGNOFF_DIR')}/inl_codes.txt", "w") as handle:
+        handle.write("code measured_lsb model_lsb model_untrimmed_lsb\n")
+        for code in range(256):
+            handle.write(f"{code} {errors[code]:.6f} {predicted[code]:.6f} {untrimmed[code]:.6f}\n")
     report("inl_code", codes[index])
     report("dnl_lsb", abs(step))
     report("dnl_code", codes[step_index + 1])

@@ -118,6 +118,10 @@ def main(argv=None):
     report("inl_p99_lsb", float(np.percentile(results["inl"], 99)))
     report("inl_before_p99_lsb", float(np.percentile(results["inl_before"], 99)))
     report("residue_lsb", float(np.max(results["residue"])))
+    with open(f"{environment('SIGNOFF_DIR')}/seeds.txt", "w") as handle:
+        handle.write("dnl_lsb inl_lsb inl_before_lsb residue_lsb\n")
+        for row in zip(results["dnl"], results["inl"], results["inl_before"], results["residue"]):
+            handle.write(" ".join(f"{value:.6f}" for value in row) + "\n")
 
 
 if __name__ == "__main__":
