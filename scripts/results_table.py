@@ -6,6 +6,16 @@ import sys
 
 # Every transistor bench lists sol_stage, whose configuration entry gives its layout.
 VIEW = "schematic, stage extracted"
+VIEWS = {
+    "model_agree": "model against schematic, stage extracted",
+    "cal_residue": "model, blocks simulated on the schematic",
+    "cal_time": "RTL with the model",
+    "logic_bench": "RTL with the model",
+    "logic_reset": "RTL",
+    "flow_route": "routed logic (OpenROAD)",
+    "flow_setup": "routed logic (OpenROAD)",
+    "flow_hold": "routed logic (OpenROAD)",
+}
 
 
 def main(argv=None):
@@ -26,7 +36,7 @@ def main(argv=None):
     for item in items:
         text = item.get("text", "").split(";")[0].replace("|", "/")
         measured = "(at most" in text or "(at least" in text
-        view = ("RTL" if item["name"].startswith("logic") else VIEW) if measured else ""
+        view = VIEWS.get(item["name"], VIEW) if measured else ""
         status = "met" if item.get("status") == "pass" else ("not met" if measured else "not measured")
         print(f"| {item['name']} | {text if measured else ''} | {view} | {status} |")
     for note in report["checks"]["spec"].get("notes", []):
