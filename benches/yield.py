@@ -15,7 +15,7 @@ from waves import cli, report  # noqa: E402
 
 SEEDS = 500
 ARRAY_COPIES = 32
-COMPARATOR_COPIES = 12
+COMPARATOR_COPIES = 10
 FULL_SCALE = 8e-3
 RIPPLE = 0.05            # V of VDD ripple in the specification's row
 

@@ -15,7 +15,7 @@ from waves import column, read_table  # noqa: E402
 
 LOAD_CURRENT = 500e-6        # one MSB into one load during calibration
 BISECTION_BOUND = 20e-6      # A of load imbalance either way
-BISECTION_STEPS = 13         # 5 nA resolution
+BISECTION_STEPS = 10         # 39 nA, about 0.001 LSB
 CONDUCTANCE_STEP = 0.1       # V
 
 
