@@ -60,12 +60,13 @@ or test that now covers the case, and what it has shown so far.
      - moderate
      - EN is synchronised in sol_ctrl, and en_a drives sol_bias and sol_cmp.
      - The RTL testbench runs a 30 ns pulse inside a decide cycle and a 60 ns pulse across its closing
-       edge. Both end with correct codes.
+       edge. logic_bench, with the comparator's decision from the model, runs four pulses in a
+       decide cycle and checks that en_a and the sequencer agree and that the codes are right.
    * - R8
      - Gating the whole logic clock after calibration froze the code register.
      - moderate
      - Only the sequencer and the trim registers are gated. The code register and decoder stay on CLK.
-     - The RTL testbench applies codes after done. The codes row.
+     - The RTL testbench and logic_bench apply codes after done. The codes row.
    * - R9
      - With G3 clamped at VHH - 1.0 V, M3's Vds at OUT = VHH and full scale reached 1.86 V at the fast
        corner.
@@ -125,8 +126,11 @@ are folded into R10 to R12. The last column names the bench that now covers each
      - moderate
      - The reference unit is 0.08 LSB larger than 16 LSB (2.01 um fingers), the grid step nearest
        the 0.0625 LSB that minimises the largest common residue over the comparator's measured
-       offset spread (1 sigma 0.10 LSB). scripts/reference_offset.py gives the number.
-     - inl prints reference_lsb. `make inl-samples` runs eight samples at each corner.
+       offset spread (1 sigma 0.10 LSB). scripts/reference_offset.py gives the number, and the
+       model repeats it from its own search (reference_offset_model_lsb of the yield bench, 0.0625
+       LSB at tt with the offset spread of ten comparator copies).
+     - inl prints reference_lsb, and yield prints the model's centring offset beside the drawn one.
+       `make inl-samples` runs eight samples at each corner.
    * - R13
      - CI took 28.5 minutes (184 core-minutes), each inl sample 12 to 22 minutes.
      - moderate
@@ -147,8 +151,9 @@ are folded into R10 to R12. The last column names the bench that now covers each
    * - R15
      - The leaf schematics were grids of devices joined only by net labels.
      - moderate
-     - sol_stage.sch is drawn with wires, the stack in a column and the network beside it. Its
-       generated netlists were compared before and after and are identical. The other leaves follow.
+     - Every leaf is drawn with wires, sol_stage first (the stack in a column and the network beside
+       it), then sol_ref, sol_lsb, sol_msb, sol_drv, sol_cmp and sol_bias. The generated netlists
+       are byte for byte the ones before, so device order and mismatch draws are unchanged.
      - `make netlists`, checked by CI against the committed netlists.
    * - R16
      - The VBN loop's phase margin came only from block decks with a hand-kept copy of sol_bias.
@@ -182,7 +187,7 @@ are folded into R10 to R12. The last column names the bench that now covers each
      - serious
      - The reference offset minimises the largest common residue over the comparator's offset spread
        (R12).
-     - inl, and the model when it is built.
+     - inl, and the model's centring offset in the yield bench.
    * - V4
      - A 100 us ramp on the whole DAC with its logic would take hours a corner.
      - moderate
