@@ -5,7 +5,7 @@ CONFIG := signoff/soltrack.toml
 PYTHON ?= python3
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all setup netlists layout layout-png typical check pytest crossings comparator-offset inl-samples blocks clean
+.PHONY: all setup netlists layout layout-png typical check pytest crossings comparator-offset inl-samples blocks datasheet clean
 
 all: netlists cosim
 
@@ -115,6 +115,15 @@ blocks: netlists cosim
 	    || echo "ngspice failed on $$deck"; \
 	  grep -E '^[a-z_0-9]+ += ' build/blocks/$$(basename $$deck .sp).log; \
 	done
+
+# DATASHEET PLOTS
+# From the run folders of a signoff run of the whole DAC; RUN names that run in the plots.
+DATASHEET_SPEC ?= build/signoff/soltrack/spec
+RUN ?= $(shell git rev-parse --short HEAD)
+
+datasheet:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_SPEC) $(RUN) --out doc
 
 clean:
 	rm -rf build
