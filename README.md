@@ -229,9 +229,11 @@ iteration, and most warm-started DC points fell back to gmin stepping (doc/failu
 | spice/ | netlisted leaves (generated, each says so in its first line), the LVS netlist of the stage in lvs/, sol_array and soltrack |
 | layout/ | sol_stage.tcl, the Magic script that draws the stage |
 | rtl/ | sol_ctrl.sv, its d_cosim wrapper sol_cosim.sv, and rtl.mk |
-| benches/ | signoff decks, the command benches inl.py, cal_tr.py and bias_loop.py, bench libraries in lib/, block decks in blocks/, the crossings and comparator offset configurations in crossings/ and offset/ |
+| model/ | the behavioural model (dac.py, NumPy only) and the block simulations that give it its figures (characterise.py) |
+| flow/ | the OpenROAD flow of sol_ctrl: configuration, constraints and run_flow.py |
+| benches/ | signoff decks, the command benches inl.py, yield.py, cal_tr.py and bias_loop.py, bench libraries in lib/, block decks in blocks/, the crossings and comparator offset configurations in crossings/ and offset/ |
 | benches/measure/ | measurement scripts (INL, settling, ripple deviation, largest terminal pair) |
 | signoff/ | soltrack.toml, sol_stage.toml, the locked limits copies, pending |
-| tests/ | pytest tests of the measurement scripts (inputs in cases/), planted faults in faults/, the RTL testbench and reset test in rtl/ |
-| doc/ | design review table, design failures, the layout plot and its script |
-| scripts/ | the generators of the README's tables and the reference offset |
+| tests/ | pytest tests of the measurement scripts, the model and the flow's report reader (inputs in cases/), planted faults in faults/, the RTL testbench and reset test in rtl/, the cocotb bench of sol_ctrl around the model in logic/ |
+| doc/ | datasheet, design review table, design failures, the plots and their scripts |
+| scripts/ | the generators of the README's tables, the datasheet's plots and the reference offset |
