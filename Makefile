@@ -120,3 +120,4 @@ clean:
 	rm -rf build
 
 include rtl/rtl.mk
+include flow/flow.mk
