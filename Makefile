@@ -129,3 +129,4 @@ clean:
 	rm -rf build
 
 include rtl/rtl.mk
+include flow/flow.mk
