@@ -31,7 +31,7 @@ export TNS_END_PERCENT = 100
 # RUN TIME
 # The detailed router takes the pin access that global routing computed and kept in the database,
 # which gives the same routes in half the time. A cell added after global routing, such as an
-# antenna diode, then has no access points and fails the route loudly instead of passing.
+# antenna diode, has no access points then, and the router stops with an error (DRT-0218).
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1
 
 # Metrics and the IR drop analysis of the final step are not read, so both are left out.

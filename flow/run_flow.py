@@ -15,9 +15,9 @@ LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{}.lib"
 CORNERS = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
-# Fixed limits, far above the few minutes that a clean run takes
-FLOW_LIMIT_S = 3600
-STA_LIMIT_S = 600
+# Fixed limits, five times a clean run and inside the 30 minutes that signoff gives a bench run
+FLOW_LIMIT_S = 1500
+STA_LIMIT_S = 120
 
 
 class FlowError(Exception):

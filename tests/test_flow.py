@@ -7,13 +7,18 @@ import run_flow
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
+CLEAN_DRC = "<report-database><categories/><cells/><items>\n </items></report-database>\n"
+
+
 def sta_report(setup, hold):
     return f"Startpoint: en (input port)\n== setup\nworst slack max {setup}\n== hold\nworst slack min {hold}\n"
 
 
 # KNOWN ANSWERS
 def test_route_violations_known_answer():
-    assert run_flow.route_violations(run_flow.read(CASES / "flow_route.log")) == 5
+    route_log = run_flow.read(CASES / "flow_route.log")
+    assert run_flow.route_violations(route_log, CLEAN_DRC) == 5
+    assert run_flow.route_violations(route_log, run_flow.read(CASES / "flow_drc.lyrdb")) == 7
 
 
 def test_slacks_known_answer():
@@ -64,7 +69,14 @@ def test_missing_corner_fails():
 def test_incomplete_route_log_fails(cut):
     lines = run_flow.read(CASES / "flow_route.log").splitlines()
     with pytest.raises(run_flow.FlowError):
-        run_flow.route_violations("\n".join(line for line in lines if cut not in line))
+        run_flow.route_violations("\n".join(line for line in lines if cut not in line), CLEAN_DRC)
+
+
+@pytest.mark.parametrize("lyrdb", ["", "<report-database><categories/><cells/></report-database>",
+                                   "<report-database><items><item></items></report-database>"])
+def test_garbled_drc_report_fails(lyrdb):
+    with pytest.raises(run_flow.FlowError):
+        run_flow.route_violations(run_flow.read(CASES / "flow_route.log"), lyrdb)
 
 
 # FAILED RUNS
@@ -74,7 +86,12 @@ def test_time_out_fails(tmp_path):
 
 
 def test_failed_flow_prints_no_figure(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "no_flow"))
+    deck = tmp_path / "flow" / "platforms" / "sky130hd" / "drc" / "sky130hd.lydrc"
+    deck.parent.mkdir(parents=True)
+    deck.write_text("deep\nthreads(4)\n")
+    monkeypatch.setenv("FLOW_HOME", str(deck.parents[3]))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert run_flow.main([str(tmp_path / "work")]) != 0
-    assert capsys.readouterr().out == ""
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "make exited" in captured.err

@@ -165,10 +165,45 @@ on any sample, because the model is not built yet.
 - The stack stays within 1.98 V for VHH ramps of 1, 10 and 100 us with VDD at 0 V, for VDD rising
   after VHH and for VHH falling with VDD on (stress_ramp, 1.73 V stack and 1.89 V network at ff).
 
+## Logic flow
+
+sol_ctrl is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts under
+$FLOW_HOME, platform sky130hd). flow/run_flow.py runs the flow into the folder it is given, times the
+final layout at each corner on its own, and prints three figures. `make flow` runs it into
+build/flow.
+
+| figure | what it counts |
+|---|---|
+| route_violations | violations left by the detailed router, antenna violations of the routed nets, and items of the flow's KLayout DRC of the final GDS (back-end and grid rules) |
+| setup_slack_ns | worst setup slack of the slow and the fast corner, 10 MHz clock, 5 % derate |
+| hold_slack_ns | worst hold slack of the slow and the fast corner, 5 % derate |
+
+Each corner is timed in an OpenROAD session of its own on 6_final.odb and the flow's extracted
+6_final.spef, with sky130_fd_sc_hd__ss_100C_1v60 for the slow corner and ff_n40C_1v95 for the fast
+one. The flow itself repairs both corners at once, with a hold margin of 0.1 ns.
+
+- flow/constraint.sdc sets the 10 MHz clock and derates cells and nets by 0.95 early and 1.05 late.
+  Port delays count from the mean clock arrival at the registers (/opt/signoff/sdc.tcl), so
+  flow/post_cts.tcl reads the SDC again once the tree is built and repairs timing there.
+- en is asynchronous. It is bounded to 10 ns into the synchroniser's first register and has no
+  hold check, and this bound sets the worst setup slack.
+- dec counts from the falling clock edge, because the comparator fires on cmp_ck.
+- The parasitics come from the flow's single set of extraction rules, so both corners see the
+  same RC.
+- The detailed router reuses the pin access of global routing (flow/config.mk), which halves its
+  time. A cell inserted after global routing, such as an antenna diode, stops the route with an
+  error.
+
+Everything runs on one thread. The run of these files gave route_violations = 0,
+setup_slack_ns = 9.3805 and hold_slack_ns = 0.1189 (at ff, a reset removal check) in 4.8 minutes
+of wall time and 4.8 core-minutes. Detailed routing is 2.6 minutes of it and global routing 1.2,
+most of which is the pin access of the cells.
+
 ## Running it
 
 The project needs the machine's chip tools on PATH: ngspice 45, xschem, Magic, Netgen, Verilator,
-Icarus Verilog, the sky130A PDK under $PDK_ROOT, and `signoff`, the project's sign-off command.
+Icarus Verilog, OpenROAD, Yosys and KLayout, the sky130A PDK under $PDK_ROOT, OpenROAD-flow-scripts
+under $FLOW_HOME, and `signoff`, the project's sign-off command.
 signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
@@ -180,6 +215,9 @@ everything that failed is on the pending list.
 | `make inl-samples` | inl on eight samples at each corner (table above) |
 | `make comparator-offset` | the comparator's offset over 30 samples at each corner, and the reference offset sized from it |
 | `make layout`, `make layout-png` | the stage's GDS in build/layout, and the plot in doc/ |
+| `make flow` | sol_ctrl through the stock OpenROAD flow into build/flow, printing its routing violations and worst slacks |
+| `make logic-bench` | the cocotb bench of sol_ctrl around the model, in Icarus |
+| `make datasheet` | the datasheet's plots from the run folders of a signoff run |
 
 `make check` is the test command, and CI (.ci/run) calls it after regenerating the netlists and
 checking them against the committed ones. `make blocks` runs the development decks of single
