@@ -197,3 +197,13 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: the same deck with the bias nodes saved shows VCN carrying 5.9 mV and VSW 4.5 mV peak to peak. VCN sets the drains X of the units through their cascodes, and at ss, -20 C, 1.71 V those drains sit at 0.198 V, just inside saturation, so X's ripple (4.9 mV) moves every conducting unit's current. VCN and VSW are fed by PMOS mirrors (M7, M8) whose gate PB had its capacitance to VSS only, so at 10 MHz PB did not follow VDD and the mirrors' source-gate voltage carried the ripple.
 - Fix: 3.6 pF of MIM capacitance from PB to VDD (C18, C19 in sol_bias). With the ripple started after the output settles, the deviation at ss and 10 MHz is 0.140 % without them, 0.103 % with 1.8 pF, 0.072 % with 3.6 pF and 0.045 % with 7.2 pF; 3.6 pF was taken: it meets the row with a quarter to spare at half the area of 7.2 pF, and delays the turn-on by less (the full-scale start-up deck settles within a quarter LSB 0.49 to 0.58 us after EN, against 0.43 to 0.53 us before). The ripple benches now start the ripple at 1.5 us instead of 0.8 us, because with the capacitors the output is still up to 14 uA from its final value between 0.8 and 0.9 us, and within 0.1 uA at 1.5 us.
 - Run: the ripple_vdd decks of ss at 10 MHz from the clean-clone CI of 0d6e288, copied, with the stage's and sol_bias's nodes saved, each variant edited into the copied cells; then `signoff sim signoff/soltrack.toml ripple_vdd --corner ss` (0.0367 % at 1 MHz, 0.0722 % at 10 MHz), and codes, settle, ripple_vhh and bias_loop at ss and cal_tr and idd at tt with the same figures as before or within their rows; the clean-clone CI of 5eb1eb4 gives 0.031 % at tt and 0.030 % at ff.
+
+## Calibration adds more error than it removes at the built spread
+- Symptom: over 500 model seeds at tt, the 99th percentile of |INL| is 0.49 LSB after calibration and 0.34 LSB with every trim left at code 8 (yield, tt sample 1, `signoff sim signoff/soltrack.toml yield --corner tt` on the state of 5c1ad5b). On transistors the model's searches leave code 8 on all but one MSB of the four inl samples at tt and ff.
+- Cause: the block copies give each MSB a spread of 0.057 LSB (1 sigma), a quarter of a trim step, against the 0.4 LSB that the plan budgeted. With the comparator offset (0.10 LSB, 1 sigma) the searches then move an MSB by a whole step at random, and the common residue of the rounded average stays in every MSB.
+- Fix: none yet. Every INL row is met (0.15 to 0.27 LSB on the transistor samples) and the model's DNL yield is 100 %. A finer trim step, or a search that keeps code 8 when both searches straddle it, would remove the added error; neither is built.
+
+## Reference unit reads lower in the whole DAC than on its own
+- Symptom: the block copies of the yield bench put the reference 0.085 LSB above 16 binary LSBs, the drawn centring offset, while inl's unit sweep of the whole DAC reads ref_err_lsb of -0.014 to -0.071 LSB on its samples (clean-clone CI of f4c2b31, and the same samples since).
+- Cause: not found. The copies hold every output at 0.8 V; in the DAC the binary sources are measured at SUM (about 1.1 V at codes 0 to 15) and the reference through the comparator load. The sources' output conductance (0.09 % per volt) explains less than 0.01 LSB.
+- Fix: none yet. The model's centring offset (0.0625 LSB) stands as designed, and INL is met with the reference as the DAC measures it.
