@@ -29,16 +29,18 @@ The logic is SystemVerilog in rtl/, built into an ngspice d_cosim library with V
 
 ## Results
 
-The table comes from the CI run of commit 5eb1eb4 on a clean clone with an empty HOME (`.ci/run`,
+The table comes from the CI run of commit a75c5f3 on a clean clone with an empty HOME (`.ci/run`,
 2026-12-23), made from its report by scripts/results_table.py. A worst figure is the worst over the
 three corners (tt 1.8 V 27 C, ss 1.71 V -20 C, ff 1.89 V 85 C) and, where a row has samples, over
 its mismatch samples. Every transistor figure comes from the schematic of the leaf cells with the
-extracted stage (sol_stage from Magic, capacitance only). Logic rows come from the RTL.
+extracted stage (sol_stage from Magic, capacitance only). Model rows take their figures from block
+simulations of the schematic at the same corner, the logic rows come from the RTL, and the flow
+rows from the routed logic. doc/datasheet.md gives the figures in full.
 
 | row | worst figure, where | view | status |
 |---|---|---|---|
-| inl | 0.271135 LSB (at most 0.5) at ss sample 2 | schematic, stage extracted | met |
-| model_agree |  |  | not measured |
+| inl | 0.233406 LSB (at most 0.5) at tt sample 2 | schematic, stage extracted | met |
+| model_agree | 0.00588728 LSB (at most 0.15) at ff sample 2 | model against schematic, stage extracted | met |
 | compliance | 0.02209094 % (at most 0.5) at ff | schematic, stage extracted | met |
 | settle | 55.0566 ns (at most 100) at ff | schematic, stage extracted | met |
 | bias_stability | 64.1483 degrees (at least 45) at ff | schematic, stage extracted | met |
@@ -49,35 +51,37 @@ extracted stage (sol_stage from Magic, capacitance only). Logic rows come from t
 | idd | 0.311575 mA (at most 0.4) at tt | schematic, stage extracted | met |
 | codes | 0.0193679 LSB (at most 0.5) at ff | schematic, stage extracted | met |
 | cal_tr | 0 trim codes (at most 1) at tt sample 1 | schematic, stage extracted | met |
-| cal_time |  |  | not measured |
-| logic_bench |  |  | not measured |
+| cal_time | 36.695 us (at most 50) at tt | RTL with the model | met |
+| logic_bench | 0 (at most 0) at tt | RTL with the model | met |
 | logic_reset | 0 (at most 0) at tt | RTL | met |
-| flow_route |  |  | not measured |
-| flow_setup |  |  | not measured |
-| flow_hold |  |  | not measured |
-| inl_xtemp | 0.242611 LSB (at most 0.5) at tt sample 2 | schematic, stage extracted | met |
+| flow_route | 0 (at most 0) at tt | routed logic (OpenROAD) | met |
+| flow_setup | 9.3805 ns (at least 0) at tt | routed logic (OpenROAD) | met |
+| flow_hold | 0.1189 ns (at least 0) at tt | routed logic (OpenROAD) | met |
+| inl_xtemp | 0.210458 LSB (at most 0.5) at tt sample 2 | schematic, stage extracted | met |
 | stress_ramp | 1.72889 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
 | stress_ramp_network | 1.88988 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
 | stress_sweep_network | 1.89 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
 | stress_step_network | 1.89531 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
 | stress_off_network | 1.89002 V (at most 1.98) at ff vhh=5.25 | schematic, stage extracted | met |
+| cal_residue | 0.30477 LSB (at most 0.5) at ss sample 1 | model, blocks simulated on the schematic | met |
 | ripple_vhh (stretch) | missed on the schematic: 0.20641 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
-| dnl_yield (stretch) | not measured: there is no [[bench]] named yield yet | | |
+| dnl_yield (stretch) | not measured: 3 of 3 runs gave no value: at tt, no line 'dnl_yield_pct = number' was printed (only: supply_1mhz_pct_fs, supply_10mhz_pct_fs, output_noise_pa_rthz) | | |
+| dnl_yield_mismatch (stretch) | met on the schematic: 100 % (at least 99) at tt sample 1 | | |
 
-
-The drawn stage's own configuration (signoff/sol_stage.toml) ended SIGNOFF PASS in the same run:
-DRC clean, LVS matched, stage_compliance 0.0156 % (at most 0.5) at ff on the extracted netlist, and
-its planted layout fault caught. The whole DAC ended SIGNOFF OPEN. Every failure is on
-signoff/pending, together with the parts of the specification that are not built yet (the Python
-model and its rows, the logic bench around the model, the OpenROAD flow, the datasheet, one planted
-fault and the drawing of six leaf schematics). All three planted faults of soltrack.toml were caught.
-
-Every transistor row is met at every corner. ripple_vdd reads 0.072 % at ss and 10 MHz (0.031 % at
-tt, 0.030 % at ff), since PB in sol_bias is decoupled to VDD; it read 0.136 % at ss before
-(doc/failures.md). The one row missed on transistors is a stretch row:
+Both configurations ended SIGNOFF PASS in that run. The drawn stage alone (signoff/sol_stage.toml)
+is DRC clean and LVS matched, with stage_compliance 0.0156 % (at most 0.5) at ff on the extracted
+netlist and its planted layout fault caught. In the whole DAC every binding row is met at every
+corner and sample, and all four planted faults of soltrack.toml were caught, among them the
+reference unit drawn 160.64 um wide, which cal_residue reads as a 2.9 LSB residue. Two stretch rows
+gate nothing and stand as they are:
 
 - ripple_vhh reads 0.206 % at ss and 10 MHz (0.196 % at tt, 0.189 % at ff). The laser model's 1 pF
   pad alone carries 0.079 % of full scale at that frequency.
+- dnl_yield has no samples, so its runs carry no mismatch and the yield bench prints no figure
+  there. The same bench with two samples at each corner (dnl_yield_mismatch, a row of our own)
+  gives 100 % of 500 model seeds within 0.5 LSB of DNL at every corner.
+
+signoff/pending keeps these two and the comparator crossing below, none of which gates the run.
 
 ## Layout of the stage
 
@@ -148,13 +152,13 @@ sample meets 0.5 LSB.
 | ff | 7 | 0.346 | 0.256 | 16.008 | 3.3 |
 | ff | 8 | 0.334 | 0.275 | 15.968 | 3.7 |
 
-The minutes are wall minutes with two runs at once on a shared machine. model_agree is not measured
-on any sample, because the model is not built yet.
+The minutes are wall minutes with two runs at once on a shared machine. The table was made before
+inl took its trims from the model, so it has no model_agree column.
 
 ## Notes for an integrator
 
 - The IREF pin sits 0.53 V below VDD at ss (1.18 V), 0.74 V at tt and 0.95 V at ff (bias_loop in
-  the CI run of 5eb1eb4). The benches feed IREF from a PMOS mirror on a quiet supply at VDD's DC
+  the CI run of a75c5f3). The benches feed IREF from a PMOS mirror on a quiet supply at VDD's DC
   value, so the ripple rows leave out the supply rejection of the chip's own reference.
 - The loop that drives VBN has 64.1 to 67.1 degrees of phase margin at the three corners
   (bias_stability, same run).
@@ -219,45 +223,56 @@ everything that failed is on the pending list.
 | `make logic-bench` | the cocotb bench of sol_ctrl around the model, in Icarus |
 | `make datasheet` | the datasheet's plots from the run folders of a signoff run |
 
+On a fresh machine with the chip tools, two commands set up and test everything: `make setup`
+(netlists, the d_cosim library, the stage's layout and the Python packages of requirements.txt:
+pytest, NumPy and cocotb) and then `make check`. `.ci/run` does the same from a clean clone and
+installs make, Python and pip with apt if they are missing.
+
 `make check` is the test command, and CI (.ci/run) calls it after regenerating the netlists and
 checking them against the committed ones. `make blocks` runs the development decks of single
 blocks in benches/blocks/, which CI does not run.
 
 ## Run time
 
-The minutes of each bench and corner in the CI run of 5eb1eb4, summed over samples and swept
-parameters, from its run folders by scripts/bench_minutes.py. The whole `.ci/run` took 18.0 minutes
-on 8 cores and 97.9 core-minutes of user time (2.5 more of system time), against the budget of 20
-minutes and 100 core-minutes. The longest single run was inl at ff sample 1 with 6.9 minutes,
-against 8. The run before the inl fix (88e34c6) took 28.6 minutes and 149 core-minutes.
+The minutes of each bench and corner in the CI run of a75c5f3, summed over samples and swept
+parameters, from its run folders by scripts/bench_minutes.py. The whole `.ci/run` took 19.7 minutes
+on 8 cores and 112.6 core-minutes of user time (3.2 more of system time), against the budget of 30
+minutes and 150 core-minutes, so a machine with 2 cores needs about an hour. The longest single run
+was inl at ff sample 1 with 7.4 minutes.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| bias_loop | 0.6 | 0.6 | 0.4 |
-| cal_tr | 6.5 |  |  |
-| codes | 1.3 | 1.3 | 1.3 |
-| compliance | 0.2 | 0.2 | 0.2 |
-| idd | 0.6 |  |  |
-| inl | 7.5 | 6.7 | 12.4 |
-| inl_xtemp | 9.6 |  |  |
+| bias_loop | 0.6 | 0.6 | 0.5 |
+| cal_time | 0.0 |  |  |
+| cal_tr | 6.0 |  |  |
+| codes | 1.4 | 1.2 | 1.2 |
+| compliance | 0.2 | 0.3 | 0.2 |
+| flow | 4.7 |  |  |
+| idd | 0.7 |  |  |
+| inl | 7.9 | 7.0 | 13.2 |
+| inl_xtemp | 8.8 |  |  |
+| logic_bench | 0.0 |  |  |
 | logic_reset | 0.0 |  |  |
-| ripple_vdd | 3.8 | 3.9 | 4.0 |
-| ripple_vhh | 4.2 | 4.0 | 4.3 |
-| settle | 1.8 | 1.8 | 1.9 |
-| stress_off | 1.2 | 1.3 | 1.2 |
-| stress_ramp | 0.9 | 1.1 | 0.9 |
-| stress_step | 1.6 | 1.6 | 1.7 |
-| stress_sweep | 0.5 | 0.6 | 0.5 |
-| fault stack_body_to_vss (stress_off) | 1.1 | 1.2 | 1.1 |
-| fault trim_bus_reversed (codes) | 1.1 | 1.2 | 1.1 |
+| ripple_vdd | 4.2 | 4.0 | 4.2 |
+| ripple_vhh | 3.7 | 3.7 | 4.1 |
+| settle | 1.9 | 1.9 | 1.9 |
+| stress_off | 1.4 | 1.3 | 1.3 |
+| stress_ramp | 0.8 | 1.0 | 0.8 |
+| stress_step | 1.8 | 1.8 | 1.8 |
+| stress_sweep | 0.5 | 0.5 | 0.5 |
+| yield | 2.6 | 2.9 | 2.3 |
+| fault reference_unit_oversized (yield) | 2.3 | 2.6 | 2.1 |
+| fault stack_body_to_vss (stress_off) | 1.2 | 1.2 | 1.1 |
+| fault trim_bus_reversed (codes) | 1.2 | 1.3 | 1.2 |
 
-The benches total 92 core-minutes and the two faults that rerun benches 7 more. The stage's own
+The benches total 105 core-minutes and the three faults that rerun benches 11 more. The stage's own
 configuration (extraction, DRC, LVS, stage_compliance at three corners and its layout fault) took
-under a minute. inl and inl_xtemp take 36 of the 92, down from 77, since inl shunts every node with
-10 GOhm: without it the gates of the calibration switches lose their path to VSS inside a Newton
-iteration, and most warm-started DC points fell back to gmin stepping (doc/failures.md). The sweeps at
-85 C still fall back at 69 to 115 of 256 points (ff, and inl_xtemp, which sweeps at 85 C), against
-21 to 43 at ss and tt, so they take longest.
+under a minute. inl and inl_xtemp take 37 of the 105: they shunt every node with 10 GOhm, because
+without it the gates of the calibration switches lose their path to VSS inside a Newton iteration
+and most warm-started DC points fall back to gmin stepping (doc/failures.md). The sweeps at 85 C
+(ff, and inl_xtemp, which sweeps at 85 C) still fall back most often, so they take longest. The
+yield bench's comparator copies take about half of each of its runs, and the flow 4.7 minutes on
+one thread.
 
 ## Layout of the project
 
