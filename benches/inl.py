@@ -11,7 +11,7 @@ from runspice import MeasureError, ROOT, dc_sources, environment, header_lines, 
 sys.path.insert(0, str(ROOT / "benches" / "measure"))
 sys.path.insert(0, str(ROOT))
 import linearity  # noqa: E402
-from model import Parameters, Sample, endpoint_inl  # noqa: E402
+from model import TRIM_MID, Parameters, Sample, endpoint_inl  # noqa: E402
 from model.characterise import comparator_noise, comparator_offsets  # noqa: E402
 from waves import cli, column, read_table, report  # noqa: E402
 
@@ -23,7 +23,7 @@ INCLUDES = ["benches/lib/drive_dc.spice", "benches/lib/dac_dc.spice"]
 # Unit steps as (code, source on load A, trim code of the first MSB), from full scale down. The first
 # MSB and the reference take load A in turn at code 0, the binary bits then come on one at a time up
 # to code 15, and last the first MSB alone steps through each of its trim sources.
-MID = 8
+MID = TRIM_MID
 UNIT_STEPS = ([(16 * (MSBS - step), IDLE, MID) for step in range(MSBS)]
               + [(0, IDLE, MID), (0, 0, MID), (0, IDLE, MID), (0, REFERENCE, MID), (0, IDLE, MID), (1, IDLE, MID),
                  (3, IDLE, MID), (7, IDLE, MID), (15, IDLE, MID)]

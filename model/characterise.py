@@ -1,16 +1,17 @@
 """Block simulations at the run's corner that give the model its figures. Each function writes its
 own deck in the run folder through $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs ngspice on it."""
 import math
-import re
+import pathlib
 import sys
 
 from model.dac import MSBS
 
-BENCHES = __import__("pathlib").Path(__file__).resolve().parent.parent / "benches"
+BENCHES = pathlib.Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(BENCHES / "measure"))
 
-from runspice import MeasureError, environment, header_lines, run  # noqa: E402
+from runspice import (MeasureError, dc_sources, environment, header_lines, points, run,  # noqa: E402
+                      solver_options, warm_start)
 from waves import column, read_table  # noqa: E402
 
 LOAD_CURRENT = 500e-6        # one MSB into one load during calibration
@@ -62,11 +63,9 @@ def comparator_offsets(vdd, count, name="comparator", setup=()):
         control += [f"let threshold = (low{index} + high{index}) / 2", f"echo \"offset {index} $&threshold\""]
     output = run(name, f"{name}: sol_cmp offset of {count} copies by bisection", body, control)
 
-    offsets = {}
-    for match in re.finditer(r"^offset (\d+) (\S+)$", output, re.MULTILINE):
-        offsets[int(match.group(1))] = float(match.group(2))
+    offsets = {round(index): threshold for index, threshold in points(output, "offset", count, 2)}
     if sorted(offsets) != list(range(count)):
-        raise MeasureError(f"{name}: expected {count} offsets, read {len(offsets)}")
+        raise MeasureError(f"{name}: the offsets of copies {sorted(offsets)} were read, expected 0 to {count - 1}")
 
     # A threshold at the bound means the copy never decided inside the range.
     values = []
@@ -97,24 +96,12 @@ def comparator_noise(vdd, name="comparator_noise", setup=()):
                "noise v(cala, calb) Ia dec 20 1 100g", "setplot noise2",
                "echo \"total $&onoise_total\""]
     output = run(name, f"{name}: sol_cmp input noise in reset from .noise", body, control)
-    drop = _single(output, "drop", name)
-    total = _single(output, "total", name)
+    drop = points(output, "drop", 1, 1)[0][0]
+    total = points(output, "total", 1, 1)[0][0]
     if drop <= 0 or total <= 0 or math.isnan(total):
         raise MeasureError(f"{name}: load drop {drop:g} V or noise {total:g} V is not positive")
     load = drop / LOAD_CURRENT
     return total / load, load
-
-
-def _single(output, tag, name):
-    found = re.findall(rf"^{tag} (\S+)$", output, re.MULTILINE)
-    if len(found) != 1:
-        raise MeasureError(f"{name}: expected one '{tag}' line, found {len(found)}")
-    try:
-        return float(found[0])
-    except ValueError as error:
-        raise MeasureError(f"{name}: garbled '{tag}' line: {found[0]}") from error
-
-
 
 
 def array_copies(vdd, count, name="array_copies", node_voltage=0.8):
@@ -180,8 +167,6 @@ def array_copies(vdd, count, name="array_copies", node_voltage=0.8):
 
 def dac_staircase(vdd, vhh, name="dac_staircase"):
     """The whole DAC with the DC logic stand-in at trim code 8: the output and SUM at five codes."""
-    from runspice import dc_sources, solver_options, warm_start
-
     codes = [16, 64, 128, 192, 255]
     body = header_lines(["benches/lib/drive_dc.spice", "benches/lib/dac_dc.spice"])
     body += dc_sources(vdd, vhh, controls=False)
@@ -202,28 +187,16 @@ def dac_small_signal(vdd, vhh, name="dac_small"):
     """The whole DAC at mid code, trim code 8: its coupling from VDD at 1 and 10 MHz (AC) and the
     noise current that it puts into the laser at 1 MHz (.noise, default solver because KLU breaks
     it)."""
-    from runspice import dc_sources
-
     body = header_lines(["benches/lib/drive_dc.spice", "benches/lib/dac_dc.spice"])
     sources = dc_sources(vdd, vhh, controls=True)
     body += [line.replace(f"Vdd vdd 0 {vdd}", f"Vdd vdd 0 dc {vdd} ac 1").replace("Vcode code 0 0", "Vcode code 0 128")
              for line in sources]
-    small = name
     control = ["op",
                "ac lin 1 1meg 1meg", "let coupling = abs(i(v.xlaser.vdrop))", "echo \"coupling $&coupling\"",
                "ac lin 1 10meg 10meg", "let coupling = abs(i(v.xlaser.vdrop))", "echo \"coupling $&coupling\"",
                "noise v(xlaser.drop, out) Vdd lin 1 1meg 1meg", "let density = onoise_spectrum",
                "echo \"density $&density\""]
-    output = run(small, f"{small}: supply coupling and output noise at mid code", body, control)
-    coupling = [float(line.split()[1]) for line in output.splitlines() if line.split()[:1] == ["coupling"]]
-    if len(coupling) != 2:
-        raise MeasureError(f"{small}: expected two coupling lines, found {len(coupling)}")
-    density = float(_fields(output, "density", 1, small)[0]) / 5.0
+    output = run(name, f"{name}: supply coupling and output noise at mid code", body, control)
+    coupling = [row[0] for row in points(output, "coupling", 2, 1)]
+    density = points(output, "density", 1, 1)[0][0] / 5.0
     return {"coupling": coupling, "noise": density}
-
-
-def _fields(output, tag, width, name):
-    found = [line.split()[1:] for line in output.splitlines() if line.split()[:1] == [tag]]
-    if len(found) != 1 or len(found[0]) != width:
-        raise MeasureError(f"{name}: expected one '{tag}' line of {width} values, found {found}")
-    return found[0]

@@ -1,5 +1,5 @@
 """Soltrack as equations: unit sources with mismatch, the trim search, and the output with its SUM node."""
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -40,9 +40,6 @@ class Parameters:
     output_noise: float = 0.0          # A/sqrt(Hz) at OUT, mid code
 
     notes: dict = field(default_factory=dict, compare=False)
-
-    def with_figures(self, **figures):
-        return replace(self, **figures)
 
 
 @dataclass
