@@ -139,12 +139,12 @@ def main(argv=None):
 
         # TIMING
         results = work / "results" / STAGE
+        for view in ("6_final.odb", "6_final.spef"):
+            if not (results / view).is_file():
+                raise FlowError(f"the flow left no {results / view}")
         reports = {}
         for corner, name in CORNERS.items():
             log = work / f"sta_{corner}.log"
-            for view in ("6_final.odb", "6_final.spef"):
-                if not (results / view).is_file():
-                    raise FlowError(f"the flow left no {results / view}")
             sta_env = dict(env, STA_LIBERTY=str(pathlib.Path(env["PDK_ROOT"]) / LIBERTY.format(name)),
                            STA_ODB=str(results / "6_final.odb"), STA_SPEF=str(results / "6_final.spef"),
                            STA_SDC=str(FLOW / "constraint.sdc"))
