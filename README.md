@@ -198,10 +198,11 @@ one. The flow itself repairs both corners at once, with a hold margin of 0.1 ns.
   time. A cell inserted after global routing, such as an antenna diode, stops the route with an
   error.
 
-Everything runs on one thread. The run of these files gave route_violations = 0,
-setup_slack_ns = 9.3805 and hold_slack_ns = 0.1189 (at ff, a reset removal check) in 4.8 minutes
-of wall time and 4.8 core-minutes. Detailed routing is 2.6 minutes of it and global routing 1.2,
-most of which is the pin access of the cells.
+Everything runs on one thread. The clean-clone CI run of a75c5f3 gave route_violations = 0,
+setup_slack_ns = 9.3805 (slow corner, en into the synchroniser's first register) and
+hold_slack_ns = 0.1189 (fast corner, code[0] into its register) in 4.7 minutes on one core.
+Detailed routing takes about 2.6 minutes of it and global routing 1.2, most of which is the pin
+access of the cells (a separate run of `make flow`).
 
 ## Running it
 
