@@ -85,8 +85,8 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 ## VHH ramp with VDD at 0 V overstresses M1
 - Symptom: with VDD at 0 V and the output held at VHH, a VHH ramp from 0 V to 5.25 V in 0.5 us put 2.22 V across M1's drain and source.
 - Cause: the ramp pumps N1 up through the p-well to deep n-well junction of M2, while M2 is off and M1 drains N1 only at the keeper's 2 uA, and G1 recovers its floor through 200 kOhm and 1.9 pF.
-- Fix: none yet. The ramp is not part of the power-down row, so stress_off now covers power-down and VDD at 0 V without it, and the ramp case is listed as open.
-- Run: stress_off at tt with the ramp, before it was taken out.
+- Fix: the gate ladder became a compensated divider for an edge on VHH with the output at VHH (commit e21bacf). CG1T (24 x 24 um MIM) from G1 to VHH gives G1 its DC share of the edge, and CG2A grew from 22 to 28 um, so each gate follows its own share and N1 no longer runs ahead of SUM. The ramps of 1, 10 and 100 us with VDD at 0 V became cases of stress_ramp, which reads 1.73 V on the stack and 1.89 V on the network at ff (clean-clone CI of a75c5f3, extracted stage).
+- Run: stress_off at tt with the ramp, before it was taken out; stress_ramp at tt, ss and ff since.
 
 ## inl runs killed for memory
 - Symptom: in a whole signoff run, four of six inl runs stopped with ngspice killed (exit -9).
