@@ -34,7 +34,7 @@ spice/lvs/%.spice: xschem/%.sch
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/sol_stage.gds
+layout: build/layout/sol_stage.gds build/layout/sol_cmp.gds
 
 build/layout/sol_stage.gds: layout/sol_stage.tcl
 	@mkdir -p build/layout
@@ -43,8 +43,16 @@ build/layout/sol_stage.gds: layout/sol_stage.tcl
 	  || { tail -20 sol_stage.log; exit 1; }
 	@test -s build/layout/sol_stage.gds || { tail -20 build/layout/sol_stage.log; exit 1; }
 
+build/layout/sol_cmp.gds: layout/sol_cmp.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/sol_cmp.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sol_cmp.tcl > sol_cmp.log 2>&1 \
+	  || { tail -20 sol_cmp.log; exit 1; }
+	@test -s build/layout/sol_cmp.gds || { tail -20 build/layout/sol_cmp.log; exit 1; }
+
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py build/layout/sol_stage.gds doc/sol_stage_layout.png
+	$(PYTHON_EXE) doc/layout_png.py build/layout/sol_cmp.gds doc/sol_cmp_layout.png
 
 # MAIN JOB
 # The whole DAC with its logic at the typical corner: ten codes from a trim load.
