@@ -1,5 +1,5 @@
 cmp_decide: sol_cmp decision time for 1 uA either way with one MSB in each load
-.param imsb=505u idiff=1u rarray=10meg carray=0.4p
+.param imsb=505u idiff=1u rarray=1.7meg carray=0.42p
 
 * SUPPLIES
 Vdd vdd_s 0 {vdd}
@@ -15,7 +15,10 @@ Ren en_s en 1k
 Xenable en 0 0 vdd vdd enb sky130_fd_sc_hd__buf_2
 
 * ARRAY AT CALA AND CALB
-* Each load sinks one MSB through the array's output resistance and capacitance. The difference
+* Each load sinks one MSB through the array's output resistance and capacitance. From sol_msb with
+* sol_bias at tt, 0.8 V on CALA: an MSB through its conducting switch gives 1.73 MOhm and 45 fF,
+* and each switch that is off adds 21.4 fF of drain. Fifteen off and one on give 366 fF, and about
+* 50 fF of wiring along the array makes 0.42 pF on each of CALA and CALB. The difference
 * is -1 uA for the first decision, +1 uA for the second and -1 uA for the third, switched while
 * CK is low, so the second and third decisions each move DEC.
 Ia cala 0 pwl(0 {imsb - idiff/2} 170n {imsb - idiff/2} 171n {imsb + idiff/2} 270n {imsb + idiff/2} 271n {imsb - idiff/2})

@@ -17,7 +17,10 @@ Cdec dec 0 5f
 set num_threads=1
 tran 0.1n 400n
 meas tran dec_end find v(dec) at=390n
-meas tran vdiff find v(cala,calb) at=390n
+meas tran cala_end find v(cala) at=390n
+meas tran calb_end find v(calb) at=390n
+let vdiff = cala_end - calb_end
+echo "vdiff = $&vdiff"
 let idd_avg = 0
 meas tran idd avg i(Vdd) from=100n to=400n
 echo "dec_pos = $&dec_end"
@@ -26,6 +29,5 @@ reset
 tran 0.1n 400n
 meas tran dec_end2 find v(dec) at=390n
 echo "dec_neg = $&dec_end2"
-print vdiff idd
 .endc
 .end
