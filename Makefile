@@ -36,19 +36,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/sol_stage.gds build/layout/sol_cmp.gds
 
-build/layout/sol_stage.gds: layout/sol_stage.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	rm -f build/layout/sol_stage.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sol_stage.tcl > sol_stage.log 2>&1 \
-	  || { tail -20 sol_stage.log; exit 1; }
-	@test -s build/layout/sol_stage.gds || { tail -20 build/layout/sol_stage.log; exit 1; }
-
-build/layout/sol_cmp.gds: layout/sol_cmp.tcl
-	@mkdir -p build/layout
-	rm -f build/layout/sol_cmp.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sol_cmp.tcl > sol_cmp.log 2>&1 \
-	  || { tail -20 sol_cmp.log; exit 1; }
-	@test -s build/layout/sol_cmp.gds || { tail -20 build/layout/sol_cmp.log; exit 1; }
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py build/layout/sol_stage.gds doc/sol_stage_layout.png
@@ -63,14 +56,14 @@ typical: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# signoff's verdict is its last line; only SIGNOFF PASS is signed off. The drawn stage is signed off
-# on its own first, then the whole DAC, whose verdict ends the output.
-STAGE_CONFIG := signoff/sol_stage.toml
+# signoff's verdict is its last line; only SIGNOFF PASS is signed off. The drawn blocks are signed
+# off on their own first, then the whole DAC, whose verdict ends the output.
+BLOCK_CONFIGS := signoff/sol_stage.toml signoff/sol_cmp.toml
 
 check: setup pytest test reset-test
 	@echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending
-	@status=0; signoff run $(STAGE_CONFIG) || status=$$?; \
-	  signoff run $(CONFIG) || status=$$?; exit $$status
+	@status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do signoff run $$config || status=$$?; done; \
+	  exit $$status
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
