@@ -1,4 +1,4 @@
-stress_ramp: terminal pairs of the stage while VHH ramps with VDD at 0 V, while VDD rises after VHH, and while VHH falls with VDD on
+stress_ramp: terminal pairs of the stage while VHH ramps with VDD at 0 V and with VDD up, while VDD rises after VHH, and while VHH falls with VDD on
 .include $ROOT/spice/sol_array.spice
 .include $ROOT/spice/soltrack.spice
 .include $ROOT/benches/lib/drive_dc.spice
@@ -46,7 +46,9 @@ let vhh_wave = vector(6)
 * 1 to 3: VHH ramps from 0 V in 1, 10 and 100 us with VDD at 0 V.
 * 4: VDD rises in 1 us at full scale with VHH up.
 * 5: VHH falls to 0 V in 1 us at full scale with VDD on.
-foreach case 1 2 3 4 5
+* 6 to 9: VHH ramps from 0 V with VDD up, in 1 and 10 us at code 0, then in 1 and 10 us at full scale.
+* The network takes about 20 us to settle after the ramp, so those runs carry on that long.
+foreach case 1 2 3 4 5 6 7 8 9
   let vdd_wave[0] = 0
   let vdd_wave[1] = 0
   let vdd_wave[2] = 1
@@ -88,6 +90,20 @@ foreach case 1 2 3 4 5
     let vhh_wave[5] = 0
     let stop = 8e-6
     alter Vcode dc = 255
+  end
+  if $case > 5
+    let ramp = 1e-6
+    if $case = 7 | $case = 9
+      let ramp = 1e-5
+    end
+    let vdd_wave[1] = $&vdd_top
+    let vdd_wave[3] = $&vdd_top
+    let vhh_wave[2] = 1e-6
+    let vhh_wave[4] = 1e-6 + ramp
+    let stop = 1e-6 + ramp + 2e-5
+    if $case > 7
+      alter Vcode dc = 255
+    end
   end
   alter @vdd[pwl] = vdd_wave
   alter @vhh[pwl] = vhh_wave
