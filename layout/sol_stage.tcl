@@ -1,11 +1,12 @@
 # MIM CAPACITORS
 # Top plate net first. The network's decoupling may grow, so each capacitor is one line here.
+# The kit's generator clips a side to 30 um without a word, so a larger one needs a second line.
 set capacitors {
     CG1  30 30 G1 VSS
     CG3  30 30 G3 OUT
-    CG2A 28 28 G2 OUT
-    CG2B 22 22 G2 VSS
-    CG1T 24 24 G1 VHH
+    CG2U 19 19 G2 G3
+    CG2L 19 19 G2 G1
+    CG1T 20 20 G1 VHH
 }
 
 # RESISTORS
@@ -425,25 +426,6 @@ set ends [resistor RDUMMY2 $dummy_segments $divider_length $x $row_b_top]
 resistor_drops [lrange $ends 0 1] VSS VSS
 set row_b_x1 [expr {$x + 0.83 * $dummy_segments}]
 
-# MIM capacitors over the resistor bodies
-set x [expr {$row_b_x + 2.0}]
-set cap_top [expr {$row_b_top - 14.0}]
-foreach {name w l net_top net_bottom} $capacitors {
-    set y0 [expr {$cap_top - $l - 0.4}]
-    box values ${x}um ${y0}um ${x}um ${y0}um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
-    lassign [cell_box $name] x0 y0 x1 y1
-    set top_x [free_x [expr {$x0 + 1.0}] [expr {$x1 - 2.5}]]
-    rect metal4 [expr {$top_x - 0.2}] [expr {$y1 - 1.0}] [expr {$top_x + 0.2}] $y1
-    drop $net_top $top_x [expr {$y1 - 0.6}] 4
-    set bottom_x [expr {$x1 - 0.26}]
-    if {[free_x $bottom_x $bottom_x] eq ""} {
-        error "$name: bottom plate run meets a resistor contact"
-    }
-    drop $net_bottom $bottom_x [expr {$y1 - 0.6}] 4
-    set x [expr {$x1 + 4.0}]
-}
-
 # MOS ROW
 set x [expr {$column_x0 + 14.0}]
 foreach {name model w l nf drain gate source body} $devices {
@@ -460,6 +442,30 @@ foreach {name model w l nf drain gate source body} $devices {
         drop $body $px $py 3
     }
     set x [expr {$x + [dict get $device width] + 5.0}]
+}
+
+# MIM capacitors over the resistor bodies
+set x [expr {$row_b_x + 2.0}]
+set cap_top [expr {$row_b_top - 14.0}]
+foreach {name w l net_top net_bottom} $capacitors {
+    # The bottom plate's run lies 1.6 um right of the plate's width, so the capacitor slides right
+    # until that run clears every contact and device run already placed.
+    for {set step 0} {$step < 40 && [free_x [expr {$x + $w + 1.6}] [expr {$x + $w + 1.6}]] eq ""} {incr step} {
+        set x [expr {$x + 0.5}]
+    }
+    set y0 [expr {$cap_top - $l - 0.4}]
+    box values ${x}um ${y0}um ${x}um ${y0}um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    lassign [cell_box $name] x0 y0 x1 y1
+    set top_x [free_x [expr {$x0 + 1.0}] [expr {$x1 - 2.5}]]
+    rect metal4 [expr {$top_x - 0.2}] [expr {$y1 - 1.0}] [expr {$top_x + 0.2}] $y1
+    drop $net_top $top_x [expr {$y1 - 0.6}] 4
+    set bottom_x [expr {$x1 - 0.26}]
+    if {[free_x $bottom_x $bottom_x] eq ""} {
+        error "$name: bottom plate run meets another run"
+    }
+    drop $net_bottom $bottom_x [expr {$y1 - 0.6}] 4
+    set x [expr {$x1 + 4.0}]
 }
 
 # TRACKS

@@ -27,10 +27,10 @@ C {sky130_fd_pr/nfet_01v8.sym} 1910 260 0 1 {name=MLADDER W=4 L=2 nf=2 mult=1 ad
 C {sky130_fd_pr/nfet_01v8.sym} 1990 260 0 0 {name=MKEEP W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2290 140 0 0 {name=RFLOOR W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2460 730 0 0 {name=CG1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2510 640 2 1 {name=CG1T model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2510 640 2 1 {name=CG1T model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3290 230 2 1 {name=CG3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3690 450 2 1 {name=CG2A model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3290 530 0 0 {name=CG2B model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3290 400 2 1 {name=CG2U model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3290 600 0 0 {name=CG2L model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/diode.sym} 4690 730 0 0 {name=DW1 model=model__parasitic__diode_pw2dn area=308 perim=72.3 spiceprefix=X lvs_ignore=open}
 C {sky130_fd_pr/diode.sym} 4690 530 0 0 {name=DW2 model=model__parasitic__diode_pw2dn area=308 perim=72.3 spiceprefix=X lvs_ignore=open}
 C {sky130_fd_pr/diode.sym} 4690 330 0 0 {name=DW3 model=model__parasitic__diode_pw2dn area=308 perim=72.3 spiceprefix=X lvs_ignore=open}
@@ -182,16 +182,15 @@ N 2890 300 3290 300 {lab=G3}
 N 3290 260 3290 300 {lab=G3}
 N 3290 300 4090 300 {lab=G3}
 N 2890 500 3290 500 {lab=G2}
-N 3290 500 3290 500 {lab=G2}
-N 3290 560 3290 580 {lab=VSS}
-C {lab_pin.sym} 3290 580 0 1 {name=l14 sig_type=std_logic lab=VSS}
+N 3290 300 3290 370 {lab=G3}
+N 3290 430 3290 500 {lab=G2}
+N 3290 500 3290 570 {lab=G2}
+N 3290 630 3290 700 {lab=G1}
 N 3290 500 3690 500 {lab=G2}
-N 3690 480 3690 500 {lab=G2}
 N 3290 200 3290 150 {lab=OUT}
 N 3290 150 3690 150 {lab=OUT}
 N 3690 150 4410 150 {lab=OUT}
 N 3690 150 3690 400 {lab=OUT}
-N 3690 400 3690 420 {lab=OUT}
 N 3690 400 4050 400 {lab=OUT}
 N 4090 370 4090 340 {lab=G3}
 N 4090 340 4090 300 {lab=G3}
@@ -201,7 +200,8 @@ N 4110 340 4090 340 {lab=G3}
 T {STACK} 4340 -60 0 0 0.3 0.3 {}
 N 4090 300 4370 300 {lab=G3}
 N 3690 500 4370 500 {lab=G2}
-N 2890 700 4370 700 {lab=G1}
+N 2890 700 3290 700 {lab=G1}
+N 3290 700 4370 700 {lab=G1}
 N 4410 270 4410 150 {lab=OUT}
 N 4410 150 4990 150 {lab=OUT}
 N 4410 330 4410 360 {lab=N2}
@@ -283,17 +283,18 @@ T {half of the ladder current, about 2 uA} 1970 375 0 0 0.25 0.25 {}
 T {L=200  floor for G1 while
 the replica is off} 2295 170 0 0 0.25 0.25 {}
 T {about 1.9 pF} 2480 800 0 0 0.25 0.25 {}
-T {about 1.2 pF, G1 takes 0.3 of a VHH edge
-so M1 conducts and SUM follows} 2520 540 0 0 0.25 0.25 {}
+T {about 0.8 pF, with CG2L G1 takes 0.3 of a VHH edge
+at VDD 0 V so M1 conducts and SUM follows} 2520 540 0 0 0.25 0.25 {}
 T {L=4000  4 MOhm, with the divider
 sets G3 at VHH - 0.8 V} 2980 215 0 0 0.25 0.25 {}
 T {L=7500  half of the G2 divider} 2980 390 0 0 0.25 0.25 {}
 T {L=7500  same as RUPPER} 2980 590 0 0 0.25 0.25 {}
-T {about 1.9 pF, G3 follows OUT
-on steps and ramps} 3387 215 0 0 0.25 0.25 {}
-T {about 1 pF} 3305 590 0 0 0.25 0.25 {}
-T {about 1.6 pF, G2 takes 0.55 of an OUT
-edge, midway between G1 and G3} 3790 435 0 0 0.25 0.25 {}
+T {about 1.8 pF, G3 takes 0.79 of an OUT edge
+against G1, its DC share through RPULL} 3320 215 0 0 0.25 0.25 {}
+T {about 0.7 pF, equal to CG2U as RLOWER to RUPPER,
+so G2 stays midway between G1 and G3 on an edge
+whether the replica holds G1 or not} 3320 590 0 0 0.25 0.25 {}
+T {about 0.7 pF, G2 to G3} 3320 385 0 0 0.25 0.25 {}
 T {W=1 L=1  holds G3 one |Vgs| above OUT;
 drain on N2} 4145 320 0 0 0.25 0.25 {}
 T {same as M1} 4465 240 0 0 0.25 0.25 {}
