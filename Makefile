@@ -82,7 +82,7 @@ crossings: setup
 # COMPARATOR OFFSET
 # Thirty mismatch samples of sol_cmp at each corner, outside CI, and the reference unit's
 # centring offset sized from them.
-comparator-offset: netlists
+comparator-offset: netlists layout
 	@mkdir -p build/offset
 	@for corner in tt ss ff; do \
 	  signoff sim benches/offset/offset.toml comparator_offset --corner $$corner --samples 30 -j 2 \
