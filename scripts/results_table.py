@@ -4,11 +4,11 @@ import json
 import pathlib
 import sys
 
-# Every transistor bench lists sol_stage, whose configuration entry gives its layout.
-VIEW = "schematic, stage extracted"
+# Every transistor bench lists sol_stage and sol_cmp, whose configuration entries give their layouts.
+VIEW = "schematic, stage and comparator extracted"
 VIEWS = {
-    "model_agree": "model against schematic, stage extracted",
-    "cal_residue": "model, blocks simulated on the schematic",
+    "model_agree": "model against schematic, stage and comparator extracted",
+    "cal_residue": "model, blocks simulated on the schematic with the comparator extracted",
     "cal_time": "RTL with the model",
     "logic_bench": "RTL with the model",
     "logic_reset": "RTL",
