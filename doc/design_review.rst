@@ -110,7 +110,8 @@ are folded into R10 to R12. The last column names the bench that now covers each
        its capacitors only.
      - serious
      - The gate ladder is a compensated divider for an edge on VHH with OUT at VHH: CG1T (24 x 24 um
-       MIM) from G1 to VHH gives G1 its DC share of the edge, and CG2A grew from 22 to 28 um.
+       MIM) from G1 to VHH gives G1 its DC share of the edge, and CG2A grew from 22 to 28 um. The
+       fix of C2 later moved G2's capacitors to G1 and G3 and made CG1T 20 x 20 um.
      - stress_ramp (1, 10 and 100 us ramps with VDD at 0 V, VDD rising after VHH, VHH falling with
        VDD on), with rows of our own for the stack and the network.
    * - R11
@@ -199,3 +200,88 @@ are folded into R10 to R12. The last column names the bench that now covers each
      - minor
      - The plan now matches the circuit: D is tied high and the pad capacitance runs from OUT to VSS.
      - idd, and the laser model in benches/lib.
+
+Review of the signed-off design
+-------------------------------
+
+The design signed off at 1456343 was read again with decks on the whole DAC and on single cells,
+and inl was run on 14 further mismatch samples at each of ff and ss. Two findings blocked a
+release (C1, C2). A later reading of the plan for the comparator, the power-up order and ESD added
+D1 to D3, of which D3 belongs to the comparator and D1 and D2 to the ESD work that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss, -20 C, 1.71 V with the resistors low, 505 uA in the 1.6 kOhm load puts CALA at
+       0.90 V, so the PMOS input pair gets 0.81 V of source-gate voltage and DEC stays high for
+       +1 and -1 uA. Calibration cannot run on such a part.
+     - blocks release
+     - The input pair is an nfet_01v8_lvt pair (W=32 L=0.5, two fingers) on a clocked 2/0.5 NMOS
+       tail that limits its current, so it works from 0.57 V to 1.04 V at CALA. Inverters buffer
+       the latch outputs ahead of a NOR set-reset latch, so the latch sees equal loads in either
+       state. The loads stay at about 2 kOhm, each drawn as two res_high_po segments.
+     - cmp_decide on the extracted comparator (signoff/sol_cmp.toml) at tt, ss, ff, ss_rlow and
+       ss_hot_rhigh; `make crossings`.
+   * - C2
+     - Whole DAC, stage extracted, VDD up, VHH from 0 V to 5.25 V in 1 us at code 0: 2.46 V across
+       M1 at ff, above 1.98 V for 9 us; 2.18 V for a 10 us ramp. MSWITCH and MPASS hold G1 at the
+       replica while CG2A couples G2 to OUT at about 0.6 of the edge against its DC share of 0.4.
+     - blocks release
+     - G2's capacitors go to G1 and G3 (CG2L and CG2U, 19 x 19 um each, equal because RUPPER equals
+       RLOWER), so G2 sits at the capacitive midpoint of G1 and G3 whether the replica holds G1 or
+       not. CG1T became 20 x 20 um, so G1 still takes its share of an edge with VDD at 0 V. No
+       clamp was needed, so no knee has to hold between 1.75 and 1.98 V over the corners.
+     - stress_ramp, with four new cases: VHH rising in 1 and 10 us with VDD up at code 0 and at
+       full scale. compliance, settle, ripple_vdd and ripple_vhh after the change.
+   * - C3
+     - The reference's error against the binary section averages +0.05 LSB at ff and +0.10 LSB at
+       ss over 16 samples, against the 0.0625 LSB of R12, with a spread of 0.065 LSB (1 sigma)
+       against the 0.05 LSB budget.
+     - margin
+     - Open. The reference and the binary section are to be sized for the budget, with the
+       centring held at every corner, and placed in common centroid once the array is drawn.
+     - Planned: inl's ref_err_lsb over `make inl-samples`.
+   * - C4
+     - At the built MSB spread (a quarter of a trim step) calibration makes the INL worse: the
+       model's 99th percentile is 0.42 to 0.50 LSB calibrated and 0.28 to 0.37 LSB at code 8.
+     - margin
+     - Open. The rule as built, a rule that keeps code 8 unless both searches leave it, and an MSB
+       order ranked from the search codes are to be compared in the model.
+     - Planned: the yield bench.
+   * - C5
+     - The ripple_vhh reason took the laser pad's C dV/dt as a floor, but a capacitor of the pad's
+       size from VHH into SUM would draw the same current through the stack and cancel it.
+     - stretch
+     - Open. The current into OUT is to be printed beside the laser current, and one cancellation
+       attempted and recorded.
+     - Planned: ripple_vhh (stretch, gates nothing).
+   * - C6
+     - doc/failures.md still said "Fix: none yet" for the VHH ramp with VDD at 0 V, and the
+       crossings, inl-samples and comparator-offset tables of the README named older circuits.
+     - records
+     - The note names the compensated divider and stress_ramp. The three make targets were run
+       again on the final circuit, and the README gives every figure, misses too.
+     - `make crossings`, `make inl-samples` and `make comparator-offset`.
+   * - C7
+     - CI's samples leave every trim code at 8, where the model agrees within 0.006 LSB. On
+       samples whose searches move codes the difference reaches 0.073 LSB at ff and 0.085 LSB at
+       ss, because the model gave every MSB the first MSB's trim sources.
+     - margin
+     - C7_FIX
+     - C7_COVER
+   * - D3
+     - The crossings were the PMOS pair's worst cases. An NMOS pair is slowest where the inputs
+       sit lowest and its threshold is highest: 11.9 ns at ss, -20 C, resistors high, and 9.6 ns
+       at ss, 85 C, resistors high, against 3.5 ns at ff.
+     - moderate
+     - The comparator has its own configuration, whose corners are tt, ss, ff, ss with resistors
+       low and ss at 85 C with resistors high, and the lvt pair was sized for its slowest corner
+       with twice the margin to the 25 ns row.
+     - cmp_decide at the five corners.

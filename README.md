@@ -97,25 +97,45 @@ extracted netlist), and signoff/soltrack.toml simulates the extracted stage in e
 
 The plot is made by doc/layout_png.py (`make layout-png`).
 
+## Layout of the comparator
+
+The comparator is drawn by layout/sol_cmp.tcl (`make layout`, build/layout/sol_cmp.gds) with the
+kit's device generators, as one row of devices over a channel of metal 2 tracks. The latch, its
+resets and its output buffers are mirrored about the tail, which is split in two halves. The lvt
+input pair is split in halves placed A B about the tail and B A after it, so both halves share its
+centroid. Each load is two res_high_po segments, and the four segments are interdigitated A B A B
+between a dummy at each end. The latch nodes run on tracks of equal span between VSS shields, and
+the lengths of a few of them (`balance` in the script) are trimmed from the extracted offset. Without
+mismatch the extracted comparator's offset is then 0.15 uA at tt, -0.01 uA at ss and 0.24 uA at ff
+(comparator offset deck, commit b5200a3). At ff 0.2 fF on one latch node moves the threshold by
+more than 1 uA, so those lengths must be measured again after any change of sizes or order in the
+row. The cell covers 16,214 um2.
+signoff/sol_cmp.toml signs it off alone (DRC, LVS against spice/sol_cmp.spice, and cmp_decide on
+the extracted netlist), and signoff/soltrack.toml simulates the extracted comparator in every
+whole-DAC bench and in the model's block runs.
+
+![sol_cmp layout](doc/sol_cmp_layout.png)
+
+The plot is made by doc/layout_png.py (`make layout-png`).
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
 ranges, outside CI (benches/crossings/crossings.toml; the corners' own VHH). The figures below come
-from the run of commit 014b3e1 (schematic cells, extracted stage), before the start-up circuit was
-added to sol_bias. scripts/crossings_table.py writes the full table into build/crossings/table.md.
+from the run on the circuits of commit 32278f8 (schematic cells, extracted stage and comparator).
+scripts/crossings_table.py writes the full table into build/crossings/table.md.
 
-| crossing | comparator, DEC for +1 / -1 uA | compliance fs_dev_pct | stress_sweep vmax_v, network | codes err_lsb, full scale | bias_loop pm_deg, iref_v |
+| crossing | comparator, DEC for +1 / -1 uA, CALA | compliance fs_dev_pct | stress_sweep vmax_v, network | codes err_lsb, full scale | bias_loop pm_deg, iref_v |
 |---|---|---|---|---|---|
-| ss, -20 C, 1.71 V, VHH 4.75 V | 1.71 / 0.00 V | 0.0098 % | 1.575 V, 1.71 V | 0.0125 LSB, 7.920 mA | 64.8, 1.180 V |
-| ff, 85 C, 1.71 V, VHH 4.75 V | 1.71 / 0.00 V | 0.0264 % | 1.403 V, 1.71 V | 0.0261 LSB, 7.889 mA | 64.8, 0.940 V |
-| ss, -20 C, 1.71 V, res and cap low | **1.71 / 1.71 V, no decision** | 0.0107 % | 1.572 V, 1.71 V | 0.0127 LSB, 7.921 mA | 63.2, 1.180 V |
-| ff, 85 C, 1.89 V, res and cap high, VHH 5.25 V | 1.89 / 0.00 V | 0.0207 % | 1.521 V, 1.89 V | 0.0200 LSB, 7.912 mA | 66.2, 0.936 V |
+| ss, -20 C, 1.71 V, VHH 4.75 V | 1.71 / 0.00 V, 0.767 V | 0.0098 % | 1.575 V, 1.71 V | 0.0124 LSB, 7.920 mA | 65.6, 1.180 V |
+| ff, 85 C, 1.71 V, VHH 4.75 V | 1.71 / 0.00 V, 0.714 V | 0.0264 % | 1.403 V, 1.71 V | 0.0249 LSB, 7.889 mA | 65.8, 0.940 V |
+| ss, -20 C, 1.71 V, res and cap low | 1.71 / 0.00 V, 0.904 V | 0.0107 % | 1.572 V, 1.71 V | 0.0128 LSB, 7.921 mA | 64.0, 1.180 V |
+| ff, 85 C, 1.89 V, res and cap high, VHH 5.25 V | 1.89 / 0.00 V, 0.757 V | 0.0207 % | 1.516 V, 1.89 V | 0.0193 LSB, 7.912 mA | 67.2, 0.936 V |
 
-The comparator makes no decision at the slow, cold crossing with low resistors. Its 1.6 kOhm loads
-put CALA at 0.904 V, and the input PMOS pair then has too little source-gate voltage to regenerate
-within the 50 ns decide phase, so calibration cannot run there. The case is listed in
-signoff/pending (crossing-comparator) and in doc/failures.md. Every other block works at every
-crossing.
+Every block works at every crossing. The comparator decides both ways at each of them, including
+the slow, cold crossing with low resistors where the earlier PMOS input pair made no decision.
+Its decision time at its own corners, which include slow at 85 C with high resistors, is the
+cmp_decide row of signoff/sol_cmp.toml.
 
 ## INL over eight samples
 
@@ -219,7 +239,7 @@ everything that failed is on the pending list.
 | `make crossings` | the short benches at the crossings of the specification's ranges (table above) |
 | `make inl-samples` | inl on eight samples at each corner (table above) |
 | `make comparator-offset` | the comparator's offset over 30 samples at each corner, and the reference offset sized from it |
-| `make layout`, `make layout-png` | the stage's GDS in build/layout, and the plot in doc/ |
+| `make layout`, `make layout-png` | the GDS of the stage and the comparator in build/layout, and their plots in doc/ |
 | `make flow` | sol_ctrl through the stock OpenROAD flow into build/flow, printing its routing violations and worst slacks |
 | `make logic-bench` | the cocotb bench of sol_ctrl around the model, in Icarus |
 | `make datasheet` | the datasheet's plots from the run folders of a signoff run |
