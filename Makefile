@@ -95,13 +95,16 @@ comparator-offset: netlists layout
 # inl on eight mismatch samples at each corner, outside CI, with every figure in one table.
 INL_CORNERS := tt ss ff
 
+# The corners run side by side, INL_JOBS samples each.
+INL_JOBS ?= 2
+
 inl-samples: setup
 	@mkdir -p build/inl_samples
 	@for corner in $(INL_CORNERS); do \
-	  signoff sim $(CONFIG) inl --corner $$corner --samples 8 -j 2 \
-	    --out build/inl_samples/$$corner > build/inl_samples/$$corner.log 2>&1 \
-	    || echo "signoff sim inl at $$corner exited non-zero; the table shows each sample"; \
-	done
+	  ( signoff sim $(CONFIG) inl --corner $$corner --samples 8 -j $(INL_JOBS) \
+	      --out build/inl_samples/$$corner > build/inl_samples/$$corner.log 2>&1 \
+	    || echo "signoff sim inl at $$corner exited non-zero; the table shows each sample" ) & \
+	done; wait
 	$(PYTHON) scripts/inl_samples_table.py $(addprefix build/inl_samples/,$(INL_CORNERS)) \
 	  | tee build/inl_samples/table.md
 
