@@ -20,17 +20,23 @@ REFERENCE = 15
 IDLE = -1
 INCLUDES = ["benches/lib/drive_dc.spice", "benches/lib/dac_dc.spice"]
 
-# Unit steps as (code, source on load A, trim code of the first MSB), from full scale down. The first
-# MSB and the reference take load A in turn at code 0, the binary bits then come on one at a time up
-# to code 15, and last the first MSB alone steps through each of its trim sources.
+# Unit steps as (code, source on load A, trim code of every MSB). At full scale the trim sources of
+# every MSB are turned off one at a time and then T3 alone comes back on, so each MSB's own sources
+# are read from its output switch. The MSBs then go off from full scale down, the first MSB and the
+# reference take load A in turn at code 0, and last the binary bits come on one at a time up to 15.
 MID = TRIM_MID
-UNIT_STEPS = ([(16 * (MSBS - step), IDLE, MID) for step in range(MSBS)]
+TRIM_CODES = (7, 3, 1, 0)
+UNIT_STEPS = ([(16 * MSBS, IDLE, trim) for trim in TRIM_CODES]
+              + [(16 * (MSBS - step), IDLE, MID) for step in range(MSBS)]
               + [(0, IDLE, MID), (0, 0, MID), (0, IDLE, MID), (0, REFERENCE, MID), (0, IDLE, MID), (1, IDLE, MID),
-                 (3, IDLE, MID), (7, IDLE, MID), (15, IDLE, MID)]
-              + [(16, IDLE, trim) for trim in (0, 1, 2, 4)])
+                 (3, IDLE, MID), (7, IDLE, MID), (15, IDLE, MID)])
 MSB0_ON_A = UNIT_STEPS.index((0, 0, MID))
 REFERENCE_ON_A = UNIT_STEPS.index((0, REFERENCE, MID))
-TRIM_STEPS = [UNIT_STEPS.index((16, IDLE, trim)) for trim in (0, 1, 2, 4)]
+FULL_SCALE_AT = {trim: UNIT_STEPS.index((16 * MSBS, IDLE, trim)) for trim in TRIM_CODES + (MID,)}
+
+# The output switch of each MSB carries exactly that MSB's current into SUM.
+SWITCH_CURRENT = "@m.xdac.xcore.xarray.xmsb{msb}.xm3.msky130_fd_pr__nfet_01v8[id]"
+TRIM_SUM_TOLERANCE = 0.01    # LSB, the trim sources of all MSBs against the output
 
 
 def sweep_order():
@@ -54,38 +60,60 @@ def lookup(name, node, values):
     return lines
 
 
-def step_sources(codes, load_a, first_trims=None):
-    """The sweep index and the logic stand-in's control inputs, all trims at 8 until altered."""
+def step_sources(codes, load_a, trims=None):
+    """The sweep index and the logic stand-in's control inputs. Every MSB follows one trim lookup
+    when TRIMS is given, and otherwise sits at trim code 8 until altered."""
     lines = ["* STEPPED CONTROLS", "Vstep step 0 0"]
     lines += lookup("code", "code", codes)
     lines += lookup("sela", "selidxa", load_a) if load_a else ["Vsela selidxa 0 -1"]
     lines += ["Vselb selidxb 0 -1"]
-    lines += lookup("tc0", "tc0", first_trims) if first_trims else ["Vtc0 tc0 0 8"]
-    lines += [f"Vtc{index} tc{index} 0 8" for index in range(1, MSBS)]
+    if trims:
+        lines += lookup("tc0", "tc0", trims) + [f"Btc{index} tc{index} 0 V = v(tc0)" for index in range(1, MSBS)]
+    else:
+        lines += [f"Vtc{index} tc{index} 0 8" for index in range(MSBS)]
     return lines
 
 
 def unit_currents(table):
     """Each MSB's current at trim code 8 (its step in the staircase, so at its own SUM voltage), the
-    binary sources, the output at code 0, and the first MSB's trim sources."""
+    binary sources, the output at code 0, and each MSB's four trim sources from its output switch at
+    full scale, one row an MSB."""
     outputs = column(table, "i_out")
     by_code = {code: current for (code, load, trim), current in zip(UNIT_STEPS, outputs)
                if load == IDLE and trim == MID}
     msbs = [by_code[16 * (msb + 1)] - by_code[16 * msb] for msb in range(MSBS)]
     binary = [by_code[1] - by_code[0], by_code[3] - by_code[1], by_code[7] - by_code[3], by_code[15] - by_code[7]]
-    trims = [outputs[step] - outputs[TRIM_STEPS[0]] for step in TRIM_STEPS[1:]]
-    trims.append(by_code[16] - outputs[TRIM_STEPS[0]])
+
+    # T0 to T3 as codes 1 - 0, 3 - 1, 7 - 3 and 8 - 0
+    pairs = [(1, 0), (3, 1), (7, 3), (MID, 0)]
+    trims = []
+    for msb in range(MSBS):
+        switch = column(table, f"msb{msb}")
+        trims.append([switch[FULL_SCALE_AT[high]] - switch[FULL_SCALE_AT[low]] for high, low in pairs])
+
+    # The switches must account for the whole output, or the wrong devices were read.
+    lsb = sum(binary) / 15
+    for bit, (high, low) in enumerate(pairs):
+        change = outputs[FULL_SCALE_AT[high]] - outputs[FULL_SCALE_AT[low]]
+        found = sum(row[bit] for row in trims)
+        if abs(found - change) > TRIM_SUM_TOLERANCE * lsb:
+            raise MeasureError(f"trim source T{bit}: the MSB switches add up to {found / lsb:.4f} LSB, "
+                               f"the output moved by {change / lsb:.4f} LSB")
     return msbs, binary, by_code[0], trims
 
 
 def model_sample(msbs, binary, zero, trims, reference, offset, noise):
-    """The model of this sample: its measured sources, the first MSB's trim sources for every MSB,
-    and the comparator's offset and noise. The MSB currents are steps of the staircase, so they
-    already carry SUM's movement, and the model adds none."""
+    """The model of this sample: its measured sources with each MSB's own trim sources, and the
+    comparator's offset and noise. The MSB currents are steps of the staircase, so they already
+    carry SUM's movement, and the model adds none."""
     lsb = sum(binary) / 15
-    parameters = Parameters(lsb=lsb, trim_weights=tuple(trim / lsb for trim in trims), noise_rms=noise,
-                            offset_sigma=0.0, keeper=zero)
-    return Sample.from_currents(parameters, msbs, binary, reference, offset)
+    weights = np.mean(trims, axis=0) / lsb
+    parameters = Parameters(lsb=lsb, trim_weights=tuple(weights), noise_rms=noise, offset_sigma=0.0, keeper=zero)
+    return Sample.from_currents(parameters, msbs, binary, reference, offset, trims)
+
+
+def moved_codes(trims):
+    return int(np.count_nonzero(np.asarray(trims) != MID))
 
 
 def iterations(output):
@@ -128,11 +156,15 @@ def main(argv=None):
     units_body += step_sources([code for code, _, _ in UNIT_STEPS], [load for _, load, _ in UNIT_STEPS],
                                [trim for _, _, trim in UNIT_STEPS]) + warm_start()
     control = options() + temperature(args.search_temp)
-    control += [f"dc Vstep 0 {len(UNIT_STEPS) - 1} 1", "rusage totiter", "let i_out = i(v.xlaser.vdrop)",
-                "let va = v(xdac.xcore.cala)", "let vd = v(vdd)", "set wr_singlescale", "set wr_vecnames",
-                "wrdata units.txt i_out va vd"]
-    output = run("units", "inl: unit currents at trim code 8 and the reference against the first MSB", units_body,
-                 control)
+    switches = [SWITCH_CURRENT.format(msb=msb) for msb in range(MSBS)]
+    control += ["save i(v.xlaser.vdrop) v(xdac.xcore.cala) v(vdd) " + " ".join(switches),
+                f"dc Vstep 0 {len(UNIT_STEPS) - 1} 1", "rusage totiter", "let i_out = i(v.xlaser.vdrop)",
+                "let va = v(xdac.xcore.cala)", "let vd = v(vdd)"]
+    control += [f"let msb{msb} = {switch}" for msb, switch in enumerate(switches)]
+    control += ["set wr_singlescale", "set wr_vecnames",
+                "wrdata units.txt i_out va vd " + " ".join(f"msb{msb}" for msb in range(MSBS))]
+    output = run("units", "inl: unit currents, every MSB's trim sources, and the reference against the first MSB",
+                 units_body, control)
     table = read_table(f"{environment('SIGNOFF_DIR')}/units.txt")
     if [round(value) for value in column(table, "v-sweep")] != list(range(len(UNIT_STEPS))):
         raise MeasureError("the unit sweep did not cover every step")
@@ -144,6 +176,8 @@ def main(argv=None):
     supply = supplies[MSB0_ON_A]
     reference = msbs[0] * (supply - reference_on_a) / (supply - msb0_on_a)
     report("reference_lsb", reference / unit_lsb)
+    spread = np.std(trim_sources, axis=0, ddof=1) / unit_lsb
+    report("trim_t3_sigma_lsb", float(spread[3]))
     report("units_iterations", iterations(output))
 
     # MODEL TRIMS
@@ -157,6 +191,7 @@ def main(argv=None):
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     trims = sample.calibrate(np.random.default_rng(seed))
     print("# trims " + " ".join(str(trim) for trim in trims))
+    report("moved_codes", moved_codes(trims))
 
     # BEFORE CALIBRATION
     # The staircase at trim code 8 gives the transistors' INL at the 16 MSB levels, against the line

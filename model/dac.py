@@ -74,15 +74,24 @@ class Sample:
         return sample
 
     @classmethod
-    def from_currents(cls, parameters, msbs_at_mid, binary, reference, offset):
-        """A sample from measured currents: each MSB at trim code 8, the binary sources and the
-        reference. The trim sources are the corner's nominal ones, and the MSB's fixed part is what
-        is left of its measured current once its 2 LSB trim source is taken off."""
+    def from_currents(cls, parameters, msbs_at_mid, binary, reference, offset, trims):
+        """A sample from measured currents: each MSB at trim code 8, each MSB's own four trim
+        sources (rows in MSB order, columns T0 to T3), the binary sources and the reference. An
+        MSB's fixed part is what is left of its measured current once its own 2 LSB trim source is
+        taken off."""
+        msbs_at_mid = measured(msbs_at_mid, (MSBS,), "MSB currents")
+        trims = measured(trims, (MSBS, 4), "trim sources")
+        binary = measured(binary, (4,), "binary sources")
+        if not np.all(trims > 0):
+            raise ValueError("every trim source must be a positive current")
         sample = cls.nominal(parameters)
-        sample.msb_fixed = np.asarray(msbs_at_mid, dtype=float) - sample.trims[:, 3]
-        sample.binary = np.asarray(binary, dtype=float)
+        sample.trims = trims
+        sample.msb_fixed = msbs_at_mid - trims[:, 3]
+        sample.binary = binary
         sample.reference = float(reference)
         sample.offset = float(offset)
+        if not (np.isfinite(sample.reference) and np.isfinite(sample.offset)):
+            raise ValueError("the reference and the offset must be finite")
         return sample
 
     # SOURCES
@@ -135,6 +144,16 @@ class Sample:
         parameters = self.parameters
         shift = parameters.sum_slope * ideal
         return ideal * (1 + parameters.source_conductance * shift) + parameters.keeper
+
+
+def measured(values, shape, what):
+    """VALUES as a float array of SHAPE, every entry finite."""
+    array = np.array(values, dtype=float)
+    if array.shape != shape:
+        raise ValueError(f"{what}: shape {array.shape}, expected {shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{what}: not every entry is finite")
+    return array
 
 
 def endpoint_inl(currents):

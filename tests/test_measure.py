@@ -282,23 +282,63 @@ _sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benche
 import inl  # noqa: E402
 
 
+def unit_table(msbs, trims, keeper=2e-6, binary_lsb=15.3):
+    """The unit sweep's table for MSBs at trim code 8 and their trim sources, with every switch
+    carrying its MSB's current at full scale."""
+    outputs = {0: keeper, 15: keeper + binary_lsb * LSB}
+    for code in (1, 3, 7):
+        outputs[code] = keeper + code * binary_lsb / 15 * LSB
+    for level in range(1, 16):
+        outputs[16 * level] = keeper + sum(msbs[:level])
+    table = {"i_out": [], **{f"msb{msb}": [] for msb in range(15)}}
+    for code, load, trim in inl.UNIT_STEPS:
+        bits = [(trim >> bit) & 1 for bit in range(4)]
+        switches = [msbs[msb] - trims[msb][3] + sum(b * t for b, t in zip(bits, trims[msb])) if code >= 16 * (msb + 1)
+                    else 0.0 for msb in range(15)]
+        if code == 240:
+            total = keeper + sum(switches)
+        else:
+            total = outputs[code] if load == inl.IDLE else 0.0
+        table["i_out"].append(total)
+        for msb in range(15):
+            table[f"msb{msb}"].append(switches[msb])
+    return table
+
+
+def unequal_trims():
+    return [[(0.25 + 0.003 * msb) * LSB, (0.5 - 0.004 * msb) * LSB, (1.0 + 0.005 * msb) * LSB,
+             (2.0 - 0.006 * msb) * LSB] for msb in range(15)]
+
+
 def test_unit_currents_from_the_sweep():
     msbs = [(16 + 0.1 * index) * LSB for index in range(15)]
-    trims = [0.26 * LSB, 0.49 * LSB, 1.02 * LSB, 1.97 * LSB]
-    outputs = {0: 2e-6, 15: 2e-6 + 15.3 * LSB}
-    total = 2e-6
-    for index, current in enumerate(msbs):
-        total += current
-        outputs[16 * (index + 1)] = total
-    for code in (1, 3, 7):
-        outputs[code] = 2e-6 + code * 15.3 / 15 * LSB
-    first_alone = {0: outputs[16] - trims[3]}
-    for bit, weight in enumerate(trims):
-        first_alone[1 << bit] = first_alone[0] + weight
-    table = {"i_out": [first_alone[trim] if code == 16 and trim != inl.MID
-                       else outputs[code] if load == inl.IDLE else 0.0 for code, load, trim in inl.UNIT_STEPS]}
-    found, binary, zero, found_trims = inl.unit_currents(table)
+    trims = unequal_trims()
+    found, binary, zero, found_trims = inl.unit_currents(unit_table(msbs, trims))
     assert found == pytest.approx(msbs, rel=1e-9)
     assert sum(binary) / 15 == pytest.approx(15.3 / 15 * LSB, rel=1e-9)
     assert zero == pytest.approx(2e-6)
-    assert found_trims == pytest.approx(trims, rel=1e-9)
+    assert len(found_trims) == 15
+    for msb in range(15):
+        assert found_trims[msb] == pytest.approx(trims[msb], rel=1e-9)
+    assert found_trims[14][3] == pytest.approx(1.916 * LSB, rel=1e-9)
+    assert found_trims[0][0] == pytest.approx(0.25 * LSB, rel=1e-9)
+
+
+def test_unit_currents_check_the_switches_against_the_output():
+    msbs = [16 * LSB] * 15
+    table = unit_table(msbs, unequal_trims())
+    table["msb6"] = [2 * value for value in table["msb6"]]
+    with pytest.raises(waves.MeasureError):
+        inl.unit_currents(table)
+
+
+def test_unit_currents_need_every_switch():
+    table = unit_table([16 * LSB] * 15, unequal_trims())
+    del table["msb14"]
+    with pytest.raises(waves.MeasureError):
+        inl.unit_currents(table)
+
+
+@pytest.mark.parametrize("trims, moved", [([8] * 15, 0), ([8] * 7 + [7] + [8] * 7, 1), ([9, 7] + [8] * 12 + [0], 3)])
+def test_moved_codes(trims, moved):
+    assert inl.moved_codes(trims) == moved
