@@ -5,7 +5,9 @@ import re
 import sys
 
 INL_MAX_LSB = 0.5
-FIGURES = ["inl_lsb", "inl_code", "dnl_lsb", "reference_lsb", "ref_err_lsb", "units_iterations", "sweep_iterations"]
+MODEL_ERR_MAX_LSB = 0.15
+FIGURES = ["inl_lsb", "inl_code", "dnl_lsb", "model_err_lsb", "moved_codes", "reference_lsb", "ref_err_lsb",
+           "units_iterations", "sweep_iterations"]
 
 
 def sample_key(folder):
@@ -29,13 +31,14 @@ def read_sample(folder):
     if start.exists() and ends:
         row["minutes"] = f"{(max(ends) - start.stat().st_mtime) / 60:.1f}"
 
-    if "inl_lsb" not in row:
+    missing = [name for name in ("inl_lsb", "model_err_lsb") if name not in row]
+    if missing:
         errors = [line for line in text.splitlines() if "error" in line.lower()]
-        row["verdict"] = "failed: " + (errors[-1].strip() if errors else "no inl_lsb")
-    elif float(row["inl_lsb"]) > INL_MAX_LSB:
-        row["verdict"] = "miss"
-    else:
-        row["verdict"] = "met"
+        row["verdict"] = "failed: " + (errors[-1].strip() if errors else "no " + " or ".join(missing))
+        return row
+    misses = [name for name, limit in (("inl_lsb", INL_MAX_LSB), ("model_err_lsb", MODEL_ERR_MAX_LSB))
+              if float(row[name]) > limit]
+    row["verdict"] = "missed " + " and ".join(misses) if misses else "met"
     return row
 
 
