@@ -342,3 +342,27 @@ def test_unit_currents_need_every_switch():
 @pytest.mark.parametrize("trims, moved", [([8] * 15, 0), ([8] * 7 + [7] + [8] * 7, 1), ([9, 7] + [8] * 12 + [0], 3)])
 def test_moved_codes(trims, moved):
     assert inl.moved_codes(trims) == moved
+
+
+def test_unit_currents_from_a_simulated_sweep():
+    # The unit sweep of ss sample 1. Its T3 of MSB 0 and T2 of MSB 14 are typed in from the file:
+    # code 8 less code 0, and code 7 less code 3, of each MSB's switch current at full scale.
+    table = waves.read_table(CASES / "inl_units_ss.txt")
+    msbs, binary, zero, trims = inl.unit_currents(table)
+    lsb = sum(binary) / 15
+    assert trims[0][3] == pytest.approx(4.9108654954e-4 - 4.2976025558e-4, rel=1e-9)
+    assert trims[14][2] == pytest.approx(4.841796087e-4 - 4.5348848596e-4, rel=1e-9)
+    for row in trims:
+        assert [value / lsb for value in row] == pytest.approx([0.25, 0.5, 1.0, 2.0], rel=0.1)
+
+
+def test_unit_currents_refuse_a_switch_that_reads_another_node(tmp_path):
+    text = (CASES / "inl_units_ss.txt").read_text().replace("msb3 ", "msbx ").replace("va ", "msb3 ", 1)
+    table = waves.read_table(write_text(tmp_path / "units.txt", text))
+    with pytest.raises(waves.MeasureError):
+        inl.unit_currents(table)
+
+
+def write_text(path, text):
+    path.write_text(text)
+    return path
