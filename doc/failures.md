@@ -165,13 +165,31 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 ## Comparator without a decision at slow process, cold, low resistors
 - Symptom: at ss, -20 C and 1.71 V with the resistors at their low corner (crossing slow_passives_low), the comparator deck read DEC high for 1 uA either way. It works at the three sign-off corners and the other crossings.
 - Cause: 500 uA in the 1.6 kOhm load puts CALA at 0.904 V. The input PMOS pair, its tail at VDD during the decide phase, gets 0.81 V of source-gate voltage and charges PA and PB by only 0.15 V in 50 ns, so the latch never regenerates. Calibration cannot run at this crossing.
-- Fix: none yet. An lvt input pair decides at that crossing but inverts its decision at ff, 85 C, 1.71 V, so it was not taken. The case stays open on the pending list (crossing-comparator).
-- Run: `make crossings`, then the comparator deck at that crossing with the pair's nodes saved.
+- Fix: an NMOS input pair, which sees CALA itself as its gate drive. An lvt input pair had been tried first and inverted its decision at ff, 85 C, 1.71 V. The pair is nfet_01v8_lvt (W=32 L=0.5, two fingers) on a clocked 2/0.5 tail, which limits its current so that it works from 0.57 V to 1.04 V at CALA (commit f536e85). The comparator's own configuration now holds cmp_decide at tt, ss, ff, ss with low resistors and ss at 85 C with high resistors.
+- Run: `make crossings`, then the comparator deck at that crossing with the pair's nodes saved; after the fix, cmp_decide through `signoff run signoff/sol_cmp.toml` (2.9 to 9.5 ns, extracted, commit b5200a3) and `make crossings` on the circuits of 32278f8.
+
+## Comparator decision held by the set-reset latch
+- Symptom: with the new input pair, DEC kept its last value for 1 uA either way at ss, while 20 uA decided in 1.6 ns.
+- Cause: the NAND set-reset latch loaded OA and OB differently depending on its state, and at 1 uA that imbalance outweighs the input.
+- Fix: inverters IA and IB buffer OA and OB ahead of a NOR set-reset latch, so the latch nodes see equal loads in either state.
+- Run: cmp_decide at ss on the schematic, before commit f536e85.
+
+## Extracted comparator decided one way only
+- Symptom: the first extracted comparator read 100 ns (no right decision) at all five corners of cmp_decide, while the schematic decided in 0.9 to 2.9 ns.
+- Cause: the wiring loaded the two latch sides unequally. OA carried about 1 fF more than OB, and the clock line coupled 0.37 fF to OA against 1.22 fF to OB. At ff, 0.2 fF on one latch node moves the threshold by more than 1 uA.
+- Fix: a latch mirrored about its tail with shields and tracks of equal span, which still failed at ff and ss with low resistors; then a wider input pair on a tail that limits its current; then the lengths of the latch tracks trimmed from the extracted offset (`balance` in layout/sol_cmp.tcl, commit b5200a3). The extracted comparator now decides in 2.9 to 9.5 ns, three to four times the schematic's time because of the wiring's capacitance.
+- Run: repeated `signoff run signoff/sol_cmp.toml` while drawing, the last at b5200a3 (SIGNOFF PASS).
+
+## Load contacts too close in the comparator layout
+- Symptom: Magic's DRC reported ct.2 (contact spacing) on the load resistors' heads.
+- Cause: the script's via stack added local interconnect contacts on top of the resistor generator's own.
+- Fix: the stack starts at metal 1.
+- Run: `signoff run signoff/sol_cmp.toml` (drc) while drawing.
 
 ## Comparator offset above its budget
-- Symptom: the comparator's offset over 30 mismatch samples a corner is 0.096 to 0.107 LSB (1 sigma) against the plan's 5 mV (0.08 LSB), with a range of -0.21 to +0.26 LSB over all 90.
+- Symptom: the comparator's offset over 30 mismatch samples a corner is 0.096 to 0.107 LSB (1 sigma) against the plan's 5 mV (0.08 LSB), with a range of -0.21 to +0.26 LSB over all 90. The extracted comparator with the lvt NMOS pair reads 0.100 to 0.106 LSB, with a range of -0.22 to +0.19 LSB (`make comparator-offset` on the circuits of 32278f8).
 - Cause: not analysed yet. The search range at 3 sigma is still inside -2 to +1.75 LSB, so calibration works.
-- Fix: none yet. The reference offset below is sized from the measured spread.
+- Fix: none yet. The reference offset below is sized from the measured spread, and the spread of the new comparator gives the same reference offset (0.0626 LSB, so the drawn 2.010 um fingers stand). Larger latch devices would lower it.
 - Run: benches/offset/comparator_offset.sp through benches/offset/offset.toml (`make comparator-offset`), 30 samples at tt, ss and ff.
 
 ## Reference offset rounded to the grid
@@ -207,3 +225,21 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Symptom: the block copies of the yield bench put the reference 0.085 LSB above 16 binary LSBs, the drawn centring offset, while inl's unit sweep of the whole DAC reads ref_err_lsb of -0.014 to -0.071 LSB on its samples (clean-clone CI of f4c2b31, and the same samples since).
 - Cause: not found. The copies hold every output at 0.8 V; in the DAC the binary sources are measured at SUM (about 1.1 V at codes 0 to 15) and the reference through the comparator load. The sources' output conductance (0.09 % per volt) explains less than 0.01 LSB.
 - Fix: none yet. The model's centring offset (0.0625 LSB) stands as designed, and INL is met with the reference as the DAC measures it.
+
+## VHH rising with VDD up overstresses M1
+- Symptom: on the whole DAC with the extracted stage, VDD up, VHH rising from 0 V to 5.25 V in 1 us at code 0 put 2.456 V across M1's drain and source at ff, above 1.98 V for 9.1 us. The 10 us ramp gave 2.179 V, and at full scale 2.342 and 2.116 V. tt and ss read 2.08 to 2.40 V.
+- Cause: with VDD up, MSWITCH and MPASS hold G1 at the replica, so G1 takes no share of the edge. G2 was coupled to OUT by CG2A and to VSS by CG2B, about 0.6 of the edge against a DC share of 0.4 with G1 held, so N1 rose about 1 V above its final level while SUM sat on the keeper. The earlier compensation had matched the shares referred to VSS, which holds only with VDD at 0 V.
+- Fix: G2's capacitors go to G1 and G3 (CG2L and CG2U, 19 x 19 um each, equal because RUPPER equals RLOWER), so G2 sits at the capacitive midpoint of G1 and G3 in both orders of the supplies, and CG1T shrank from 24 to 20 um so that G1 keeps its share with VDD at 0 V (commit e8311b1). Larger G2 capacitors lower G3's share with VDD up (M3 1.80 V at ss with 20 um), smaller ones raise M2 on the ramp with VDD at 0 V, so 19 um was taken from trials of 18, 19 and 20 um. A clamp across M1 was not needed.
+- Run: stress_ramp with the four new cases at tt, ss and ff before and after (`signoff sim signoff/soltrack.toml stress_ramp`), worst 1.800 V at ss after (M3, full scale, 1 us ramp); compliance, settle, the stress benches and both ripple benches at tt, ss and ff after.
+
+## MIM capacitors clipped by the generator
+- Symptom: a 32 x 32 um CG3 came out of the layout script as a 30 x 30 um cell, and the bottom-plate runs then landed on resistor contacts.
+- Cause: the kit's MIM generator limits each side to 30 um and clips a larger request without an error.
+- Fix: CG3 stays at 30 um and the G2 capacitors are 19 um. The script's capacitor table says so. The capacitors are now placed after the MOS row, each slid right until its bottom-plate run is clear of the other runs.
+- Run: `signoff run signoff/sol_stage.toml` (drc, lvs) while redrawing, the last at 0d287e1 (SIGNOFF PASS).
+
+## Model gave every MSB the first MSB's trim sources
+- Symptom: model_err_lsb reached 0.024 LSB at ff sample 4 (MSB 3 at trim code 7) and 0.031 LSB at ff sample 8, against about 0.006 LSB on samples where no code moves.
+- Cause: Sample.from_currents gave every MSB the corner's trim sources as measured on the first MSB, so a moved code carried that MSB's own trim mismatch unmodelled. The 2 LSB trim source alone spreads from 1.94 to 2.05 LSB across the MSBs of one sample.
+- Fix: inl steps every MSB's trim code through 7, 3, 1, 0 and 8 at full scale and reads each MSB's current at its own output switch, so T0 to T3 come from four points that replace the old trim steps of the first MSB, and the unit sweep keeps its 28 points. For each trim bit the switch currents summed over the MSBs must match the output's change within 0.01 LSB, or the bench fails (commit 5fe78a8). The model's error on the same code sweeps fell to 0.003 to 0.007 LSB, against 0.005 to 0.024 LSB with the first MSB's sources.
+- Run: inl at ff samples 1, 2, 4, 7, 8, 13 and 16 and at ss samples 1, 2, 3, 5 and 6, before and after, schematic with the stage extracted (samples above 2 through signoff's own header with the sample's seed, outside `signoff sim`).
