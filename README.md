@@ -22,8 +22,8 @@ comparator's offset cancels.
 ```
 
 The leaf cells are xschem schematics in xschem/, netlisted into spice/ by `make netlists`. The
-stacked stage sol_stage is also drawn in Magic, and every whole-DAC bench simulates its extracted
-netlist. spice/sol_array.spice and spice/soltrack.spice are hand-written levels above them;
+stacked stage sol_stage and the comparator sol_cmp are also drawn in Magic, and every whole-DAC
+bench simulates their extracted netlists. spice/sol_array.spice and spice/soltrack.spice are hand-written levels above them;
 soltrack.spice holds sol_core (the analog part) and soltrack (sol_core with the logic attached through d_cosim).
 The logic is SystemVerilog in rtl/, built into an ngspice d_cosim library with Verilator.
 
@@ -235,7 +235,7 @@ everything that failed is on the pending list.
 | command | what it does |
 |---|---|
 | `make typical` | sets up (netlists, d_cosim library, stage layout, Python packages) and runs the whole DAC with its logic at the typical corner, printing its figures |
-| `make check` | sets up, runs the Python and RTL tests, prints signoff/pending, then `signoff run signoff/sol_stage.toml` and `signoff run signoff/soltrack.toml`, whose verdict ends the output |
+| `make check` | sets up, runs the Python and RTL tests, prints signoff/pending, then `signoff run` on signoff/sol_stage.toml, signoff/sol_cmp.toml and signoff/soltrack.toml, whose verdict ends the output |
 | `make crossings` | the short benches at the crossings of the specification's ranges (table above) |
 | `make inl-samples` | inl on eight samples at each corner (table above) |
 | `make comparator-offset` | the comparator's offset over 30 samples at each corner, and the reference offset sized from it |
@@ -301,13 +301,13 @@ one thread.
 |---|---|
 | xschem/ | leaf schematics |
 | spice/ | netlisted leaves (generated, each says so in its first line), the LVS netlist of the stage in lvs/, sol_array and soltrack |
-| layout/ | sol_stage.tcl, the Magic script that draws the stage |
+| layout/ | sol_stage.tcl and sol_cmp.tcl, the Magic scripts that draw the stage and the comparator |
 | rtl/ | sol_ctrl.sv, its d_cosim wrapper sol_cosim.sv, and rtl.mk |
 | model/ | the behavioural model (dac.py, NumPy only) and the block simulations that give it its figures (characterise.py) |
 | flow/ | the OpenROAD flow of sol_ctrl: configuration, constraints and run_flow.py |
 | benches/ | signoff decks, the command benches inl.py, yield.py, cal_tr.py and bias_loop.py, bench libraries in lib/, block decks in blocks/, the crossings and comparator offset configurations in crossings/ and offset/ |
 | benches/measure/ | measurement scripts (INL, settling, ripple deviation, largest terminal pair) |
-| signoff/ | soltrack.toml, sol_stage.toml, the locked limits copies, pending |
+| signoff/ | soltrack.toml, sol_stage.toml, sol_cmp.toml, the locked limits copies (sol_clamp's too, for the clamp still to come), pending |
 | tests/ | pytest tests of the measurement scripts, the model and the flow's report reader (inputs in cases/), planted faults in faults/, the RTL testbench and reset test in rtl/, the cocotb bench of sol_ctrl around the model in logic/ |
 | doc/ | datasheet, design review table, design failures, the plots and their scripts |
 | scripts/ | the generators of the README's tables, the datasheet's plots and the reference offset |
