@@ -37,6 +37,7 @@ FULL_SCALE_AT = {trim: UNIT_STEPS.index((16 * MSBS, IDLE, trim)) for trim in TRI
 # The output switch of each MSB carries exactly that MSB's current into SUM.
 SWITCH_CURRENT = "@m.xdac.xcore.xarray.xmsb{msb}.xm3.msky130_fd_pr__nfet_01v8[id]"
 TRIM_SUM_TOLERANCE = 0.01    # LSB, the trim sources of all MSBs against the output
+TRIM_SUM_SHARE = 0.002       # of the output's change, for the loss seen at 85 C
 
 
 def sweep_order():
@@ -91,12 +92,14 @@ def unit_currents(table):
         switch = column(table, f"msb{msb}")
         trims.append([switch[FULL_SCALE_AT[high]] - switch[FULL_SCALE_AT[low]] for high, low in pairs])
 
-    # The switches must account for the whole output, or the wrong devices were read.
+    # The switches must account for the whole output, or the wrong devices were read. At 85 C the
+    # output moves up to 0.06 % less than the switches carry, while a misread switch is off by about
+    # a fifteenth of the sum.
     lsb = sum(binary) / 15
     for bit, (high, low) in enumerate(pairs):
         change = outputs[FULL_SCALE_AT[high]] - outputs[FULL_SCALE_AT[low]]
         found = sum(row[bit] for row in trims)
-        if abs(found - change) > TRIM_SUM_TOLERANCE * lsb:
+        if abs(found - change) > max(TRIM_SUM_TOLERANCE * lsb, TRIM_SUM_SHARE * abs(change)):
             raise MeasureError(f"trim source T{bit}: the MSB switches add up to {found / lsb:.4f} LSB, "
                                f"the output moved by {change / lsb:.4f} LSB")
     return msbs, binary, by_code[0], trims

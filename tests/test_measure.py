@@ -332,6 +332,21 @@ def test_unit_currents_check_the_switches_against_the_output():
         inl.unit_currents(table)
 
 
+@pytest.mark.parametrize("scale, fails", [(1.0006, False), (1.05, True)])
+def test_unit_currents_allow_leakage_but_not_a_misread_switch(scale, fails):
+    # 0.06 % more in every switch than the output moves is what the sweeps at 85 C show; 5 % more in
+    # one switch is a misread device.
+    table = unit_table([16 * LSB] * 15, unequal_trims())
+    names = [f"msb{msb}" for msb in range(15)] if not fails else ["msb6"]
+    for name in names:
+        table[name] = [scale * value for value in table[name]]
+    if fails:
+        with pytest.raises(waves.MeasureError):
+            inl.unit_currents(table)
+    else:
+        inl.unit_currents(table)
+
+
 def test_unit_currents_need_every_switch():
     table = unit_table([16 * LSB] * 15, unequal_trims())
     del table["msb14"]
