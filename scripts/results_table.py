@@ -9,6 +9,7 @@ VIEW = "schematic, stage and comparator extracted"
 VIEWS = {
     "model_agree": "model against schematic, stage and comparator extracted",
     "cal_residue": "model, blocks simulated on the schematic with the comparator extracted",
+    "supply_coupling_model": "model, AC run of the schematic, stage and comparator extracted",
     "cal_time": "RTL with the model",
     "logic_bench": "RTL with the model",
     "logic_reset": "RTL",
