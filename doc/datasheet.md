@@ -55,6 +55,7 @@ a line says otherwise, the run is the clean-clone CI run of commit 80f47be (`.ci
 | stress_step_network | 1.89936 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
 | stress_off_network | 1.89002 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
 | cal_residue | 0.297742 LSB (at most 0.5) at ss sample 2 | model, blocks simulated on the schematic with the comparator extracted | met |
+| supply_coupling_model | 0.0441696 % of full scale (at most 0.1) at ss | model, AC run of the schematic, stage and comparator extracted | met (signoff sim at 5cf3351, a row added after that run) |
 | ripple_vhh (stretch) | missed on the schematic: 0.155336 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
 | dnl_yield (stretch) | met on the schematic: 100 % (at least 99) at tt sample 1 | | |
 
