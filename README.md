@@ -145,39 +145,44 @@ cmp_decide row of signoff/sol_cmp.toml.
 
 `make inl-samples` runs inl on eight mismatch samples at each corner, outside CI, and
 scripts/inl_samples_table.py writes every figure, misses too, into build/inl_samples/table.md. The
-run below was made on the state of commit 2922f58, which has the centred reference unit but the
-sol_bias of commit 156adbc (before the native follower's cascode and the start-up circuit). Every
-sample meets 0.5 LSB.
+run below was made on commit 5cf3351, the circuits and model of the CI run above (its samples 1 and
+2 repeat that run's figures exactly). Every sample meets 0.5 LSB for INL and 0.15 LSB for the
+model's agreement. The MSBs are counted from 0, and a moved code is a trim code other than 8.
 
-| corner | sample | inl_lsb | dnl_lsb | reference_lsb | minutes |
-|---|---|---|---|---|---|
-| tt | 1 | 0.159 | 0.088 | 16.165 | 2.4 |
-| tt | 2 | 0.243 | 0.109 | 16.086 | 2.3 |
-| tt | 3 | 0.152 | 0.105 | 16.014 | 3.8 |
-| tt | 4 | 0.144 | 0.082 | 16.162 | 2.0 |
-| tt | 5 | 0.246 | 0.140 | 16.169 | 1.6 |
-| tt | 6 | 0.173 | 0.093 | 16.134 | 4.8 |
-| tt | 7 | 0.271 | 0.242 | 16.027 | 6.3 |
-| tt | 8 | 0.215 | 0.259 | 15.983 | 3.4 |
-| ss | 1 | 0.148 | 0.179 | 16.198 | 7.6 |
-| ss | 2 | 0.267 | 0.105 | 16.113 | 7.0 |
-| ss | 3 | 0.162 | 0.101 | 16.035 | 5.3 |
-| ss | 4 | 0.248 | 0.179 | 16.194 | 7.5 |
-| ss | 5 | 0.275 | 0.164 | 16.205 | 9.4 |
-| ss | 6 | 0.262 | 0.149 | 16.167 | 6.5 |
-| ss | 7 | 0.283 | 0.242 | 16.049 | 10.5 |
-| ss | 8 | 0.218 | 0.260 | 16.001 | 14.1 |
-| ff | 1 | 0.159 | 0.079 | 16.135 | 2.0 |
-| ff | 2 | 0.214 | 0.112 | 16.062 | 1.3 |
-| ff | 3 | 0.135 | 0.108 | 15.995 | 1.3 |
-| ff | 4 | 0.130 | 0.087 | 16.132 | 1.1 |
-| ff | 5 | 0.228 | 0.118 | 16.138 | 1.6 |
-| ff | 6 | 0.169 | 0.098 | 16.106 | 1.8 |
-| ff | 7 | 0.346 | 0.256 | 16.008 | 3.3 |
-| ff | 8 | 0.334 | 0.275 | 15.968 | 3.7 |
+| corner | sample | inl_lsb | dnl_lsb | model_err_lsb | moved codes | reference_lsb | minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 0.170 | 0.184 | 0.0030 | none | 15.968 | 4.1 |
+| tt | 2 | 0.174 | 0.188 | 0.0034 | none | 15.943 | 4.7 |
+| tt | 3 | 0.163 | 0.105 | 0.0033 | none | 16.135 | 2.5 |
+| tt | 4 | 0.193 | 0.084 | 0.0031 | none | 16.048 | 4.9 |
+| tt | 5 | 0.116 | 0.078 | 0.0036 | none | 16.095 | 6.0 |
+| tt | 6 | 0.182 | 0.132 | 0.0037 | none | 16.066 | 8.0 |
+| tt | 7 | 0.196 | 0.102 | 0.0032 | none | 16.022 | 3.9 |
+| tt | 8 | 0.226 | 0.185 | 0.0032 | MSB 12 to 9 | 16.155 | 4.6 |
+| ss | 1 | 0.120 | 0.116 | 0.0028 | MSB 4 to 9 | 15.986 | 3.8 |
+| ss | 2 | 0.277 | 0.170 | 0.0033 | MSB 13 to 9 | 15.960 | 3.7 |
+| ss | 3 | 0.187 | 0.126 | 0.0033 | none | 16.168 | 4.0 |
+| ss | 4 | 0.279 | 0.162 | 0.0029 | MSB 6 to 9 | 16.071 | 4.6 |
+| ss | 5 | 0.128 | 0.073 | 0.0034 | none | 16.124 | 4.6 |
+| ss | 6 | 0.188 | 0.131 | 0.0037 | MSB 1 to 9 | 16.090 | 2.6 |
+| ss | 7 | 0.207 | 0.112 | 0.0029 | none | 16.045 | 4.3 |
+| ss | 8 | 0.248 | 0.201 | 0.0032 | MSB 12 to 9 | 16.188 | 3.7 |
+| ff | 1 | 0.149 | 0.181 | 0.0054 | none | 15.954 | 8.2 |
+| ff | 2 | 0.171 | 0.184 | 0.0062 | none | 15.930 | 7.2 |
+| ff | 3 | 0.145 | 0.085 | 0.0058 | none | 16.106 | 3.8 |
+| ff | 4 | 0.183 | 0.089 | 0.0056 | none | 16.027 | 9.4 |
+| ff | 5 | 0.099 | 0.083 | 0.0063 | none | 16.070 | 4.9 |
+| ff | 6 | 0.164 | 0.132 | 0.0064 | none | 16.044 | 10.7 |
+| ff | 7 | 0.190 | 0.105 | 0.0059 | none | 16.003 | 3.6 |
+| ff | 8 | 0.203 | 0.184 | 0.0057 | MSB 12 to 9 | 16.125 | 5.3 |
 
-The minutes are wall minutes with two runs at once on a shared machine. The table was made before
-inl took its trims from the model, so it has no model_agree column.
+Seven of the 24 samples move one trim code, and on each of them the model agrees within 0.006
+LSB, as closely as on the samples of the same corner that move none. The model takes each MSB's
+own trim sources; with the first MSB's sources for every MSB it had differed by up to 0.031 LSB on
+samples whose searches moved codes (doc/failures.md). ss samples 2 and 4 read the highest INL, 0.28
+LSB, where the model puts the INL with every trim at code 8 at 0.18 and 0.21 LSB, so the one moved
+code adds 0.07 to 0.1 LSB there. That is the cost of the calibration rule at the built MSB spread
+(C4 in doc/design_review.rst). The minutes are wall minutes with six runs at once.
 
 ## Notes for an integrator
 
