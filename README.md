@@ -184,6 +184,25 @@ LSB, where the model puts the INL with every trim at code 8 at 0.18 and 0.21 LSB
 code adds 0.07 to 0.1 LSB there. That is the cost of the calibration rule at the built MSB spread
 (C4 in doc/design_review.rst). The minutes are wall minutes with six runs at once.
 
+## Comparator offset
+
+`make comparator-offset` bisects the offset of the extracted comparator on 30 mismatch samples at
+each corner, outside CI, and scripts/reference_offset.py sizes the reference unit's centring offset
+from their spread (build/offset/reference_offset.txt). The run was made on the circuits of commit
+32278f8, which are those of the CI run above.
+
+| corner | offset, 1 sigma | range | against the plan's budget |
+|---|---|---|---|
+| tt | 0.102 LSB (3.18 uA) | -0.214 to +0.183 LSB | missed (0.08 LSB) |
+| ss | 0.100 LSB (3.11 uA) | -0.211 to +0.171 LSB | missed (0.08 LSB) |
+| ff | 0.106 LSB (3.31 uA) | -0.221 to +0.195 LSB | missed (0.08 LSB) |
+
+Over all 90 samples the spread is 0.101 LSB, and the offset that minimises the largest common
+residue is 0.0626 LSB (0.0624 LSB left, against 0.125 LSB without it). The drawn reference is 0.08
+LSB large, the nearest 5 nm step of its fingers, which leaves 0.080 LSB, so the reference stays as
+it is. The offset is cancelled by the swap, and the 0.08 LSB budget is a stretch row of the offset
+configuration only; doc/failures.md keeps the miss.
+
 ## Notes for an integrator
 
 - The IREF pin sits 0.53 V below VDD at ss (1.18 V), 0.74 V at tt and 0.95 V at ff (bias_loop in
