@@ -228,7 +228,8 @@ D1 to D3, of which D3 belongs to the comparator and D1 and D2 to the ESD work th
        the latch outputs ahead of a NOR set-reset latch, so the latch sees equal loads in either
        state. The loads stay at about 2 kOhm, each drawn as two res_high_po segments.
      - cmp_decide on the extracted comparator (signoff/sol_cmp.toml) at tt, ss, ff, ss_rlow and
-       ss_hot_rhigh; `make crossings`.
+       ss_hot_rhigh: 2.9 to 9.5 ns in the CI run of 80f47be. `make crossings` decides both ways at
+       every crossing.
    * - C2
      - Whole DAC, stage extracted, VDD up, VHH from 0 V to 5.25 V in 1 us at code 0: 2.46 V across
        M1 at ff, above 1.98 V for 9 us; 2.18 V for a 10 us ramp. MSWITCH and MPASS hold G1 at the
@@ -239,7 +240,8 @@ D1 to D3, of which D3 belongs to the comparator and D1 and D2 to the ESD work th
        not. CG1T became 20 x 20 um, so G1 still takes its share of an edge with VDD at 0 V. No
        clamp was needed, so no knee has to hold between 1.75 and 1.98 V over the corners.
      - stress_ramp, with four new cases: VHH rising in 1 and 10 us with VDD up at code 0 and at
-       full scale. compliance, settle, ripple_vdd and ripple_vhh after the change.
+       full scale, 1.80 V at worst (ss) in the CI run of 80f47be. compliance, settle, ripple_vdd
+       and ripple_vhh hold in the same run, and ripple_vhh fell from 0.206 to 0.155 %.
    * - C3
      - The reference's error against the binary section averages +0.05 LSB at ff and +0.10 LSB at
        ss over 16 samples, against the 0.0625 LSB of R12, with a spread of 0.065 LSB (1 sigma)
@@ -274,8 +276,11 @@ D1 to D3, of which D3 belongs to the comparator and D1 and D2 to the ESD work th
        samples whose searches move codes the difference reaches 0.073 LSB at ff and 0.085 LSB at
        ss, because the model gave every MSB the first MSB's trim sources.
      - margin
-     - C7_FIX
-     - C7_COVER
+     - inl steps every MSB's trim code through 7, 3, 1, 0 and 8 at full scale and reads each MSB's
+       current at its own output switch, so the model gets each MSB's four trim sources, checked
+       against the output's change. The unit sweep keeps its 28 points.
+     - model_agree; `make inl-samples`, where 7 of 24 samples move a code and the model agrees
+       within 0.006 LSB on every one (0.024 and 0.031 LSB before, on ff samples 4 and 8).
    * - D3
      - The crossings were the PMOS pair's worst cases. An NMOS pair is slowest where the inputs
        sit lowest and its threshold is highest: 11.9 ns at ss, -20 C, resistors high, and 9.6 ns
@@ -284,4 +289,4 @@ D1 to D3, of which D3 belongs to the comparator and D1 and D2 to the ESD work th
      - The comparator has its own configuration, whose corners are tt, ss, ff, ss with resistors
        low and ss at 85 C with resistors high, and the lvt pair was sized for its slowest corner
        with twice the margin to the 25 ns row.
-     - cmp_decide at the five corners.
+     - cmp_decide at the five corners, slowest 9.5 ns at ss_hot_rhigh.
