@@ -243,3 +243,9 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: Sample.from_currents gave every MSB the corner's trim sources as measured on the first MSB, so a moved code carried that MSB's own trim mismatch unmodelled. The 2 LSB trim source alone spreads from 1.94 to 2.05 LSB across the MSBs of one sample.
 - Fix: inl steps every MSB's trim code through 7, 3, 1, 0 and 8 at full scale and reads each MSB's current at its own output switch, so T0 to T3 come from four points that replace the old trim steps of the first MSB, and the unit sweep keeps its 28 points. For each trim bit the switch currents summed over the MSBs must match the output's change within 0.01 LSB, or the bench fails (commit 5fe78a8). The model's error on the same code sweeps fell to 0.003 to 0.007 LSB, against 0.005 to 0.024 LSB with the first MSB's sources.
 - Run: inl at ff samples 1, 2, 4, 7, 8, 13 and 16 and at ss samples 1, 2, 3, 5 and 6, before and after, schematic with the stage extracted (samples above 2 through signoff's own header with the sample's seed, outside `signoff sim`).
+
+## Trim-source check too tight at 85 C
+- Symptom: in the clean-clone CI of 80f47be both inl_xtemp samples stopped with "trim source T3: the MSB switches add up to 29.7681 LSB, the output moved by 29.7511 LSB" (and 29.8614 against 29.8481), so the row was not measured. inl at ff, also swept at 85 C, passed.
+- Cause: the check held the sum of the MSB switch currents to the output's change within 0.01 LSB, while at 85 C the output moved 0.045 to 0.057 % less than the switches carried. Where the difference goes was not traced.
+- Fix: the check allows the larger of 0.01 LSB and 0.2 % of the change (commit 5cf3351). A misread switch is off by about a fifteenth of the sum, and the tests show that a switch 5 % high still fails. The model's trim sources are read at the switches as before.
+- Run: `signoff sim signoff/soltrack.toml inl_xtemp --corner tt` at 5cf3351, 0.152 and 0.158 LSB.
