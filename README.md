@@ -288,45 +288,51 @@ blocks in benches/blocks/, which CI does not run.
 
 ## Run time
 
-The minutes of each bench and corner in the CI run of a75c5f3, summed over samples and swept
-parameters, from its run folders by scripts/bench_minutes.py. The whole `.ci/run` took 19.7 minutes
-on 8 cores and 112.6 core-minutes of user time (3.2 more of system time), against the budget of 30
-minutes and 150 core-minutes, so a machine with 2 cores needs about an hour. The longest single run
-was inl at ff sample 1 with 7.4 minutes.
+The minutes of each bench and corner in the CI run of commit 65da7b3 on a clean clone with an
+empty HOME, summed over samples and swept parameters, from its run folders by
+scripts/bench_minutes.py. That run ended SIGNOFF PASS on signoff/sol_stage.toml,
+signoff/sol_cmp.toml and signoff/soltrack.toml and repeated every figure of the results table
+above. The whole `.ci/run` took 25.6 minutes on 8 cores and 143.8 core-minutes of user time (3.7
+more of system time), against the budget of 30 minutes and 150 core-minutes, so a machine with 2
+cores needs about 75 minutes. The longest single run was inl at ff sample 1 with 7.5 minutes.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
 | bias_loop | 0.6 | 0.6 | 0.5 |
 | cal_time | 0.0 |  |  |
-| cal_tr | 6.0 |  |  |
-| codes | 1.4 | 1.2 | 1.2 |
-| compliance | 0.2 | 0.3 | 0.2 |
-| flow | 4.7 |  |  |
-| idd | 0.7 |  |  |
-| inl | 7.9 | 7.0 | 13.2 |
-| inl_xtemp | 8.8 |  |  |
+| cal_tr | 8.1 |  |  |
+| codes | 1.7 | 1.7 | 1.6 |
+| compliance | 0.3 | 0.3 | 0.2 |
+| flow | 5.4 |  |  |
+| idd | 0.8 |  |  |
+| inl | 8.3 | 7.2 | 13.9 |
+| inl_xtemp | 11.6 |  |  |
 | logic_bench | 0.0 |  |  |
 | logic_reset | 0.0 |  |  |
-| ripple_vdd | 4.2 | 4.0 | 4.2 |
-| ripple_vhh | 3.7 | 3.7 | 4.1 |
-| settle | 1.9 | 1.9 | 1.9 |
-| stress_off | 1.4 | 1.3 | 1.3 |
-| stress_ramp | 0.8 | 1.0 | 0.8 |
-| stress_step | 1.8 | 1.8 | 1.8 |
-| stress_sweep | 0.5 | 0.5 | 0.5 |
-| yield | 2.6 | 2.9 | 2.3 |
-| fault reference_unit_oversized (yield) | 2.3 | 2.6 | 2.1 |
-| fault stack_body_to_vss (stress_off) | 1.2 | 1.2 | 1.1 |
-| fault trim_bus_reversed (codes) | 1.2 | 1.3 | 1.2 |
+| ripple_vdd | 4.9 | 5.0 | 4.9 |
+| ripple_vhh | 4.8 | 4.7 | 4.7 |
+| settle | 2.0 | 1.9 | 1.7 |
+| stress_off | 1.5 | 1.5 | 1.5 |
+| stress_ramp | 2.2 | 2.2 | 1.9 |
+| stress_step | 2.0 | 2.0 | 2.0 |
+| stress_sweep | 0.4 | 0.5 | 0.5 |
+| yield | 4.1 | 4.4 | 3.7 |
+| fault reference_unit_oversized (yield) | 3.1 | 3.4 | 3.3 |
+| fault stack_body_to_vss (stress_off) | 1.2 | 1.4 | 1.2 |
+| fault trim_bus_reversed (codes) | 1.4 | 1.4 | 1.4 |
 
-The benches total 105 core-minutes and the three faults that rerun benches 11 more. The stage's own
-configuration (extraction, DRC, LVS, stage_compliance at three corners and its layout fault) took
-under a minute. inl and inl_xtemp take 37 of the 105: they shunt every node with 10 GOhm, because
-without it the gates of the calibration switches lose their path to VSS inside a Newton iteration
-and most warm-started DC points fall back to gmin stepping (doc/failures.md). The sweeps at 85 C
-(ff, and inl_xtemp, which sweeps at 85 C) still fall back most often, so they take longest. The
-yield bench's comparator copies take about half of each of its runs, and the flow 4.7 minutes on
-one thread.
+The benches total 128 core-minutes and the three faults that rerun benches 11 more. The
+configurations of the stage and the comparator (extraction, DRC, LVS, their rows at three and five
+corners and the stage's layout fault) took under a minute each. inl and inl_xtemp take 41 of the
+128: they shunt every node with 10 GOhm, because without it the gates of the calibration switches
+lose their path to VSS inside a Newton iteration and most warm-started DC points fall back to gmin
+stepping (doc/failures.md). The sweeps at 85 C (ff, and inl_xtemp, which sweeps at 85 C) still
+fall back most often, so they take longest. Against the run of a75c5f3, stress_ramp grew by 3.7
+core-minutes with the four cases of VHH rising with VDD up, which run 20 us past their ramps
+because G2 settles that slowly, and the yield bench by 4.4, of which its run without mismatch for
+the model's supply coupling takes about 1.8 (0.6 a corner). Many benches also ran 10 to 35 %
+longer than in that run, the flow among them (4.7 to 5.4 minutes), which no circuit change
+touches, so part of the growth is the machine. The margin to 150 core-minutes is now small.
 
 ## Layout of the project
 
