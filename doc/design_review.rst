@@ -228,7 +228,7 @@ D1 to D3, of which D3 belongs to the comparator and D1 and D2 to the ESD work th
        the latch outputs ahead of a NOR set-reset latch, so the latch sees equal loads in either
        state. The loads stay at about 2 kOhm, each drawn as two res_high_po segments.
      - cmp_decide on the extracted comparator (signoff/sol_cmp.toml) at tt, ss, ff, ss_rlow and
-       ss_hot_rhigh: 2.9 to 9.5 ns in the CI run of 80f47be. `make crossings` decides both ways at
+       ss_hot_rhigh: 2.9 to 9.5 ns in the CI run of 65da7b3. `make crossings` decides both ways at
        every crossing.
    * - C2
      - Whole DAC, stage extracted, VDD up, VHH from 0 V to 5.25 V in 1 us at code 0: 2.46 V across
@@ -240,7 +240,7 @@ D1 to D3, of which D3 belongs to the comparator and D1 and D2 to the ESD work th
        not. CG1T became 20 x 20 um, so G1 still takes its share of an edge with VDD at 0 V. No
        clamp was needed, so no knee has to hold between 1.75 and 1.98 V over the corners.
      - stress_ramp, with four new cases: VHH rising in 1 and 10 us with VDD up at code 0 and at
-       full scale, 1.80 V at worst (ss) in the CI run of 80f47be. compliance, settle, ripple_vdd
+       full scale, 1.80 V at worst (ss) in the CI run of 65da7b3. compliance, settle, ripple_vdd
        and ripple_vhh hold in the same run, and ripple_vhh fell from 0.206 to 0.155 %.
    * - C3
      - The reference's error against the binary section averages +0.05 LSB at ff and +0.10 LSB at

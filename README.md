@@ -29,7 +29,7 @@ The logic is SystemVerilog in rtl/, built into an ngspice d_cosim library with V
 
 ## Results
 
-The table comes from the CI run of commit 80f47be on a clean clone with an empty HOME (`.ci/run`,
+The table comes from the CI run of commit 65da7b3 on a clean clone with an empty HOME (`.ci/run`,
 2026-12-23), made from its report by scripts/results_table.py. A worst figure is the worst over the
 three corners (tt 1.8 V 27 C, ss 1.71 V -20 C, ff 1.89 V 85 C) and, where a row has samples, over
 its mismatch samples. Every transistor figure comes from the schematic of the leaf cells with the
@@ -57,27 +57,24 @@ routed logic. doc/datasheet.md gives the figures in full.
 | flow_route | 0 (at most 0) at tt | routed logic (OpenROAD) | met |
 | flow_setup | 9.3805 ns (at least 0) at tt | routed logic (OpenROAD) | met |
 | flow_hold | 0.1189 ns (at least 0) at tt | routed logic (OpenROAD) | met |
-| inl_xtemp | 0.158316 LSB (at most 0.5) at tt sample 2 | schematic, stage and comparator extracted | met (signoff sim at 5cf3351, see below) |
+| inl_xtemp | 0.158316 LSB (at most 0.5) at tt sample 2 | schematic, stage and comparator extracted | met |
 | stress_ramp | 1.80036 V (at most 1.98) at ss vhh=5.25 | schematic, stage and comparator extracted | met |
 | stress_ramp_network | 1.88988 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
 | stress_sweep_network | 1.89 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
 | stress_step_network | 1.89936 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
 | stress_off_network | 1.89002 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
+| supply_coupling_model | 0.0441696 % of full scale (at most 0.1) at ss | model, AC run of the schematic, stage and comparator extracted | met |
 | cal_residue | 0.297742 LSB (at most 0.5) at ss sample 2 | model, blocks simulated on the schematic with the comparator extracted | met |
-| supply_coupling_model | 0.0441696 % of full scale (at most 0.1) at ss | model, AC run of the schematic, stage and comparator extracted | met (signoff sim at 5cf3351, a row added after that run) |
 | ripple_vhh (stretch) | missed on the schematic: 0.155336 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
 | dnl_yield (stretch) | met on the schematic: 100 % (at least 99) at tt sample 1 | | |
 
-In that run the stage alone (signoff/sol_stage.toml) and the comparator alone (signoff/sol_cmp.toml)
-ended SIGNOFF PASS. Both are DRC clean and LVS matched. stage_compliance reads 0.0156 % (at most
-0.5) at ff and cmp_decide 9.47 ns (at most 25) at ss_hot_rhigh, on their extracted netlists, and
-the stage's planted layout fault was caught. In the whole DAC every row but inl_xtemp was met at
-every corner and sample, and all four planted faults of soltrack.toml were caught. inl_xtemp
-stopped on a check of its own: the trim sources read at each MSB's output switch summed to 0.06 %
-more than the output moved at 85 C, against a tolerance of 0.01 LSB. The check now allows 0.2 %
-of the change, which still fails a misread switch (commit 5cf3351). `signoff sim
-signoff/soltrack.toml inl_xtemp --corner tt` at 5cf3351 then gave 0.152 and 0.158 LSB on the two
-samples. Two stretch rows gate nothing:
+All three configurations ended SIGNOFF PASS in that run. The stage alone (signoff/sol_stage.toml)
+and the comparator alone (signoff/sol_cmp.toml) are DRC clean and LVS matched, with
+stage_compliance 0.0156 % (at most 0.5) at ff and cmp_decide 9.47 ns (at most 25) at ss_hot_rhigh
+on their extracted netlists, and the stage's planted layout fault was caught. In the whole DAC
+every row is met at every corner and sample, and all four planted faults of soltrack.toml were
+caught. An earlier CI run of the same circuits (80f47be) gave the same figures, except that
+inl_xtemp stopped on a check of its own (doc/failures.md). Two stretch rows gate nothing:
 
 - ripple_vhh reads 0.155 % at ss and 10 MHz (0.150 % at tt, 0.148 % at ff), against 0.196 to
   0.206 % before G2's capacitors were moved to G1 and G3. The laser model's 1 pF pad alone carries
@@ -206,7 +203,7 @@ configuration only; doc/failures.md keeps the miss.
 ## Notes for an integrator
 
 - The IREF pin sits 0.53 V below VDD at ss (1.18 V), 0.74 V at tt and 0.95 V at ff (bias_loop in
-  the CI run of 80f47be). The benches feed IREF from a PMOS mirror on a quiet supply at VDD's DC
+  the CI run of 65da7b3). The benches feed IREF from a PMOS mirror on a quiet supply at VDD's DC
   value, so the ripple rows leave out the supply rejection of the chip's own reference.
 - The loop that drives VBN has 64.1 to 67.1 degrees of phase margin at the three corners
   (bias_stability, same run).
@@ -216,7 +213,7 @@ configuration only; doc/failures.md keeps the miss.
   benches apply their first code about 1 us after reset.
 - VDD and VHH may come up in either order. The stack stays within 1.98 V for VHH ramps of 1, 10
   and 100 us with VDD at 0 V, for VHH ramps of 1 and 10 us with VDD up at code 0 and at full
-  scale, for VDD rising after VHH and for VHH falling with VDD on (stress_ramp, CI run of 80f47be:
+  scale, for VDD rising after VHH and for VHH falling with VDD on (stress_ramp, CI run of 65da7b3:
   1.80 V on the stack at ss and 1.89 V on the network at ff). Faster VHH edges are not simulated.
 - The calibration comparator decides at every corner and crossing of the specification's ranges,
   within 9.5 ns of its clock (cmp_decide, extracted). The logic samples DEC 50 ns after the clock

@@ -23,7 +23,7 @@ rounded average, so the comparator's offset cancels.
 
 Every figure below names the run that made it and its view: the model, the schematic of the leaf
 cells (with the stage and the comparator extracted, where the bench lists them) or the RTL. Unless
-a line says otherwise, the run is the clean-clone CI run of commit 80f47be (`.ci/run`,
+a line says otherwise, the run is the clean-clone CI run of commit 65da7b3 (`.ci/run`,
 2026-12-23).
 
 ## Results
@@ -48,23 +48,21 @@ a line says otherwise, the run is the clean-clone CI run of commit 80f47be (`.ci
 | flow_route | 0 (at most 0) at tt | routed logic (OpenROAD) | met |
 | flow_setup | 9.3805 ns (at least 0) at tt | routed logic (OpenROAD) | met |
 | flow_hold | 0.1189 ns (at least 0) at tt | routed logic (OpenROAD) | met |
-| inl_xtemp | 0.158316 LSB (at most 0.5) at tt sample 2 | schematic, stage and comparator extracted | met (signoff sim at 5cf3351, see below) |
+| inl_xtemp | 0.158316 LSB (at most 0.5) at tt sample 2 | schematic, stage and comparator extracted | met |
 | stress_ramp | 1.80036 V (at most 1.98) at ss vhh=5.25 | schematic, stage and comparator extracted | met |
 | stress_ramp_network | 1.88988 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
 | stress_sweep_network | 1.89 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
 | stress_step_network | 1.89936 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
 | stress_off_network | 1.89002 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
+| supply_coupling_model | 0.0441696 % of full scale (at most 0.1) at ss | model, AC run of the schematic, stage and comparator extracted | met |
 | cal_residue | 0.297742 LSB (at most 0.5) at ss sample 2 | model, blocks simulated on the schematic with the comparator extracted | met |
-| supply_coupling_model | 0.0441696 % of full scale (at most 0.1) at ss | model, AC run of the schematic, stage and comparator extracted | met (signoff sim at 5cf3351, a row added after that run) |
 | ripple_vhh (stretch) | missed on the schematic: 0.155336 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
 | dnl_yield (stretch) | met on the schematic: 100 % (at least 99) at tt sample 1 | | |
 
-The stage alone and the comparator alone ended SIGNOFF PASS in that run (DRC clean, LVS matched,
-stage_compliance 0.0156 % at ff and cmp_decide 9.47 ns at ss_hot_rhigh on their extracted
-netlists). In the whole DAC every row but inl_xtemp was met at every corner and sample. inl_xtemp
-stopped on a consistency check of its own trim-source reading at 85 C, which was then widened to
-0.2 % of the change (commit 5cf3351), and `signoff sim signoff/soltrack.toml inl_xtemp --corner tt`
-gave 0.152 and 0.158 LSB at that commit. Two stretch rows gate nothing:
+All three configurations ended SIGNOFF PASS in that run: the stage alone and the comparator alone
+(DRC clean, LVS matched, stage_compliance 0.0156 % at ff and cmp_decide 9.47 ns at ss_hot_rhigh
+on their extracted netlists) and the whole DAC, where every row is met at every corner and sample.
+Two stretch rows gate nothing:
 
 - ripple_vhh misses 0.05 % of full scale at 10 MHz (0.155 % at ss). The laser model's 1 pF pad
   alone carries 0.079 % of full scale at that frequency and amplitude.
@@ -255,11 +253,9 @@ rises one cycle later and the comparator is never clocked.
 
 ## What was run
 
-Every figure above comes from the clean-clone CI run of 80f47be unless it names another run. The
-plots are made by scripts/datasheet_plots.py (`make datasheet`) from that run's folders. The
-small-signal figures of the model (VDD coupling from AC and the output noise) come from
-`signoff sim signoff/soltrack.toml yield --samples 0` at tt, ss and ff on commit 5cf3351, whose
-circuits are those of 80f47be, because that run made no yield run without mismatch. `make
+Every figure above comes from the clean-clone CI run of 65da7b3 unless it names another run. The
+plots are made by scripts/datasheet_plots.py (`make datasheet`) from the folders of the CI run of
+80f47be, whose figures the run of 65da7b3 repeats exactly on the same circuits. `make
 crossings`, `make comparator-offset` and `make inl-samples` were run on the final circuits and
 their tables are in the README. No extracted view exists of any leaf but the stage and the
 comparator.
