@@ -1,6 +1,6 @@
-LEAVES := sol_bias sol_msb sol_lsb sol_ref sol_drv sol_stage sol_cmp
+LEAVES := sol_bias sol_msb sol_lsb sol_ref sol_drv sol_stage sol_cmp sol_clamp
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-NETLISTS := $(addprefix spice/,$(addsuffix .spice,$(LEAVES))) spice/lvs/sol_stage.spice
+NETLISTS := $(addprefix spice/,$(addsuffix .spice,$(LEAVES))) spice/lvs/sol_stage.spice spice/lvs/sol_clamp.spice
 CONFIG := signoff/soltrack.toml
 PYTHON ?= python3
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
@@ -34,7 +34,7 @@ spice/lvs/%.spice: xschem/%.sch
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/sol_stage.gds build/layout/sol_cmp.gds
+layout: build/layout/sol_stage.gds build/layout/sol_cmp.gds build/layout/sol_clamp.gds
 
 build/layout/%.gds: layout/%.tcl layout/channel.tcl
 	@mkdir -p build/layout
@@ -46,6 +46,7 @@ build/layout/%.gds: layout/%.tcl layout/channel.tcl
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py build/layout/sol_stage.gds doc/sol_stage_layout.png
 	$(PYTHON_EXE) doc/layout_png.py build/layout/sol_cmp.gds doc/sol_cmp_layout.png
+	$(PYTHON_EXE) doc/layout_png.py build/layout/sol_clamp.gds doc/sol_clamp_layout.png
 
 # MAIN JOB
 # The whole DAC with its logic at the typical corner: ten codes from a trim load.
