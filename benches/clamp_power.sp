@@ -14,6 +14,9 @@ Xclamp vhh 0 sol_clamp
 
 .control
 option klu
+* The microampere current after a 1.3 A event needs Gear integration and a tight tolerance;
+* the trapezoidal rule leaves a ringing of tens of microamperes on the supply for 40 us.
+option reltol=1e-5 abstol=1e-13 method=gear
 set wr_singlescale
 set wr_vecnames
 let wave = vector(4)

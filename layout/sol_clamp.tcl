@@ -286,6 +286,21 @@ rect viali [expr {$ring_x - 0.085}] [expr {$vhh_y - 0.9}] [expr {$ring_x + 0.085
 via_stack $ring_x $vhh_y 1 2
 column_line VHH $ring_x $vhh_y
 
+# SUBSTRATE TAP
+# The resistors' bodies and the drivers' n-wells sit on the substrate, which is tied to VSS
+# here, between the column and the resistor row.
+set tap_x [expr {$column_x0 + 14.0}]
+set tap_y0 40.0
+set tap_y1 60.0
+rect psubstratepdiff [expr {$tap_x - 0.25}] $tap_y0 [expr {$tap_x + 0.25}] $tap_y1
+rect psubstratepcontact [expr {$tap_x - 0.085}] [expr {$tap_y0 + 0.2}] [expr {$tap_x + 0.085}] [expr {$tap_y1 - 0.2}]
+rect locali [expr {$tap_x - 0.17}] [expr {$tap_y0 + 0.1}] [expr {$tap_x + 0.17}] [expr {$tap_y1 - 0.1}]
+rect viali [expr {$tap_x - 0.085}] [expr {$tap_y0 + 0.3}] [expr {$tap_x + 0.085}] [expr {$tap_y1 - 0.3}]
+rect metal1 [expr {$tap_x - 0.145}] [expr {$tap_y0 + 0.25}] [expr {$tap_x + 0.145}] [expr {$tap_y1 - 0.25}]
+set tap_mid [expr {($tap_y0 + $tap_y1) / 2.0}]
+via_stack $tap_x $tap_mid 1 3
+drop VSS $tap_x $tap_mid 3
+
 # RESISTOR ROW
 set row_b_x [expr {$column_x0 + 16.0}]
 set x $row_b_x
