@@ -59,7 +59,7 @@ pytest:
 
 # signoff's verdict is its last line; only SIGNOFF PASS is signed off. The drawn blocks are signed
 # off on their own first, then the whole DAC, whose verdict ends the output.
-BLOCK_CONFIGS := signoff/sol_stage.toml signoff/sol_cmp.toml
+BLOCK_CONFIGS := signoff/sol_stage.toml signoff/sol_cmp.toml signoff/sol_clamp.toml
 
 check: setup pytest test reset-test
 	@echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending

@@ -16,7 +16,7 @@ Xclamp vhh 0 sol_clamp
 option klu
 set wr_singlescale
 set wr_vecnames
-tran 0.2n 2u uic
+tran 0.2n 2u 0 2n uic
 
 * PULSE
 let pulse = i(Lhbm)

@@ -14,9 +14,6 @@ Xclamp vhh 0 sol_clamp
 
 .control
 option klu
-* The microampere current after a 1.3 A event needs Gear integration and a tight tolerance;
-* the trapezoidal rule leaves a ringing of tens of microamperes on the supply for 40 us.
-option reltol=1e-5 abstol=1e-13 method=gear
 set wr_singlescale
 set wr_vecnames
 let wave = vector(4)
@@ -24,9 +21,9 @@ let peak = vector(5)
 let standby = 0
 
 * CASES
-* 1 to 3: VHH ramps from 0 V in 1, 10 and 100 us and is then held for 40 us, long enough for the
-* ladder to settle; the standby current is the mean of the last 5 us of case 2.
-* 4: a 10 ns edge to VHH, which fires the clamp; it must let go on the live rail.
+* 1 to 3: VHH ramps from 0 V in 1, 10 and 100 us and is then held for 20 us, 40 us after case 2
+* so that the ladder settles; the standby current is the mean of the last 5 us of case 2.
+* 4: a 10 ns edge to VHH, which fires the clamp; it must let go on the live rail within 15 us.
 foreach case 2 1 3 4
   let rise = 1e-6
   if $case = 2
@@ -37,8 +34,18 @@ foreach case 2 1 3 4
   end
   if $case = 4
     let rise = 1e-8
+    * The microampere current after a 1.3 A event needs Gear integration and a tight
+    * tolerance; the trapezoidal rule leaves tens of microamperes of ringing on the supply.
+    option reltol=1e-5 abstol=1e-13 method=gear
   end
-  let stop = rise + 4e-5
+  let hold = 2e-5
+  if $case = 2
+    let hold = 4e-5
+  end
+  if $case = 4
+    let hold = 1.5e-5
+  end
+  let stop = rise + hold
   let wave[0] = 0
   let wave[1] = 0
   let wave[2] = rise
