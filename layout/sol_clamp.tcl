@@ -9,13 +9,13 @@
 set capacitors {
     CD1 22 22 N1  trig1
     CH1 30 30 N1  hold1
-    CT1 30 23 N1  VSS
+    CT1 30 27 N1  VSS
     CD2 22 22 N2  trig2
     CH2 30 30 N2  hold2
-    CT2 30 27 N2  N1
+    CT2 30 26 N2  N1
     CD3 22 22 VHH trig3
     CH3 30 30 VHH hold3
-    CT3 30 30 VHH N2
+    CT3 30 28 VHH N2
 }
 
 # RESISTORS

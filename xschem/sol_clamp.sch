@@ -13,7 +13,7 @@ C {sky130_fd_pr/pfet_01v8_hvt.sym} 920 1130 0 0 {name=MD1 W=300 L=0.15 nf=30 mul
 C {sky130_fd_pr/res_high_po.sym} 940 1330 0 0 {name=RG1 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M1 W=3000 L=0.15 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1450 1200 0 0 {name=RL1 W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 1200 0 0 {name=CT1 model=cap_mim_m3_1 W=30 L=23 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 1200 0 0 {name=CT1 model=cap_mim_m3_1 W=30 L=27 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 680 0 0 {name=CD2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 300 920 0 0 {name=RD2 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MT2 W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -23,7 +23,7 @@ C {sky130_fd_pr/pfet_01v8_hvt.sym} 920 730 0 0 {name=MD2 W=300 L=0.15 nf=30 mult
 C {sky130_fd_pr/res_high_po.sym} 940 930 0 0 {name=RG2 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M2 W=3000 L=0.15 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1450 800 0 0 {name=RL2 W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 800 0 0 {name=CT2 model=cap_mim_m3_1 W=30 L=27 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 800 0 0 {name=CT2 model=cap_mim_m3_1 W=30 L=26 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 280 0 0 {name=CD3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 300 520 0 0 {name=RD3 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MT3 W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -33,7 +33,7 @@ C {sky130_fd_pr/pfet_01v8_hvt.sym} 920 330 0 0 {name=MD3 W=300 L=0.15 nf=30 mult
 C {sky130_fd_pr/res_high_po.sym} 940 530 0 0 {name=RG3 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M3 W=3000 L=0.15 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1450 400 0 0 {name=RL3 W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 400 0 0 {name=CT3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 400 0 0 {name=CT3 model=cap_mim_m3_1 W=30 L=28 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {iopin.sym} 0 200 0 1 {name=p1 lab=VHH}
 C {iopin.sym} 0 1400 0 1 {name=p2 lab=VSS}
 C {sky130_fd_pr/diode.sym} 1900 1330 0 0 {name=DW1 model=model__parasitic__diode_pw2dn area=2000 perim=240 spiceprefix=X lvs_ignore=open}
@@ -61,9 +61,10 @@ T {W=3000u nf=200 L=0.15u
 1.33 A at 1.97 V, 491 uA/um
 at ss, 85 C, plus 10 %} 1250 1130 0 0 0.25 0.25 {}
 T {2.3 MOhm a tier: 0.8 uA at 5.25 V} 1460 1250 0 0 0.25 0.25 {}
-T {30 x 23 um
-set on 1 us ramps at ss and ff
-so that each tier takes a third;
+T {30 x 27 um
+set on 1 us ramps at ss and ff,
+schematic and extracted, so that
+each tier takes a third of VHH;
 the p-wells' junctions to VHH
 lift N1 and N2} 1600 1180 0 0 0.25 0.25 {}
 T {TIER 2} 120 620 0 0 0.3 0.3 {}
@@ -85,7 +86,7 @@ T {W=3000u nf=200 L=0.15u
 1.33 A at 1.97 V, 491 uA/um
 at ss, 85 C, plus 10 %} 1250 730 0 0 0.25 0.25 {}
 T {2.3 MOhm a tier: 0.8 uA at 5.25 V} 1460 850 0 0 0.25 0.25 {}
-T {30 x 27 um} 1600 780 0 0 0.25 0.25 {}
+T {30 x 26 um} 1600 780 0 0 0.25 0.25 {}
 T {TIER 3} 120 220 0 0 0.3 0.3 {}
 T {22 x 22 um, 1 pF with RD:
 0.1 us, a third of VHH's
@@ -105,9 +106,9 @@ T {W=3000u nf=200 L=0.15u
 1.33 A at 1.97 V, 491 uA/um
 at ss, 85 C, plus 10 %} 1250 330 0 0 0.25 0.25 {}
 T {2.3 MOhm a tier: 0.8 uA at 5.25 V} 1460 450 0 0 0.25 0.25 {}
-T {30 x 30 um} 1600 380 0 0 0.25 0.25 {}
+T {30 x 28 um} 1600 380 0 0 0.25 0.25 {}
 T {WELL JUNCTIONS} 1840 80 0 0 0.3 0.3 {}
-T {lvs_ignore: Magic keeps only their capacitance} 1840 110 0 0 0.25 0.25 {}
+T {lvs_ignore: simulated from the schematic only} 1840 110 0 0 0.25 0.25 {}
 T {p-well of tier 1} 1920 1320 0 0 0.25 0.25 {}
 T {p-well of tier 2} 1920 920 0 0 0.25 0.25 {}
 T {p-well of tier 3} 1920 520 0 0 0.25 0.25 {}
