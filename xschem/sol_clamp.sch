@@ -40,7 +40,7 @@ C {sky130_fd_pr/diode.sym} 1900 1330 0 0 {name=DW1 model=model__parasitic__diode
 C {sky130_fd_pr/diode.sym} 1900 930 0 0 {name=DW2 model=model__parasitic__diode_pw2dn area=2000 perim=240 spiceprefix=X lvs_ignore=open}
 C {sky130_fd_pr/diode.sym} 1900 530 0 0 {name=DW3 model=model__parasitic__diode_pw2dn area=2000 perim=240 spiceprefix=X lvs_ignore=open}
 C {sky130_fd_pr/diode.sym} 2000 1470 0 0 {name=DNW model=model__parasitic__diode_ps2dn area=8250 perim=370 spiceprefix=X lvs_ignore=open}
-C {sky130_fd_pr/diode.sym} 1700 1570 0 0 {name=DN1 model=model__parasitic__diode_ps2nw area=240 perim=62 spiceprefix=X lvs_ignore=open}
+C {sky130_fd_pr/diode.sym} 1600 1570 0 0 {name=DN1 model=model__parasitic__diode_ps2nw area=240 perim=62 spiceprefix=X lvs_ignore=open}
 C {sky130_fd_pr/diode.sym} 1800 1570 0 0 {name=DN2 model=model__parasitic__diode_ps2nw area=240 perim=62 spiceprefix=X lvs_ignore=open}
 T {TIER 1} 120 1020 0 0 0.3 0.3 {}
 T {22 x 22 um, 1 pF with RD:
@@ -60,13 +60,15 @@ while MD lets go} 970 1310 0 0 0.25 0.25 {}
 T {W=3000u nf=200 L=0.15u
 1.33 A at 1.97 V, 491 uA/um
 at ss, 85 C, plus 10 %} 1250 1130 0 0 0.25 0.25 {}
-T {2.3 MOhm a tier: 0.8 uA at 5.25 V} 1460 1250 0 0 0.25 0.25 {}
+T {2.3 MOhm:
+0.8 uA
+at 5.25 V} 1470 1240 0 0 0.25 0.25 {}
 T {30 x 27 um
 set on 1 us ramps at ss and ff,
 schematic and extracted, so that
 each tier takes a third of VHH;
 the p-wells' junctions to VHH
-lift N1 and N2} 1600 1180 0 0 0.25 0.25 {}
+lift N1 and N2} 1600 1090 0 0 0.25 0.25 {}
 T {TIER 2} 120 620 0 0 0.3 0.3 {}
 T {22 x 22 um, 1 pF with RD:
 0.1 us, a third of VHH's
@@ -85,8 +87,10 @@ while MD lets go} 970 910 0 0 0.25 0.25 {}
 T {W=3000u nf=200 L=0.15u
 1.33 A at 1.97 V, 491 uA/um
 at ss, 85 C, plus 10 %} 1250 730 0 0 0.25 0.25 {}
-T {2.3 MOhm a tier: 0.8 uA at 5.25 V} 1460 850 0 0 0.25 0.25 {}
-T {30 x 26 um} 1600 780 0 0 0.25 0.25 {}
+T {2.3 MOhm:
+0.8 uA
+at 5.25 V} 1470 840 0 0 0.25 0.25 {}
+T {30 x 26 um} 1600 690 0 0 0.25 0.25 {}
 T {TIER 3} 120 220 0 0 0.3 0.3 {}
 T {22 x 22 um, 1 pF with RD:
 0.1 us, a third of VHH's
@@ -105,14 +109,16 @@ while MD lets go} 970 510 0 0 0.25 0.25 {}
 T {W=3000u nf=200 L=0.15u
 1.33 A at 1.97 V, 491 uA/um
 at ss, 85 C, plus 10 %} 1250 330 0 0 0.25 0.25 {}
-T {2.3 MOhm a tier: 0.8 uA at 5.25 V} 1460 450 0 0 0.25 0.25 {}
-T {30 x 28 um} 1600 380 0 0 0.25 0.25 {}
+T {2.3 MOhm:
+0.8 uA
+at 5.25 V} 1470 440 0 0 0.25 0.25 {}
+T {30 x 28 um} 1600 290 0 0 0.25 0.25 {}
 T {WELL JUNCTIONS} 1840 80 0 0 0.3 0.3 {}
 T {lvs_ignore: simulated from the schematic only} 1840 110 0 0 0.25 0.25 {}
 T {p-well of tier 1} 1920 1320 0 0 0.25 0.25 {}
 T {p-well of tier 2} 1920 920 0 0 0.25 0.25 {}
 T {p-well of tier 3} 1920 520 0 0 0.25 0.25 {}
-T {MD1's n-well} 1720 1580 0 0 0.25 0.25 {}
+T {MD1's n-well} 1620 1580 0 0 0.25 0.25 {}
 T {MD2's n-well} 1820 1580 0 0 0.25 0.25 {}
 N 300 1000 300 1050 {lab=N1}
 N 300 1110 300 1200 {lab=trig1}
@@ -277,11 +283,11 @@ N 1950 1530 2000 1530 {lab=VSS}
 N 2000 1500 2000 1530 {lab=VSS}
 N 2000 1440 2000 1420 {lab=VHH}
 N 2000 1420 2100 1420 {lab=VHH}
-N 1700 1600 1700 1630 {lab=VSS}
-N 1700 1540 1700 1510 {lab=N1}
+N 1600 1600 1600 1630 {lab=VSS}
+N 1600 1540 1600 1510 {lab=N1}
 N 1800 1600 1800 1630 {lab=VSS}
 N 1800 1540 1800 1510 {lab=N2}
-N 1700 1630 1800 1630 {lab=VSS}
+N 1600 1630 1800 1630 {lab=VSS}
 N 1800 1630 1950 1630 {lab=VSS}
 N 1950 1630 1950 1530 {lab=VSS}
 C {lab_wire.sym} 300 1200 0 0 {name=l1 sig_type=std_logic lab=trig1}
@@ -307,5 +313,5 @@ C {lab_pin.sym} 260 520 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 270 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 530 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1410 400 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1700 1510 0 1 {name=l24 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 1600 1510 0 1 {name=l24 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1800 1510 0 1 {name=l25 sig_type=std_logic lab=N2}
