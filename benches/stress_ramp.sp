@@ -32,7 +32,8 @@ Xdac vdd vhh 0 out iref code selidxa selidxb tc tc tc tc tc tc tc tc tc tc tc tc
 .csparam vhh_top={vhh}
 .csparam vdd_top={vdd}
 
-.save v(xdac.xcore.xstage.g1) v(xdac.xcore.xstage.g1_replica) v(xdac.xcore.xstage.g2) v(xdac.xcore.xstage.g3) v(xdac.xcore.xstage.ladder_foot) v(xdac.xcore.xstage.n1) v(xdac.xcore.xstage.n2) v(xdac.xcore.xstage.pass_gate) v(xdac.xcore.xstage.sum_replica) v(xdac.xcore.xstage.unit_drain) v(xdac.xcore.xstage.vbn_local) v(xdac.xcore.sum) v(xdac.xcore.irep) v(out) v(vhh) v(vdd)
+.save v(xdac.xcore.xstage.g1) v(xdac.xcore.xstage.g1_replica) v(xdac.xcore.xstage.g2) v(xdac.xcore.xstage.g3) v(xdac.xcore.xstage.ladder_foot) v(xdac.xcore.xstage.n1) v(xdac.xcore.xstage.n2) v(xdac.xcore.xstage.pass_gate) v(xdac.xcore.xstage.sum_replica) v(xdac.xcore.xstage.unit_drain) v(xdac.xcore.xstage.vbn_local) v(xdac.xcore.sum) v(xdac.xcore.irep) v(out) v(vhh) v(vdd) i(Vhh)
+.save v(xdac.xcore.xclamp.n1) v(xdac.xcore.xclamp.n2) v(xdac.xcore.xclamp.g1) v(xdac.xcore.xclamp.g2) v(xdac.xcore.xclamp.g3) v(xdac.xcore.xclamp.trig1) v(xdac.xcore.xclamp.trig2) v(xdac.xcore.xclamp.trig3) v(xdac.xcore.xclamp.hold1) v(xdac.xcore.xclamp.hold2) v(xdac.xcore.xclamp.hold3)
 
 .control
 option klu
@@ -125,9 +126,29 @@ foreach case 1 2 3 4 5 6 7 8 9
   let irep = v(xdac.xcore.irep)
   let vss = 0 * v(out)
   wrdata stage_{$case}.txt g1 g1_replica g2 g3 ladder_foot n1 n2 pass_gate sum_replica unit_drain vbn_local sum irep vss out vhh vdd
+  * VHH CLAMP
+  let n1 = v(xdac.xcore.xclamp.n1)
+  let n2 = v(xdac.xcore.xclamp.n2)
+  let g1 = v(xdac.xcore.xclamp.g1)
+  let g2 = v(xdac.xcore.xclamp.g2)
+  let g3 = v(xdac.xcore.xclamp.g3)
+  let trig1 = v(xdac.xcore.xclamp.trig1)
+  let trig2 = v(xdac.xcore.xclamp.trig2)
+  let trig3 = v(xdac.xcore.xclamp.trig3)
+  let hold1 = v(xdac.xcore.xclamp.hold1)
+  let hold2 = v(xdac.xcore.xclamp.hold2)
+  let hold3 = v(xdac.xcore.xclamp.hold3)
+  wrdata clamp_{$case}.txt n1 n2 g1 g2 g3 trig1 trig2 trig3 hold1 hold2 hold3 vss vhh
   if $case = 1
     meas tran g1_ramp_end_v find v(xdac.xcore.xstage.g1) at=1e-6
   end
+
+  * VHH PIN CURRENT AND OUTPUT LEVEL
+  * The laser's current is taken off the supply's, so the rest is what the DAC's VHH pin draws: the
+  * clamp, the stage's network and the pad diode together.
+  let pin_ma = (-i(Vhh) - (v(vhh) - v(out)) / 5) * 1e3
+  meas tran vhh_pin_peak_ma max pin_ma
+  meas tran out_min_v min v(out)
 end
 .endc
 .end

@@ -55,6 +55,7 @@ Xdut vdd vhh 0 out iref clk rst_n en trim_load code0 code1 code2 code3 code4 cod
 option klu
 
 tran 0.1n 2u 0 0.5n
+meas tran out_min_v min v(out)
 let g1 = v(xdut.xdac.xcore.xstage.g1)
 let g1_replica = v(xdut.xdac.xcore.xstage.g1_replica)
 let g2 = v(xdut.xdac.xcore.xstage.g2)

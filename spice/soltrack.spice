@@ -1,5 +1,5 @@
 * ANALOG CORE
-* Bias, array, stage and comparator, with the logic pins as the kit buffers' inputs.
+* Bias, array, stage, comparator and the VHH clamp, with the logic pins as the kit buffers' inputs.
 .subckt sol_core VDD VHH VSS OUT IREF ENA CMPCK DEC THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8
 + THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 BIN0 BIN1 BIN2 BIN3 SELA0 SELA1 SELA2 SELA3 SELA4
 + SELA5 SELA6 SELA7 SELA8 SELA9 SELA10 SELA11 SELA12 SELA13 SELA14 SELA15 SELB0 SELB1 SELB2 SELB3
@@ -23,6 +23,7 @@ Xarray SUM CALA CALB VDD VSS VSW VBN VCN
 + TRIM50 TRIM51 TRIM52 TRIM53 TRIM54 TRIM55 TRIM56 TRIM57 TRIM58 TRIM59 sol_array
 Xstage SUM OUT VHH VDD IREP VSS sol_stage
 Xcomparator VDD VSS CALA CALB CKB ENB DEC sol_cmp
+Xclamp VHH VSS sol_clamp
 .ends sol_core
 
 * TOP LEVEL WITH LOGIC
