@@ -207,7 +207,7 @@ Review of the signed-off design
 The design signed off at 1456343 was read again with decks on the whole DAC and on single cells,
 and inl was run on 14 further mismatch samples at each of ff and ss. Two findings blocked a
 release (C1, C2). A later reading of the plan for the comparator, the power-up order and ESD added
-D1 to D3, of which D3 belongs to the comparator and D1 and D2 to the ESD work that follows.
+D1 to D3, of which D3 belongs to the comparator and D1 and D2 to the ESD protection.
 
 .. list-table::
    :header-rows: 1
@@ -281,6 +281,19 @@ D1 to D3, of which D3 belongs to the comparator and D1 and D2 to the ESD work th
        against the output's change. The unit sweep keeps its 28 points.
      - model_agree; `make inl-samples`, where 7 of 24 samples move a code and the model agrees
        within 0.006 LSB on every one (0.024 and 0.031 LSB before, on ff samples 4 and 8).
+   * - D1
+     - One RC cannot hold the VHH clamp through a discharge and stay off on a ramp. With ideal
+       gate drive an RC of 0.1 us lets go at 113 ns while the pulse still carries 0.65 A, and VHH
+       runs past 10 V by 150 ns. An RC of 1 us holds, but fires through the whole of a 1 us ramp.
+     - serious
+     - Each of sol_clamp's three tiers has its own 0.1 us slew detector (100 kOhm, 1 pF), which
+       starts a hold timer of 2.6 us (1.3 MOhm, 2 pF) that ties the device's gate to its drain.
+       The detector drives an NMOS whose threshold is taken across the tier, and a 1 us ramp gives
+       it only 0.2 V, so no separate arming stage is needed. A first hold of 1 us let VHH climb to
+       7.0 V at 1.05 us at ss, because the charge left after the release raised VHH too slowly for
+       the detector to fire again. A 20 kOhm gate resistor makes the tiers let go together.
+     - clamp_hbm (judged by clamp_hbm_figure), clamp_ramp, clamp_release and clamp_stress in
+       signoff/sol_clamp.toml; stress_ramp_vhh_pin on the whole DAC.
    * - D3
      - The crossings were the PMOS pair's worst cases. An NMOS pair is slowest where the inputs
        sit lowest and its threshold is highest: 11.9 ns at ss, -20 C, resistors high, and 9.6 ns

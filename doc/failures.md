@@ -249,3 +249,33 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: the check held the sum of the MSB switch currents to the output's change within 0.01 LSB, while at 85 C the output moved 0.045 to 0.057 % less than the switches carried. Where the difference goes was not traced.
 - Fix: the check allows the larger of 0.01 LSB and 0.2 % of the change (commit 5cf3351). A misread switch is off by about a fifteenth of the sum, and the tests show that a switch 5 % high still fails. The model's trim sources are read at the switches as before.
 - Run: `signoff sim signoff/soltrack.toml inl_xtemp --corner tt` at 5cf3351, 0.152 and 0.158 LSB.
+
+## Clamp tiers let go one after another
+- Symptom: after a 10 ns edge to 5.25 V, tier 1 of sol_clamp reached 2.76 V and tier 2 2.53 V as the hold timers ended (tt, schematic, a development deck of the clamp alone).
+- Cause: each tier's timer ends at its own time. The first device to turn off takes the voltage while the others still conduct, and a plain pull-down drops the gate whatever the device's voltage.
+- Fix: a 20 kOhm resistor from each gate to its source, so while the hold PMOS lets go each gate follows its own tier's voltage and the tiers turn off together. All tiers then stayed within 1.75 V.
+- Run: development decks of the clamp at tt, then clamp_release and clamp_stress in `signoff run signoff/sol_clamp.toml` (3.8 to 5.2 us, 1.78 to 1.82 V extracted).
+
+## Clamp standby 6.5 uA at ff, 85 C
+- Symptom: the clamp drew 6.5 uA from VHH at 5.25 V at ff, against 1 uA.
+- Cause: the 300 um standard-threshold PMOS that drives each gate leaked 5.2 uA at zero gate voltage into the 20 kOhm gate resistor and lifted the gates to 0.12 V.
+- Fix: the drivers are pfet_01v8_hvt, and the standby fell to 0.77 uA (0.68 to 0.81 uA extracted over the corners).
+- Run: an operating-point deck of the clamp at ff, then clamp_standby in `signoff run signoff/sol_clamp.toml`.
+
+## Clamp let VHH climb after a 1 us hold
+- Symptom: in the discharge at ss, -20 C, VHH reached 7.0 V at 1.05 us, just after the clamp let go.
+- Cause: with a 1 us hold, the tester's 100 pF still held charge when the clamp turned off, and VHH rose at about 10 V/us, too slowly for the 0.1 us detector to fire again.
+- Fix: the hold resistor went from 550 to 1400 um of res_high_po, a 2.6 us hold, and VHH then peaked at 5.03 V. The release after a 10 ns edge on a live rail stays under 10 us (5.2 us at ff).
+- Run: clamp_hbm at ss on the schematic, before and after.
+
+## Clamp tiers shared a ramp unevenly
+- Symptom: without tier capacitors, tier 1 took 2.33 V of a 1 us ramp to 5.25 V. With the first capacitors XM3 took 2.25 V at ss on the schematic, and the extracted clamp later put 1.89 V on XM1 at ff.
+- Cause: each p-well sits on the deep n-well at VHH, so the tiers' junction capacitances to VHH split the edge unevenly, and the ratio of MIM to junction capacitance differs between corners and between the schematic and the extraction.
+- Fix: tier capacitors of 30 x 27, 30 x 26 and 30 x 28 um, set on 1 us ramps at ss and ff in both views (1.83 V schematic, 1.82 V extracted at worst).
+- Run: clamp_power at ss and ff, schematic and extracted, at each step; the last in `signoff run signoff/sol_clamp.toml` at 0339641.
+
+## Extracted clamp slowed every whole-DAC bench
+- Symptom: with sol_clamp in sol_core, codes at tt took 138 s of ngspice time against 104 s without it, and stress_ramp 206 s against 137 s.
+- Cause: Magic writes one device for each gate stripe, so the clamp's three 3000 um devices and its drivers came out as 702 transistor instances, more than a third of the whole DAC's.
+- Fix: the Makefile folds the parallel fingers of the extraction into one instance with m each (scripts/merge_fingers.py), 18 instances in all, and the whole-DAC configurations simulate that netlist. codes gives the same figures to every printed digit in 107 s.
+- Run: `signoff sim signoff/soltrack.toml codes --corner tt` without the clamp, with Magic's netlist and with the folded one.
