@@ -185,6 +185,70 @@ proc resistor_drops {ends net_first net_second} {
     drop $net_second $x $y 4
 }
 
+# DIODE
+# A kit diode array with its lower-left corner at x y. Returns its box and the pitch of its elements.
+proc diode {name model w l nx ny x y} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nx $nx ny $ny guard 0
+    select cell $name
+    move to [on_grid $x]um [on_grid $y]um
+    select clear
+    lassign [cell_box $name] x0 y0 x1 y1
+    # box edge to diffusion: the n-well's edge for pd2nw, the tap implant's for pw2nd
+    set margin [expr {$model eq "diode_pd2nw_05v5" ? 0.69 : 0.635}]
+    set pitch_x [expr {$nx > 1 ? ($x1 - $x0 - 2 * $margin - $w) / ($nx - 1) : 0}]
+    set pitch_y [expr {$ny > 1 ? ($y1 - $y0 - 2 * $margin - $l) / ($ny - 1) : 0}]
+    return [list $x0 $y0 $x1 $y1 $margin $pitch_x $pitch_y]
+}
+
+# Metal on the tap rings and the diffusions. The rings carry licons along their centre lines, so
+# their mcons go beside them: in the 0.64 um gaps between rings and 0.2 um outside the array. A
+# via1 field over each diffusion reaches the plate above.
+proc diode_metal {geometry w l nx ny} {
+    lassign $geometry x0 y0 x1 y1 margin pitch_x pitch_y
+    set ring_x0 [expr {$x0 + $margin - 0.51}]
+    set ring_y0 [expr {$y0 + $margin - 0.51}]
+    set ring_x1 [expr {$x1 - $margin + 0.51}]
+    set ring_y1 [expr {$y1 - $margin + 0.51}]
+    set lines_x [list [expr {$ring_x0 - 0.2}] [expr {$ring_x1 + 0.2}]]
+    for {set i 1} {$i < $nx} {incr i} {
+        lappend lines_x [expr {$x0 + $margin + $i * $pitch_x - ($pitch_x - $w) / 2.0}]
+    }
+    set lines_y [list [expr {$ring_y0 - 0.2}] [expr {$ring_y1 + 0.2}]]
+    for {set j 1} {$j < $ny} {incr j} {
+        lappend lines_y [expr {$y0 + $margin + $j * $pitch_y - ($pitch_y - $l) / 2.0}]
+    }
+    # li reaches 0.17 um onto each ring it touches
+    set reach_x [list [list -0.25 0.37] [list -0.37 0.25]]
+    for {set i 1} {$i < $nx} {incr i} {
+        lappend reach_x [list -0.49 0.49]
+    }
+    set reach_y [list [list -0.25 0.37] [list -0.37 0.25]]
+    for {set j 1} {$j < $ny} {incr j} {
+        lappend reach_y [list -0.49 0.49]
+    }
+    foreach x $lines_x reach $reach_x {
+        lassign $reach lo hi
+        rect li [expr {$x + $lo}] [expr {$ring_y0 - 0.45}] [expr {$x + $hi}] [expr {$ring_y1 + 0.45}]
+        rect viali [expr {$x - 0.085}] [expr {$ring_y0 + 0.3}] [expr {$x + 0.085}] [expr {$ring_y1 - 0.3}]
+        rect metal1 [expr {$x - 0.115}] [expr {$ring_y0 + 0.24}] [expr {$x + 0.115}] [expr {$ring_y1 - 0.24}]
+    }
+    foreach y $lines_y reach $reach_y {
+        lassign $reach lo hi
+        rect li [expr {$ring_x0 - 0.45}] [expr {$y + $lo}] [expr {$ring_x1 + 0.45}] [expr {$y + $hi}]
+        rect viali [expr {$ring_x0 + 0.3}] [expr {$y - 0.085}] [expr {$ring_x1 - 0.3}] [expr {$y + 0.085}]
+        rect metal1 [expr {$ring_x0 + 0.24}] [expr {$y - 0.115}] [expr {$ring_x1 - 0.24}] [expr {$y + 0.115}]
+    }
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set cx [expr {$x0 + $margin + $w / 2.0 + $i * $pitch_x}]
+            set cy [expr {$y0 + $margin + $l / 2.0 + $j * $pitch_y}]
+            rect via1 [expr {$cx - $w / 2.0 + 0.35}] [expr {$cy - $l / 2.0 + 0.35}] \
+                [expr {$cx + $w / 2.0 - 0.35}] [expr {$cy + $l / 2.0 - 0.35}]
+        }
+    }
+}
+
 # START
 drc off
 load sol_stage -silent
@@ -224,7 +288,18 @@ set replica_x [expr {$stack_x + $stack_ring_w + 2 * $well_margin + $well_gap}]
 set replica_y [expr {[lindex $stack_y 0] + 4.0}]
 set replica_ring_w 1.58
 set dnw_x1 [expr {$replica_x + $replica_ring_w + $well_margin + $well_to_dnw}]
-set dnw_y1 [expr {[lindex $stack_y 2] + $stack_ring_h + $well_margin + $well_to_dnw}]
+
+# PAD DIODE TO VHH
+# DUP sits above M3 in the same deep n-well, so its cathode is VHH. Four P+ of 20 x 25 um under the
+# OUT plate; the sizes must match DUP in the schematic.
+set pad_w 20
+set pad_l 25
+set stack_top [expr {[lindex $stack_y 2] + $stack_ring_h + $well_margin}]
+set pad_cx [expr {$stack_x + $stack_ring_w / 2.0}]
+set up [diode DUP diode_pd2nw_05v5 $pad_w $pad_l 1 4 [expr {$pad_cx - $pad_w / 2.0 - 0.69}] [expr {$stack_top + 1.5}]]
+diode_metal $up $pad_w $pad_l 1 4
+lassign $up up_x0 up_y0 up_x1 up_y1
+set dnw_y1 [expr {$up_y1 + 2.0}]
 
 # deep n-well with the kit's ring, n-well everywhere inside, then the four p-wells
 box values ${dnw_x0}um ${dnw_y0}um ${dnw_x1}um ${dnw_y1}um
@@ -295,6 +370,58 @@ rect metal1 [expr {$ring_x - 0.145}] [expr {$vhh_y - 1.0}] [expr {$ring_x + 0.14
 rect viali [expr {$ring_x - 0.085}] [expr {$vhh_y - 0.9}] [expr {$ring_x + 0.085}] [expr {$vhh_y + 0.9}]
 via_stack $ring_x $vhh_y 1 2
 column_line VHH $ring_x $vhh_y
+
+# VHH FROM THE PAD DIODE
+# The ring's right side goes up to a met3 rail labelled VHH. Metal on the discharge path is sized
+# for the 1.33 A peak at 2e7 A/cm2: 19 um of met2 (0.36 um thick) or 8 um of met3 (0.845 um).
+set rail_x [expr {$pad_cx + $pad_w / 2.0 + 0.71}]
+rect metal1 [expr {$rail_x - 0.115}] [expr {$up_y0 + 0.4}] [expr {$rail_x + 0.9}] [expr {$up_y1 - 0.4}]
+rect via1 [expr {$rail_x + 0.25}] [expr {$up_y0 + 0.6}] [expr {$rail_x + 0.65}] [expr {$up_y1 - 0.6}]
+rect metal2 [expr {$rail_x + 0.1}] [expr {$up_y0 + 0.4}] [expr {$dnw_x1 - 0.6}] [expr {$up_y1 - 0.4}]
+rect via2 [expr {$rail_x + 1.0}] [expr {$up_y0 + 0.6}] [expr {$dnw_x1 - 1.0}] [expr {$up_y1 - 0.6}]
+set vhh_rail [list [expr {$dnw_x1 - 8.0}] [expr {$up_y0 + 0.4}] [expr {$dnw_x1 - 0.2}] [expr {$dnw_y1 + 2.5}]]
+rect metal3 {*}$vhh_rail
+
+# PAD DIODE TO VSS AND SCR
+# DDN and the SCR lie above the deep n-well, outside it. DDN is four N+ of 20 x 25 um in the
+# substrate, each in a p-tap ring at VSS. The SCR is one N+ cathode of 50 x 5 um at OUT beside
+# DDN and a P+ anode of 50 x 5 um at VSS in an n-well of its own, left floating as its base.
+set down_y [expr {$dnw_y1 + 6.0}]
+set down [diode DDN diode_pw2nd_05v5 $pad_w $pad_l 2 2 [expr {$pad_cx - $pad_w - 1.0}] $down_y]
+diode_metal $down $pad_w $pad_l 2 2
+lassign $down down_x0 down_y0 down_x1 down_y1
+set scr_w 50
+set scr_l 5
+set cathode [diode DSCRK diode_pw2nd_05v5 $scr_w $scr_l 1 1 $down_x0 [expr {$down_y1 + 1.0}]]
+diode_metal $cathode $scr_w $scr_l 1 1
+lassign $cathode cathode_x0 cathode_y0 cathode_x1 cathode_y1
+set anode [diode DSCRA diode_pd2nw_05v5 $scr_w $scr_l 1 1 $down_x0 [expr {$cathode_y1 + 1.5}]]
+lassign $anode anode_x0 anode_y0 anode_x1 anode_y1 anode_margin
+set anode_cx [expr {$anode_x0 + $anode_margin + $scr_w / 2.0}]
+set anode_cy [expr {$anode_y0 + $anode_margin + $scr_l / 2.0}]
+rect via1 [expr {$anode_cx - $scr_w / 2.0 + 0.35}] [expr {$anode_cy - $scr_l / 2.0 + 0.35}] \
+    [expr {$anode_cx + $scr_w / 2.0 - 0.35}] [expr {$anode_cy + $scr_l / 2.0 - 0.35}]
+
+# OUT sheet on met2 from the stack's plate over DUP, DDN and the SCR cathode
+rect metal2 $plate_x0 $out_hi $plate_x1 [expr {$down_y0 + 1.0}]
+set sheet_x0 [expr {$down_x0 + 0.8}]
+set sheet_x1 [expr {$cathode_x1 - 0.8}]
+set sheet_y1 [expr {$cathode_y1 - 0.4}]
+rect metal2 $sheet_x0 [expr {$down_y0 + 0.4}] $sheet_x1 $sheet_y1
+
+# VSS rail on met3 left of DDN, with the p-tap rings' left sides brought out on met1 and met2.
+# The SCR anode joins it on met2 above the OUT sheet.
+set vss_rail [list [expr {$down_x0 - 9.0}] [expr {$down_y0 + 0.4}] [expr {$down_x0 - 0.4}] [expr {$anode_y1 + 1.0}]]
+rect metal3 {*}$vss_rail
+foreach {lo hi} [list $down_y0 $down_y1 $cathode_y0 $cathode_y1] {
+    rect metal1 [expr {$down_x0 - 1.6}] [expr {$lo + 0.4}] [expr {$down_x0 + 0.2}] [expr {$hi - 0.4}]
+    rect via1 [expr {$down_x0 - 0.75}] [expr {$lo + 0.6}] [expr {$down_x0 - 0.35}] [expr {$hi - 0.6}]
+    rect metal2 [expr {$down_x0 - 1.6}] [expr {$lo + 0.4}] [expr {$down_x0}] [expr {$hi - 0.4}]
+    rect via2 [expr {$down_x0 - 1.45}] [expr {$lo + 0.6}] [expr {$down_x0 - 1.05}] [expr {$hi - 0.6}]
+}
+rect metal2 [expr {$down_x0 - 1.6}] [expr {$anode_cy - $scr_l / 2.0 + 0.2}] \
+    [expr {$anode_cx + $scr_w / 2.0 - 0.2}] [expr {$anode_cy + $scr_l / 2.0 - 0.2}]
+rect via2 [expr {$down_x0 - 1.4}] [expr {$anode_cy - $scr_l / 2.0 + 0.4}] [expr {$down_x0 - 0.6}] [expr {$anode_cy + $scr_l / 2.0 - 0.4}]
 
 # RESISTOR ROW
 set row_b_x [expr {$column_x0 + 12.0}]
@@ -408,14 +535,21 @@ proc port_label {net layer x0 y0 x1 y1 index} {
 set index 1
 port_label SUM metal2 $plate_x0 $sum_lo $plate_x1 [expr {$sum_lo + 0.5}] $index
 incr index
-port_label OUT metal2 $plate_x0 [expr {$out_hi - 0.5}] $plate_x1 $out_hi $index
+port_label OUT metal2 $sheet_x0 [expr {$sheet_y1 - 0.5}] $sheet_x1 $sheet_y1 $index
 incr index
 foreach net {VHH VDD IREP VSS} {
     set y [dict get $track_y $net]
     set left [expr {$column_x0 - 1.2}]
     port_label $net metal2 $left [expr {$y - 0.25}] [expr {$left + 0.5}] [expr {$y + 0.25}] $index
+    set port_index($net) $index
     incr index
 }
+
+# The pad diodes' rails are labelled as second pieces of VHH and VSS, joined inside the cell.
+lassign $vhh_rail x0 y0 x1 y1
+port_label VHH metal3 $x0 [expr {$y1 - 0.5}] $x1 $y1 $port_index(VHH)
+lassign $vss_rail x0 y0 x1 y1
+port_label VSS metal3 $x0 [expr {$y1 - 0.5}] $x1 $y1 $port_index(VSS)
 
 # OUTPUT
 select top cell

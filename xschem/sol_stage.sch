@@ -36,8 +36,8 @@ C {sky130_fd_pr/diode.sym} 4690 530 0 0 {name=DW2 model=model__parasitic__diode_
 C {sky130_fd_pr/diode.sym} 4690 330 0 0 {name=DW3 model=model__parasitic__diode_pw2dn area=308 perim=72.3 spiceprefix=X lvs_ignore=open}
 C {sky130_fd_pr/diode.sym} 1040 420 0 0 {name=DWR model=model__parasitic__diode_pw2dn area=19.3 perim=17.8 spiceprefix=X lvs_ignore=open}
 C {sky130_fd_pr/diode.sym} 4690 930 0 0 {name=DNW model=model__parasitic__diode_ps2dn area=1461 perim=156 spiceprefix=X lvs_ignore=open}
-C {iopin.sym} 4990 820 0 0 {name=p1 lab=SUM}
-C {iopin.sym} 4990 150 0 0 {name=p2 lab=OUT}
+C {iopin.sym} 5900 820 0 0 {name=p1 lab=SUM}
+C {iopin.sym} 5900 150 0 0 {name=p2 lab=OUT}
 C {iopin.sym} 100 -100 0 1 {name=p3 lab=VHH}
 C {iopin.sym} 100 100 0 1 {name=p4 lab=VDD}
 C {iopin.sym} 100 280 0 1 {name=p5 lab=IREP}
@@ -203,7 +203,10 @@ N 3690 500 4370 500 {lab=G2}
 N 2890 700 3290 700 {lab=G1}
 N 3290 700 4370 700 {lab=G1}
 N 4410 270 4410 150 {lab=OUT}
-N 4410 150 4990 150 {lab=OUT}
+N 4410 150 5100 150 {lab=OUT}
+N 5100 150 5250 150 {lab=OUT}
+N 5250 150 5400 150 {lab=OUT}
+N 5400 150 5900 150 {lab=OUT}
 N 4410 330 4410 360 {lab=N2}
 N 4410 300 4440 300 {lab=N2}
 N 4440 300 4440 360 {lab=N2}
@@ -222,7 +225,7 @@ N 4410 700 4440 700 {lab=SUM}
 N 4440 700 4440 760 {lab=SUM}
 N 4440 760 4410 760 {lab=SUM}
 N 4410 760 4410 820 {lab=SUM}
-N 4410 820 4990 820 {lab=SUM}
+N 4410 820 5900 820 {lab=SUM}
 T {WELL JUNCTIONS} 4670 200 0 0 0.3 0.3 {}
 N 4440 360 4690 360 {lab=N2}
 N 4440 560 4690 560 {lab=N1}
@@ -243,11 +246,15 @@ N 4690 960 4690 1000 {lab=VSS}
 N 100 -100 1620 -100 {lab=VHH}
 N 1620 -100 2510 -100 {lab=VHH}
 N 2510 -100 2890 -100 {lab=VHH}
+N 2890 -100 5100 -100 {lab=VHH}
 N 100 1000 570 1000 {lab=VSS}
 N 570 1000 960 1000 {lab=VSS}
 N 960 1000 1000 1000 {lab=VSS}
 N 1000 1000 2460 1000 {lab=VSS}
 N 2460 1000 4690 1000 {lab=VSS}
+N 4690 1000 5250 1000 {lab=VSS}
+N 5250 1000 5400 1000 {lab=VSS}
+N 5400 1000 5550 1000 {lab=VSS}
 C {lab_wire.sym} 960 260 0 0 {name=l17 sig_type=std_logic lab=g1_replica}
 C {lab_wire.sym} 960 450 0 0 {name=l18 sig_type=std_logic lab=sum_replica}
 C {lab_wire.sym} 570 590 0 0 {name=l19 sig_type=std_logic lab=vbn_local}
@@ -307,3 +314,26 @@ T {M1 p-well as drawn, 22.5 x 13.7 um} 4750 720 0 0 0.25 0.25 {}
 T {deep n-well as drawn, 30.9 x 47.3 um} 4750 920 0 0 0.25 0.25 {}
 T {Each stacked device and MREP has its own p-well over one deep n-well on VHH.
 Magic extracts no junction here, only its capacitance, so these are left out of LVS.} 4630 1050 0 0 0.25 0.25 {}
+T {PAD PROTECTION} 5050 -200 0 0 0.3 0.3 {}
+C {sky130_fd_pr/diode.sym} 5100 90 0 0 {name=DUP model=diode_pd2nw_05v5 area=2000 perim=360 spiceprefix=X}
+N 5100 60 5100 -100 {lab=VHH}
+N 5100 120 5100 150 {lab=OUT}
+T {4 x 20 x 25 um P+ in the stage's deep n-well,
+1.45 V at 1.33 A (tt), from OUT into the VHH clamp} 5130 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/diode.sym} 5250 500 0 0 {name=DDN model=diode_pw2nd_05v5 area=2000 perim=360 spiceprefix=X}
+N 5250 150 5250 470 {lab=OUT}
+N 5250 530 5250 1000 {lab=VSS}
+C {sky130_fd_pr/diode.sym} 5400 500 0 0 {name=DSCRK model=diode_pw2nd_05v5 area=250 perim=110 spiceprefix=X}
+N 5400 150 5400 470 {lab=OUT}
+N 5400 530 5400 1000 {lab=VSS}
+C {sky130_fd_pr/diode.sym} 5550 700 0 0 {name=DSCRA model=diode_pd2nw_05v5 area=250 perim=110 spiceprefix=X}
+N 5550 670 5550 640 {lab=scr_well}
+N 5550 730 5550 1000 {lab=VSS}
+C {lab_wire.sym} 5550 640 0 0 {name=l30 sig_type=std_logic lab=scr_well}
+T {DDN  4 x 20 x 25 um N+ in the substrate with a p-tap ring at VSS,
+outside the deep n-well, 1.54 V at 1.33 A (tt), from VSS into OUT} 5050 1050 0 0 0.25 0.25 {}
+T {DSCRK DSCRA  SCR from VSS to OUT beside DDN: N+ cathode at OUT (50 x 5 um),
+substrate, an n-well of its own left floating as its base, P+ anode at VSS (50 x 5 um).
+Its regeneration is not modelled, so its junctions are drawn as the kit's diodes.
+The kit has no card for the n-well to substrate junction, so it is left out.
+The anode stays below the cathode in operation, so it cannot latch.} 5050 1110 0 0 0.25 0.25 {}
