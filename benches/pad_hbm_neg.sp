@@ -1,0 +1,48 @@
+pad_hbm_neg: OUT's lowest level and the stacked devices' terminal pairs while a negative 2 kV human-body-model discharge enters OUT
+.include $ROOT/spice/sol_clamp.spice
+
+* HUMAN-BODY-MODEL SOURCE
+* 100 pF charged to 2 kV through 1.5 kOhm, and 7.5 uH for a 5 ns rise: 1.33 A peak, 150 ns decay.
+Chbm charge 0 100p ic=-2000
+Rhbm charge series 1.5k
+Lhbm series out 7.5u ic=0
+
+* STAGE AND CLAMP, UNPOWERED
+* VSS is grounded, and SUM, VDD and IREP are left open.
+Xstage sum out vhh vdd irep 0 sol_stage
+Xclamp vhh 0 sol_clamp
+
+.save v(out) v(vhh) v(sum) v(vdd) v(irep) i(Lhbm) v(xstage.g1) v(xstage.g1_replica) v(xstage.g2) v(xstage.g3) v(xstage.ladder_foot) v(xstage.n1) v(xstage.n2) v(xstage.pass_gate) v(xstage.sum_replica) v(xstage.unit_drain) v(xstage.vbn_local)
+
+.control
+* The kit's diode cards give rs near 1e-12 ohm, so ngspice resolves their currents only in
+* coarse steps and the time step collapses late in the pulse at default tolerances.
+option klu abstol=1e-3 vntol=1e-2 reltol=1e-2
+tran 0.5n 1u 0 2n uic
+meas tran out_min_v min v(out)
+meas tran vhh_min_v min v(vhh)
+let pad_current = -i(Lhbm)
+meas tran pad_peak_a max pad_current
+
+let g1 = v(xstage.g1)
+let g1_replica = v(xstage.g1_replica)
+let g2 = v(xstage.g2)
+let g3 = v(xstage.g3)
+let ladder_foot = v(xstage.ladder_foot)
+let n1 = v(xstage.n1)
+let n2 = v(xstage.n2)
+let pass_gate = v(xstage.pass_gate)
+let sum_replica = v(xstage.sum_replica)
+let unit_drain = v(xstage.unit_drain)
+let vbn_local = v(xstage.vbn_local)
+let sum = v(sum)
+let irep = v(irep)
+let vss = 0 * v(out)
+let out = v(out)
+let vhh = v(vhh)
+let vdd = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata stage.txt g1 g1_replica g2 g3 ladder_foot n1 n2 pass_gate sum_replica unit_drain vbn_local sum irep vss out vhh vdd
+.endc
+.end
