@@ -1,5 +1,4 @@
 pad_hbm_neg: OUT's lowest level and the stacked devices' terminal pairs while a negative 2 kV human-body-model discharge enters OUT
-.include $ROOT/spice/sol_clamp.spice
 
 * HUMAN-BODY-MODEL SOURCE
 * 100 pF charged to 2 kV through 1.5 kOhm, and 7.5 uH for a 5 ns rise: 1.33 A peak, 150 ns decay.
