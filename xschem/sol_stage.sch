@@ -318,8 +318,9 @@ T {PAD PROTECTION} 5050 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/diode.sym} 5100 90 0 0 {name=DUP model=diode_pd2nw_05v5 area=2000 perim=360 spiceprefix=X}
 N 5100 60 5100 -100 {lab=VHH}
 N 5100 120 5100 150 {lab=OUT}
-T {4 x 20 x 25 um P+ in the stage's deep n-well,
-1.45 V at 1.33 A (tt), from OUT into the VHH clamp} 5130 0 0 0 0.25 0.25 {}
+T {4 x 20 x 25 um P+ in the stage's deep n-well, from OUT into the VHH clamp;
+1.45 V at 1.33 A (tt) with the series resistance of the kit's ngspice card,
+1.06 V on the combined card, whose rs is near 1e-12 ohm} 5130 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/diode.sym} 5250 500 0 0 {name=DDN model=diode_pw2nd_05v5 area=2000 perim=360 spiceprefix=X}
 N 5250 150 5250 470 {lab=OUT}
 N 5250 530 5250 1000 {lab=VSS}
@@ -330,8 +331,8 @@ C {sky130_fd_pr/diode.sym} 5550 700 0 0 {name=DSCRA model=diode_pd2nw_05v5 area=
 N 5550 670 5550 640 {lab=scr_well}
 N 5550 730 5550 1000 {lab=VSS}
 C {lab_wire.sym} 5550 640 0 0 {name=l30 sig_type=std_logic lab=scr_well}
-T {DDN  4 x 20 x 25 um N+ in the substrate with a p-tap ring at VSS,
-outside the deep n-well, 1.54 V at 1.33 A (tt), from VSS into OUT} 5050 1050 0 0 0.25 0.25 {}
+T {DDN  4 x 20 x 25 um N+ in the substrate with a p-tap ring at VSS, outside the deep
+n-well, from VSS into OUT; 1.54 V at 1.33 A (tt) on the kit's ngspice card, 0.89 V on the combined card} 5050 1050 0 0 0.25 0.25 {}
 T {DSCRK DSCRA  SCR from VSS to OUT beside DDN: N+ cathode at OUT (50 x 5 um),
 substrate, an n-well of its own left floating as its base, P+ anode at VSS (50 x 5 um).
 Its regeneration is not modelled, so its junctions are drawn as the kit's diodes.
