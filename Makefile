@@ -35,7 +35,7 @@ spice/lvs/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/sol_stage.gds build/layout/sol_cmp.gds build/layout/sol_clamp.gds \
-  build/extracted/sol_clamp_folded.spice
+  build/extracted/sol_stage_sim.spice build/extracted/sol_clamp_sim.spice
 
 build/layout/%.gds: layout/%.tcl layout/channel.tcl
 	@mkdir -p build/layout
@@ -44,11 +44,11 @@ build/layout/%.gds: layout/%.tcl layout/channel.tcl
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-# Magic writes one device for each gate stripe, so the clamp's 3000 um devices come out as 600
-# instances. The whole-DAC benches simulate its netlist with the parallel fingers folded into m.
-build/extracted/sol_clamp_folded.spice: build/layout/sol_clamp.gds spice/lvs/sol_clamp.spice scripts/merge_fingers.py
-	signoff extract signoff/sol_clamp.toml sol_clamp --to build/extracted
-	$(PYTHON) scripts/merge_fingers.py build/extracted/sol_clamp.spice $@
+# The benches simulate Magic's netlists of the drawn stage and clamp with the parallel fingers
+# folded into m and the kit's near-zero diode series resistance removed (scripts/sim_netlist.py).
+build/extracted/%_sim.spice: build/layout/%.gds spice/lvs/%.spice layout/extract.toml scripts/sim_netlist.py
+	signoff extract layout/extract.toml $* --to build/extracted/magic
+	$(PYTHON) scripts/sim_netlist.py build/extracted/magic/$*.spice $@
 
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py build/layout/sol_stage.gds doc/sol_stage_layout.png

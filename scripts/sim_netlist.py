@@ -1,10 +1,14 @@
-"""Magic's netlist of a drawn cell with its parallel transistor fingers folded into one instance each.
+"""Magic's netlist of a drawn cell as the benches simulate it.
 
 Magic writes one device for each gate stripe, so the clamp's three 3000 um devices come out as 600
 instances that every whole-DAC bench would evaluate. Fingers on the same nets with the same sizes
 are one device with m = count, which ngspice simulates exactly alike. A finger whose drain and
 source are written the other way round is turned first, its drain and source areas with it, since
-the kit's MOS models are symmetric. Every other line is copied unchanged."""
+the kit's MOS models are symmetric.
+
+The kit's junction diode cards carry a series resistance near 1e-12 ohm (rs_int), which gives each
+diode an internal node of about 1e12 S, and ngspice then loses milliamperes at the pad. Each such
+diode gets rs_int=0, the same junction without the node. Every other line is copied unchanged."""
 import argparse
 import collections
 import re
@@ -12,6 +16,7 @@ import sys
 
 MOS = re.compile(r"^x\S*\s", re.IGNORECASE)
 PAIRS = (("ad", "as"), ("pd", "ps"))
+DIODES = ("sky130_fd_pr__diode_pd2nw_05v5", "sky130_fd_pr__diode_pw2nd_05v5")
 
 
 def parse_mos(line):
@@ -41,6 +46,15 @@ def turned(nets, parameters):
     return [source, gate, drain, body], parameters
 
 
+def with_diode_node_removed(line):
+    fields = line.split()
+    if len(fields) < 4 or not MOS.match(line.strip()) or fields[3] not in DIODES:
+        return line
+    if any(field.lower().startswith("rs_int=") for field in fields):
+        raise ValueError(f"a diode already carries rs_int: {line}")
+    return f"{line.rstrip()} rs_int=0"
+
+
 def key_of(nets, model, parameters):
     return (tuple(nets), model, tuple(sorted(parameters.items())))
 
@@ -65,7 +79,7 @@ def merge(lines):
             continue
         device = parse_mos(stripped) if inside and MOS.match(stripped) else None
         if device is None:
-            out.append(line)
+            out.append(with_diode_node_removed(line))
             continue
         nets, model, parameters = device
         key = key_of(nets, model, parameters)
@@ -95,7 +109,7 @@ def main(argv=None):
         print(f"error: no transistor found in {args.netlist}", file=sys.stderr)
         return 1
     with open(args.output, "w") as handle:
-        handle.write(f"* {args.netlist} with parallel fingers folded by scripts/merge_fingers.py\n")
+        handle.write(f"* {args.netlist} as simulated: fingers folded and diodes without rs_int, by scripts/sim_netlist.py\n")
         handle.write("\n".join(merged) + "\n")
     return 0
 
