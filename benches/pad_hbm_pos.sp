@@ -1,10 +1,11 @@
 pad_hbm_pos: OUT's peak and the stacked devices' terminal pairs while a positive 2 kV human-body-model discharge enters OUT
 
 * HUMAN-BODY-MODEL SOURCE
-* 100 pF charged to 2 kV through 1.5 kOhm, and 7.5 uH for a 5 ns rise: 1.33 A peak, 150 ns decay.
+* 100 pF charged to 2 kV through 1.5 kOhm, and 1.5 uH for a 2 ns rise (10 to 90 %), the fast end
+* of the model's 2 to 10 ns, which gives the larger overshoot and the higher peak, 1.29 A.
 Chbm charge 0 100p ic=2000
 Rhbm charge series 1.5k
-Lhbm series out 7.5u ic=0
+Lhbm series out 1.5u ic=0
 
 * STAGE AND CLAMP, UNPOWERED
 * VSS is grounded, and SUM, VDD and IREP are left open.
@@ -14,10 +15,7 @@ Xclamp vhh 0 sol_clamp
 .save v(out) v(vhh) v(sum) v(vdd) v(irep) i(Lhbm) v(xstage.g1) v(xstage.g1_replica) v(xstage.g2) v(xstage.g3) v(xstage.ladder_foot) v(xstage.n1) v(xstage.n2) v(xstage.pass_gate) v(xstage.sum_replica) v(xstage.unit_drain) v(xstage.vbn_local)
 
 .control
-* The kit's diode cards give rs near 1e-12 ohm, so ngspice resolves the pad diodes' currents
-* only in steps near 2^-14 A at an anode of several volts, and at default tolerances the time
-* step collapses. Tolerances of 1% and 10 mV carry the run through the pulse.
-option klu abstol=1e-3 vntol=1e-2 reltol=1e-2
+option klu
 set wr_singlescale
 set wr_vecnames
 

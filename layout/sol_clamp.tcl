@@ -40,9 +40,9 @@ set resistors {
 # name finger-width length fingers drain gate source; each in its own n-well tied to its source,
 # outside the deep n-well, since an n-well that touches it joins VHH.
 set drivers {
-    MD1 10 0.15 30 G1 hold1 N1
-    MD2 10 0.15 30 G2 hold2 N2
-    MD3 10 0.15 30 G3 hold3 VHH
+    MD1 10 0.15 60 G1 hold1 N1
+    MD2 10 0.15 60 G2 hold2 N2
+    MD3 10 0.15 60 G3 hold3 VHH
 }
 
 # CHANNEL TRACKS
@@ -202,7 +202,8 @@ set stack_nf 200
 set stack_w 15
 set stack_ring_w [expr {1.14 + $stack_nf * 0.48}]
 set stack_ring_h [expr {$stack_w + 1.57}]
-set trigger_ring_w [expr {1.14 + 4 * 0.48}]
+set trigger_nf 32
+set trigger_ring_w [expr {1.14 + $trigger_nf * 0.48}]
 set trigger_gap 3.0       ;# stack ring to the trigger's gate joiner and ring
 set well_margin 1.065     ;# ring centre to p-well edge
 set well_gap 1.5          ;# n-well between two p-wells
@@ -232,7 +233,7 @@ set stack {}
 set triggers {}
 foreach k {1 2 3} y $stack_y {
     lappend stack [mos M$k nfet_01v8 $stack_w 0.15 $stack_nf $stack_x $y right]
-    lappend triggers [mos MT$k nfet_01v8 5 0.15 4 $trigger_x [expr {$y + 4.0}] left]
+    lappend triggers [mos MT$k nfet_01v8 5 0.15 $trigger_nf $trigger_x [expr {$y + 4.0}] left]
 }
 
 # stack plates on met2, as wide as the devices

@@ -6,30 +6,30 @@ S {}
 E {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1080 0 0 {name=CD1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 300 1320 0 0 {name=RD1 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1200 0 0 {name=MT1 W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1200 0 0 {name=MT1 W=160 L=0.15 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 650 1070 0 0 {name=CH1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 780 1070 0 0 {name=RH1 W=0.35 L=1400 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 920 1130 0 0 {name=MD1 W=300 L=0.15 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 920 1130 0 0 {name=MD1 W=600 L=0.15 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 940 1330 0 0 {name=RG1 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M1 W=3000 L=0.15 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1450 1200 0 0 {name=RL1 W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 1200 0 0 {name=CT1 model=cap_mim_m3_1 W=30 L=27 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 680 0 0 {name=CD2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 300 920 0 0 {name=RD2 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MT2 W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MT2 W=160 L=0.15 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 650 670 0 0 {name=CH2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 780 670 0 0 {name=RH2 W=0.35 L=1400 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 920 730 0 0 {name=MD2 W=300 L=0.15 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 920 730 0 0 {name=MD2 W=600 L=0.15 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 940 930 0 0 {name=RG2 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 800 0 0 {name=M2 W=3000 L=0.15 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1450 800 0 0 {name=RL2 W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 800 0 0 {name=CT2 model=cap_mim_m3_1 W=30 L=26 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 280 0 0 {name=CD3 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 300 520 0 0 {name=RD3 W=0.35 L=110 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MT3 W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MT3 W=160 L=0.15 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 650 270 0 0 {name=CH3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 780 270 0 0 {name=RH3 W=0.35 L=1400 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 920 330 0 0 {name=MD3 W=300 L=0.15 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 920 330 0 0 {name=MD3 W=600 L=0.15 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 940 530 0 0 {name=RG3 W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M3 W=3000 L=0.15 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1450 400 0 0 {name=RL3 W=0.35 L=2400 model=res_high_po spiceprefix=X mult=1}
@@ -47,12 +47,13 @@ T {22 x 22 um, 1 pF with RD:
 0.1 us, a third of VHH's
 1 us ramp gives 0.2 V} 330 1050 0 0 0.25 0.25 {}
 T {100 kOhm} 330 1290 0 0 0.25 0.25 {}
-T {W=20u nf=4  pulls HOLD
-through 2 pF in under 1 ns} 560 1240 0 0 0.25 0.25 {}
+T {W=160u nf=32  pulls HOLD through 2 pF
+fast enough that the stack conducts before
+a 2 ns pad discharge lifts VHH past 6.7 V at ss} 560 1240 0 0 0.25 0.25 {}
 T {1.3 MOhm, 2 pF: 2.6 us, so the hold
 outlasts the pulse's charge at ss, -20 C} 600 1150 0 0 0.25 0.25 {}
-T {hvt, W=300u nf=30
-charges the 6 pF gate in 1 ns;
+T {hvt, W=600u nf=60
+charges the 6 pF gate in 0.3 ns;
 hvt keeps its leakage out of RG} 990 1110 0 0 0.25 0.25 {}
 T {20 kOhm: gate follows
 the tier's own voltage
@@ -74,12 +75,13 @@ T {22 x 22 um, 1 pF with RD:
 0.1 us, a third of VHH's
 1 us ramp gives 0.2 V} 330 650 0 0 0.25 0.25 {}
 T {100 kOhm} 330 890 0 0 0.25 0.25 {}
-T {W=20u nf=4  pulls HOLD
-through 2 pF in under 1 ns} 560 840 0 0 0.25 0.25 {}
+T {W=160u nf=32  pulls HOLD through 2 pF
+fast enough that the stack conducts before
+a 2 ns pad discharge lifts VHH past 6.7 V at ss} 560 840 0 0 0.25 0.25 {}
 T {1.3 MOhm, 2 pF: 2.6 us, so the hold
 outlasts the pulse's charge at ss, -20 C} 600 750 0 0 0.25 0.25 {}
-T {hvt, W=300u nf=30
-charges the 6 pF gate in 1 ns;
+T {hvt, W=600u nf=60
+charges the 6 pF gate in 0.3 ns;
 hvt keeps its leakage out of RG} 990 710 0 0 0.25 0.25 {}
 T {20 kOhm: gate follows
 the tier's own voltage
@@ -96,12 +98,13 @@ T {22 x 22 um, 1 pF with RD:
 0.1 us, a third of VHH's
 1 us ramp gives 0.2 V} 330 250 0 0 0.25 0.25 {}
 T {100 kOhm} 330 490 0 0 0.25 0.25 {}
-T {W=20u nf=4  pulls HOLD
-through 2 pF in under 1 ns} 560 440 0 0 0.25 0.25 {}
+T {W=160u nf=32  pulls HOLD through 2 pF
+fast enough that the stack conducts before
+a 2 ns pad discharge lifts VHH past 6.7 V at ss} 560 440 0 0 0.25 0.25 {}
 T {1.3 MOhm, 2 pF: 2.6 us, so the hold
 outlasts the pulse's charge at ss, -20 C} 600 350 0 0 0.25 0.25 {}
-T {hvt, W=300u nf=30
-charges the 6 pF gate in 1 ns;
+T {hvt, W=600u nf=60
+charges the 6 pF gate in 0.3 ns;
 hvt keeps its leakage out of RG} 990 310 0 0 0.25 0.25 {}
 T {20 kOhm: gate follows
 the tier's own voltage
