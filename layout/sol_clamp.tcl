@@ -63,120 +63,6 @@ proc track_of {net} {
     return [dict get $track_y $net]
 }
 
-# MOS DEVICE
-# Places a kit transistor with its ring's lower-left centre at x y, straps it and ties its ring
-# to its source. Returns the pad positions of its terminals, each a met2 pad ready for a via2.
-proc mos {name model w l nf x y gate_side} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 1 full_metal 1
-
-    # generator geometry, relative to the ring's lower-left centre
-    set pitch [expr {$l + 0.29}]
-    if {$l < 0.19 && $nf > 1} {
-        set pitch 0.48
-    }
-    set d0 [expr {[string match pfet* $model] ? 0.83 : 0.785}]
-    set ring_w [expr {1.14 + $nf * $pitch}]
-    set ring_h [expr {$w + 2 * $d0}]
-    set band [expr {min(3.5, $w / 2.0 - 0.18)}]
-    set source_lo [expr {$y + $d0 + 0.03}]
-    set source_hi [expr {$source_lo + $band}]
-    set drain_hi [expr {$y + $w + $d0 - 0.03}]
-    set drain_lo [expr {$drain_hi - $band}]
-    set first [expr {$x + 0.57}]
-    set last [expr {$x + $ring_w - 0.57}]
-
-    # gate bars and joiner
-    set bottom_lo [expr {$y + 0.395}]
-    set top_lo [expr {$y + $ring_h - 0.625}]
-    if {$gate_side eq "left"} {
-        set joiner [expr {$x - 0.6}]
-        rect metal1 [expr {$joiner - 0.15}] $bottom_lo $last [expr {$bottom_lo + 0.23}]
-        rect metal1 [expr {$joiner - 0.15}] $top_lo $last [expr {$top_lo + 0.23}]
-    } else {
-        set joiner [expr {$x + $ring_w + 0.6}]
-        rect metal1 $first $bottom_lo [expr {$joiner + 0.15}] [expr {$bottom_lo + 0.23}]
-        rect metal1 $first $top_lo [expr {$joiner + 0.15}] [expr {$top_lo + 0.23}]
-    }
-    rect metal1 [expr {$joiner - 0.15}] [expr {$y - 1.1}] [expr {$joiner + 0.15}] [expr {$top_lo + 0.23}]
-    via_stack $joiner [expr {$y - 0.9}] 1 2
-
-    # source and drain straps on met2
-    for {set k 0} {$k <= $nf} {incr k} {
-        set xs [expr {$first + $k * $pitch}]
-        if {$k % 2 == 0} {
-            set lo $source_lo; set hi $source_hi
-        } else {
-            set lo $drain_lo; set hi $drain_hi
-        }
-        rect metal1 [expr {$xs - 0.13}] [expr {$lo - 0.03}] [expr {$xs + 0.13}] [expr {$hi + 0.03}]
-        rect via1 [expr {$xs - 0.13}] $lo [expr {$xs + 0.13}] $hi
-    }
-    set last_source [expr {$first + 2 * ($nf / 2) * $pitch}]
-    set last_drain [expr {$first + (2 * (($nf - 1) / 2) + 1) * $pitch}]
-    rect metal2 [expr {$first - 0.16}] $source_lo [expr {$last_source + 0.16}] $source_hi
-    rect metal2 [expr {$first + $pitch - 0.16}] $drain_lo [expr {$last_drain + 0.16}] $drain_hi
-
-    # ring contacts on the bottom side, joined to the source
-    rect metal1 [expr {$x + 0.395}] [expr {$y - 0.145}] [expr {$x + $ring_w - 0.395}] [expr {$y + 0.145}]
-    rect viali [expr {$x + 0.455}] [expr {$y - 0.085}] [expr {$x + $ring_w - 0.455}] [expr {$y + 0.085}]
-    rect via1 [expr {$x + 0.6}] [expr {$y - 0.13}] [expr {$x + $ring_w - 0.6}] [expr {$y + 0.13}]
-    rect metal2 [expr {$x + 0.4}] [expr {$y - 0.16}] [expr {$x + $ring_w - 0.4}] $source_hi
-
-    set drain_y [expr {($drain_lo + $drain_hi) / 2}]
-    set drain_x [expr {$x + $ring_w + 0.6}]
-    if {$gate_side eq "left"} {
-        rect metal2 $last_drain $drain_lo [expr {$drain_x + 0.2}] $drain_hi
-    }
-    return [dict create gate [list $joiner [expr {$y - 0.9}]] source [list [expr {$x + 0.7}] $y] \
-        drain [list $drain_x $drain_y] width $ring_w height $ring_h \
-        source_band [list $source_lo $source_hi] drain_band [list $drain_lo $drain_hi]]
-}
-
-# RESISTOR
-# A kit snake turned upside down, so its two contacts face the channel above it. Returns the
-# two contact centres and the snake's width.
-proc resistor {name segments length x y_top} {
-    box values ${x}um [on_grid [expr {$y_top - $length}]]um ${x}um [on_grid [expr {$y_top - $length}]]um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $length nx $segments snake 1 guard 0
-    select cell $name
-    upsidedown
-    select clear
-    lassign [cell_box $name] x0 y0 x1 y1
-    set y_contact [expr {$y1 - 1.08}]
-    return [list [list [expr {$x0 + 0.175}] $y_contact] [list [expr {$x0 + 0.175 + ($segments - 1) * 0.83}] $y_contact] [expr {$x1 - $x0}]]
-}
-
-proc resistor_drops {ends net_first net_second} {
-    lassign $ends first second
-    lassign $first x y
-    via_stack $x $y 0 4
-    drop $net_first $x $y 4
-    lassign $second x y
-    via_stack $x $y 0 4
-    drop $net_second $x $y 4
-}
-
-# First x from lo to hi whose met4 run stays clear of every run recorded so far.
-proc free_x {lo hi} {
-    global drops
-    for {set x $lo} {$x <= $hi + 0.001} {set x [expr {$x + 0.05}]} {
-        set clear 1
-        foreach entry $drops {
-            if {abs([lindex $entry 1] - $x) < 0.8} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} {
-            return [on_grid $x]
-        }
-    }
-    return ""
-}
-
 # START
 drc off
 load sol_clamp -silent
@@ -232,8 +118,8 @@ foreach y $stack_y {
 set stack {}
 set triggers {}
 foreach k {1 2 3} y $stack_y {
-    lappend stack [mos M$k nfet_01v8 $stack_w 0.15 $stack_nf $stack_x $y right]
-    lappend triggers [mos MT$k nfet_01v8 5 0.15 $trigger_nf $trigger_x [expr {$y + 4.0}] left]
+    lappend stack [mos M$k nfet_01v8 $stack_w 0.15 $stack_nf $stack_x $y right source]
+    lappend triggers [mos MT$k nfet_01v8 5 0.15 $trigger_nf $trigger_x [expr {$y + 4.0}] left source]
 }
 
 # stack plates on met2, as wide as the devices
@@ -249,17 +135,6 @@ rect metal2 $plate_x0 [lindex [dict get [lindex $stack 2] drain_band] 0] $plate_
 # COLUMN FROM THE STACK TO THE CHANNEL
 set column_x0 [expr {$dnw_x1 + 2.0}]
 set column 0
-proc column_line {net x y} {
-    global column column_x0 column_of
-    if {![info exists column_of($net)]} {
-        set column_of($net) [expr {$column_x0 + $column * 1.0}]
-        incr column
-    }
-    set xc $column_of($net)
-    drop $net $xc $y 3
-    rect metal2 $x [expr {$y - 0.2}] [expr {$xc + 0.2}] [expr {$y + 0.2}]
-    via_stack $xc $y 2 3
-}
 
 set sources {VSS N1 N2}
 foreach device $stack trigger $triggers k {1 2 3} {
@@ -327,7 +202,7 @@ foreach {name w l nf drain gate source} $drivers {
         if {$clear} break
         set x [expr {$x + 0.5}]
     }
-    set device [mos $name pfet_01v8_hvt $w $l $nf $x $row_a_y left]
+    set device [mos $name pfet_01v8_hvt $w $l $nf $x $row_a_y left source]
     foreach terminal {gate source drain} net [list $gate $source $drain] {
         lassign [dict get $device $terminal] px py
         via_stack $px $py 2 3
@@ -400,12 +275,6 @@ foreach net $tracks {
     label $net c metal2
 }
 
-# PORTS
-proc port_label {net layer x0 y0 x1 y1 index} {
-    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
-    label $net c $layer
-    port make $index
-}
 port_label VHH metal2 $plate_x0 [expr {$vhh_hi - 0.5}] $plate_x1 $vhh_hi 1
 port_label VSS metal2 $plate_x0 $vss_lo $plate_x1 [expr {$vss_lo + 0.5}] 2
 
