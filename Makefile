@@ -5,7 +5,7 @@ CONFIG := signoff/soltrack.toml
 PYTHON ?= python3
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all setup netlists layout layout-png typical check pytest crossings comparator-offset inl-samples blocks datasheet clean
+.PHONY: all setup netlists layout layout-png typical check pytest reference-check crossings comparator-offset inl-samples blocks datasheet clean
 
 all: netlists cosim
 
@@ -68,10 +68,21 @@ pytest:
 # off on their own first, then the whole DAC, whose verdict ends the output.
 BLOCK_CONFIGS := signoff/sol_stage.toml signoff/sol_cmp.toml signoff/sol_clamp.toml
 
-check: setup pytest test reset-test
+check: setup pytest test reset-test reference-check
 	@echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending
 	@status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do signoff run $$config || status=$$?; done; \
 	  exit $$status
+
+# REFERENCE UNIT
+# The reference must sit just above 16 binary LSBs (16.08 drawn), inside the window that the
+# search's trim range and the centring offset allow.
+reference-check: netlists
+	@mkdir -p build/reference
+	@printf 'set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > build/reference/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/reference ngspice -b benches/reference_unit.sp > build/reference/reference_unit.log 2>&1
+	@grep -E '^reference_lsb = ' build/reference/reference_unit.log
+	@awk '/^reference_lsb = / { found = 1; if ($$3 < 16.0 || $$3 > 16.25) { print "reference unit outside 16.0 to 16.25 LSB"; exit 1 } } \
+	  END { if (!found) { print "reference unit not measured"; exit 1 } }' build/reference/reference_unit.log
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.

@@ -4,12 +4,13 @@ import json
 import pathlib
 import sys
 
-# Every transistor bench lists sol_stage and sol_cmp, whose configuration entries give their layouts.
-VIEW = "schematic, stage and comparator extracted"
+# Every transistor bench lists sol_stage, sol_cmp and sol_clamp, whose configuration entries give
+# their layouts.
+VIEW = "schematic, stage, comparator and clamp extracted"
 VIEWS = {
-    "model_agree": "model against schematic, stage and comparator extracted",
+    "model_agree": "model against schematic, stage, comparator and clamp extracted",
     "cal_residue": "model, blocks simulated on the schematic with the comparator extracted",
-    "supply_coupling_model": "model, AC run of the schematic, stage and comparator extracted",
+    "supply_coupling_model": "model, AC run of the schematic, stage, comparator and clamp extracted",
     "cal_time": "RTL with the model",
     "logic_bench": "RTL with the model",
     "logic_reset": "RTL",
