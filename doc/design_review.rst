@@ -294,6 +294,22 @@ D1 to D3, of which D3 belongs to the comparator and D1 and D2 to the ESD protect
        the detector to fire again. A 20 kOhm gate resistor makes the tiers let go together.
      - clamp_hbm (judged by clamp_hbm_figure), clamp_ramp, clamp_release and clamp_stress in
        signoff/sol_clamp.toml; stress_ramp_vhh_pin on the whole DAC.
+   * - D2
+     - The embedded SCR adds no modelled path for a negative discharge at OUT. Its anode inside
+       the stage lies in n-well joined to the deep n-well at VHH, so at -1.33 A OUT falls to
+       -18 V, the current runs through the array switches' drain junctions and the drains of M1,
+       M2 and M3, and each stacked device sees about 5.6 V.
+     - serious
+     - A diode_pw2nd_05v5 of 2000 um2 from VSS to OUT outside the deep n-well, ringed by a p-tap
+       at VSS, carries the negative discharge, and a diode_pd2nw_05v5 of 2000 um2 from OUT to VHH
+       in the stage's deep n-well takes the positive one to the clamp. The SCR (anode at VSS,
+       cathode at OUT) is drawn beside the diode with an n-well of its own, its junctions under
+       the kit's diode marker, and counted as unmodelled margin. The extracted diodes' near-zero
+       series resistance is removed in the simulated netlist, and the clamp's trigger was made
+       faster for the positive discharge.
+     - pad_hbm_neg (OUT at -0.83 to -0.92 V, stack within 0.29 V) and pad_hbm_pos in
+       signoff/sol_stage.toml; stress_ramp_out_low, stress_off_out_low and stress_step_out_low
+       on the whole DAC; benches/blocks/pad_leak.sp for the leakage.
    * - D3
      - The crossings were the PMOS pair's worst cases. An NMOS pair is slowest where the inputs
        sit lowest and its threshold is highest: 11.9 ns at ss, -20 C, resistors high, and 9.6 ns

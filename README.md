@@ -6,24 +6,28 @@ sits on the 5 V rail VHH. The output is three 1.8 V NMOS devices stacked in isol
 gate-bias network that tracks the output, so the cathode can sit anywhere from 0 V to VHH without any
 device seeing more than 1.98 V. At start-up the logic trims each of the 15 unary MSB sources against a
 reference unit with a StrongARM comparator, searching twice with the loads swapped so that the
-comparator's offset cancels.
+comparator's offset cancels. Both 5 V pins are protected without relying on a stacked device
+breaking down: a clamp of three stacked tiers holds VHH, and OUT has a diode up to VHH, a diode
+from VSS and an embedded SCR beside it.
 
 ```
             VDD 1.8 V                                                     VHH 5 V
              |                                                               |
  IREF --> sol_bias --VBN VCN VSW--> sol_array ------- SUM --> sol_stage ------ OUT --|<|-- VHH
-             |   \                  15 MSB + trims           3 stacked NMOS,          laser
-             |    +-- IREP (1 LSB) -----------------------> G1 replica,
-             |                      LSB 8 4 2 1, REF         gates track OUT
+             |   \                  15 MSB + trims           3 stacked NMOS,    |          laser
+             |    +-- IREP (1 LSB) -----------------------> G1 replica,         +--|>|-- VHH   pad diodes
+             |                      LSB 8 4 2 1, REF         gates track OUT    +--|<|-- VSS   and SCR
              |                        |         |
  CODE EN --> sol_ctrl (RTL) --> sol_drv x20    CALA CALB --> sol_cmp (2 kOhm loads, StrongARM)
  TRIM_IN       ^                                                   |
- CLK           +--------------------------- DEC -------------------+
+ CLK           +--------------------------- DEC -------------------+      VHH -- sol_clamp -- VSS
 ```
 
 The leaf cells are xschem schematics in xschem/, netlisted into spice/ by `make netlists`. The
-stacked stage sol_stage and the comparator sol_cmp are also drawn in Magic, and every whole-DAC
-bench simulates their extracted netlists. spice/sol_array.spice and spice/soltrack.spice are hand-written levels above them;
+stacked stage sol_stage with the pad's protection, the comparator sol_cmp and the VHH clamp
+sol_clamp are also drawn in Magic, and every whole-DAC bench simulates their extracted netlists.
+The stage and the clamp are simulated from Magic's netlists with parallel fingers folded and the
+kit diodes' near-zero series resistance removed (scripts/sim_netlist.py, built by `make layout`). spice/sol_array.spice and spice/soltrack.spice are hand-written levels above them;
 soltrack.spice holds sol_core (the analog part) and soltrack (sol_core with the logic attached through d_cosim).
 The logic is SystemVerilog in rtl/, built into an ngspice d_cosim library with Verilator.
 
@@ -90,9 +94,14 @@ The stacked stage is drawn in Magic by layout/sol_stage.tcl (`make layout`, whic
 build/layout/sol_stage.gds) with the kit's device generators. M1, M2 and M3 each sit in their own
 p-well with a tap ring tied to the device's source, inside one deep n-well whose ring is tied to VHH.
 The replica MREP has a p-well of its own. RUPPER and RLOWER are one interdigitated array with a
-dummy at each end, and the MIM capacitors of the tracking network lie over it. signoff/sol_stage.toml
-signs the stage off alone (DRC, LVS against spice/lvs/sol_stage.spice, and stage_compliance on the
-extracted netlist), and signoff/soltrack.toml simulates the extracted stage in every whole-DAC bench.
+dummy at each end, and the MIM capacitors of the tracking network lie over it. The pad's diode to
+VHH (2000 um2 of P+ in n-well) sits in the same deep n-well above M3. The diode from VSS (2000 um2 of
+N+ in the substrate, ringed by a p-tap at VSS) and the SCR's junctions, with an n-well of their own,
+sit outside it, each under the kit's diode marker so that Magic extracts it. The OUT wiring is sized
+for 1.33 A at 2e7 A/cm2 (19 um of metal 2 or 8 um of metal 3). signoff/sol_stage.toml signs the stage
+off alone (DRC, LVS against spice/lvs/sol_stage.spice, stage_compliance and the pad's two discharge
+rows on the extracted netlist), and signoff/soltrack.toml simulates the extracted stage in every
+whole-DAC bench.
 
 ![sol_stage layout](doc/sol_stage_layout.png)
 
@@ -118,6 +127,20 @@ whole-DAC bench and in the model's block runs.
 ![sol_cmp layout](doc/sol_cmp_layout.png)
 
 The plot is made by doc/layout_png.py (`make layout-png`).
+
+## Layout of the VHH clamp
+
+The clamp is drawn by layout/sol_clamp.tcl (`make layout`, build/layout/sol_clamp.gds). Its three
+3000 um devices (200 fingers of 15 um) lie one above the other, each in its own p-well with a tap
+ring at its source and its detector NMOS beside it, inside one deep n-well ringed at VHH. Metal 2
+plates as wide as the devices join them, and the tiers' resistors, capacitors and gate drivers lie
+beside the stack. The drivers of the two lower tiers are PMOS whose n-wells sit at N1 and N2, so they
+are placed outside the deep n-well in n-wells of their own. The metal holds a 150 ns pulse to 60 mA
+per um of metal 1 or metal 2 width, a sixth of the fusing density of 0.36 um of aluminium. The cell
+covers 60,070 um2. signoff/sol_clamp.toml signs it off alone: DRC, LVS against
+spice/lvs/sol_clamp.spice, and its rows on the extracted netlist.
+
+![sol_clamp layout](doc/sol_clamp_layout.png)
 
 ## Crossings
 
@@ -218,6 +241,12 @@ configuration only; doc/failures.md keeps the miss.
 - The calibration comparator decides at every corner and crossing of the specification's ranges,
   within 9.5 ns of its clock (cmp_decide, extracted). The logic samples DEC 50 ns after the clock
   rises.
+- The VHH clamp draws 0.68 to 0.83 uA from VHH at 5.25 V and stays off on supply ramps of 1 us or
+  slower. A much faster VHH edge fires it (10 ns to 5.25 V does), and it then draws about 1.3 A from the
+  supply until it lets go 4.7 to 6.8 us later (clamp_release), so VHH must never be hot-plugged
+  with a fast edge. The datasheet's ESD section lists the path for each pin pair and what was not
+  simulated.
+- OUT must not be driven more than about 0.5 V above VHH, where the pad's diode to VHH conducts.
 
 ## Logic flow
 
@@ -264,18 +293,18 @@ everything that failed is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make typical` | sets up (netlists, d_cosim library, stage layout, Python packages) and runs the whole DAC with its logic at the typical corner, printing its figures |
-| `make check` | sets up, runs the Python and RTL tests, prints signoff/pending, then `signoff run` on signoff/sol_stage.toml, signoff/sol_cmp.toml and signoff/soltrack.toml, whose verdict ends the output |
+| `make typical` | sets up (netlists, d_cosim library, layouts, Python packages) and runs the whole DAC with its logic at the typical corner, printing its figures |
+| `make check` | sets up, runs the Python and RTL tests, prints signoff/pending, then `signoff run` on signoff/sol_stage.toml, signoff/sol_cmp.toml, signoff/sol_clamp.toml and signoff/soltrack.toml, whose verdict ends the output |
 | `make crossings` | the short benches at the crossings of the specification's ranges (table above) |
 | `make inl-samples` | inl on eight samples at each corner (table above) |
 | `make comparator-offset` | the comparator's offset over 30 samples at each corner, and the reference offset sized from it |
-| `make layout`, `make layout-png` | the GDS of the stage and the comparator in build/layout, and their plots in doc/ |
+| `make layout`, `make layout-png` | the GDS of the stage, the comparator and the clamp in build/layout, the simulated netlists of the stage and the clamp in build/extracted, and the plots in doc/ |
 | `make flow` | sol_ctrl through the stock OpenROAD flow into build/flow, printing its routing violations and worst slacks |
 | `make logic-bench` | the cocotb bench of sol_ctrl around the model, in Icarus |
 | `make datasheet` | the datasheet's plots from the run folders of a signoff run |
 
 On a fresh machine with the chip tools, two commands set up and test everything: `make setup`
-(netlists, the d_cosim library, the stage's layout and the Python packages of requirements.txt:
+(netlists, the d_cosim library, the layouts and the Python packages of requirements.txt:
 pytest, NumPy and cocotb) and then `make check`. `.ci/run` does the same from a clean clone and
 installs make, Python and pip with apt if they are missing.
 
@@ -336,14 +365,14 @@ touches, so part of the growth is the machine. The margin to 150 core-minutes is
 | folder | holds |
 |---|---|
 | xschem/ | leaf schematics |
-| spice/ | netlisted leaves (generated, each says so in its first line), the LVS netlist of the stage in lvs/, sol_array and soltrack |
-| layout/ | sol_stage.tcl and sol_cmp.tcl, the Magic scripts that draw the stage and the comparator |
+| spice/ | netlisted leaves (generated, each says so in its first line), the LVS netlists of the stage and the clamp in lvs/, sol_array and soltrack |
+| layout/ | sol_stage.tcl, sol_cmp.tcl and sol_clamp.tcl, the Magic scripts that draw the stage, the comparator and the VHH clamp; extract.toml, which only writes Magic's netlists for the simulated ones |
 | rtl/ | sol_ctrl.sv, its d_cosim wrapper sol_cosim.sv, and rtl.mk |
 | model/ | the behavioural model (dac.py, NumPy only) and the block simulations that give it its figures (characterise.py) |
 | flow/ | the OpenROAD flow of sol_ctrl: configuration, constraints and run_flow.py |
 | benches/ | signoff decks, the command benches inl.py, yield.py, cal_tr.py and bias_loop.py, bench libraries in lib/, block decks in blocks/, the crossings and comparator offset configurations in crossings/ and offset/ |
 | benches/measure/ | measurement scripts (INL, settling, ripple deviation, largest terminal pair) |
-| signoff/ | soltrack.toml, sol_stage.toml, sol_cmp.toml, the locked limits copies (sol_clamp's too, for the clamp still to come), pending |
+| signoff/ | soltrack.toml, sol_stage.toml, sol_cmp.toml, sol_clamp.toml, the locked limits copies, pending |
 | tests/ | pytest tests of the measurement scripts, the model and the flow's report reader (inputs in cases/), planted faults in faults/, the RTL testbench and reset test in rtl/, the cocotb bench of sol_ctrl around the model in logic/ |
 | doc/ | datasheet, design review table, design failures, the plots and their scripts |
-| scripts/ | the generators of the README's tables, the datasheet's plots and the reference offset |
+| scripts/ | the generators of the README's tables, the datasheet's plots and the reference offset, and sim_netlist.py, which writes the simulated netlists of the drawn stage and clamp |

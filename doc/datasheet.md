@@ -12,13 +12,13 @@ rounded average, so the comparator's offset cancels.
             VDD 1.8 V                                                     VHH 5 V
              |                                                               |
  IREF --> sol_bias --VBN VCN VSW--> sol_array ------- SUM --> sol_stage ------ OUT --|<|-- VHH
-             |   \                  15 MSB + trims           3 stacked NMOS,          laser
-             |    +-- IREP (1 LSB) -----------------------> G1 replica,
-             |                      LSB 8 4 2 1, REF         gates track OUT
+             |   \                  15 MSB + trims           3 stacked NMOS,    |          laser
+             |    +-- IREP (1 LSB) -----------------------> G1 replica,         +--|>|-- VHH   pad diodes
+             |                      LSB 8 4 2 1, REF         gates track OUT    +--|<|-- VSS   and SCR
              |                        |         |
  CODE EN --> sol_ctrl (RTL) --> sol_drv x20    CALA CALB --> sol_cmp (2 kOhm loads, StrongARM)
  TRIM_IN       ^                                                   |
- CLK           +--------------------------- DEC -------------------+
+ CLK           +--------------------------- DEC -------------------+      VHH -- sol_clamp -- VSS
 ```
 
 Every figure below names the run that made it and its view: the model, the schematic of the leaf
@@ -74,7 +74,7 @@ Two stretch rows gate nothing:
 | pin | direction | range | function |
 |---|---|---|---|
 | VDD | supply | 1.71 to 1.89 V | core rail, shared with the link's logic |
-| VHH | supply | 4.75 to 5.25 V | laser rail; feeds only the stage's bias network |
+| VHH | supply | 4.75 to 5.25 V | laser rail; feeds the stage's bias network and the VHH clamp |
 | VSS | supply | 0 V | ground |
 | OUT | analog | 0 V to VHH | laser cathode, sinks the code's current; specified from 1.2 to 4.6 V |
 | IREF | analog in | 31.25 uA | reference current, sunk into the pin from a PMOS mirror on VDD |
@@ -198,17 +198,93 @@ swept at full scale at the fast corner.
 The AC coupling leaves out the drivers' switching and reads lower than the transient ripple rows,
 which are the ones the specification holds.
 
+## ESD protection
+
+Neither 5 V pin relies on a stacked 1.8 V device breaking down, which the kit does not model and
+which stacked NMOS survive poorly (Study on ESD Protection Design with Stacked Low-Voltage Devices
+for High-Voltage Applications, Section III). Each has a path of its own.
+
+| pin pair | discharge | path | simulated |
+|---|---|---|---|
+| VHH to VSS | VHH positive | sol_clamp | yes (clamp_hbm) |
+| OUT to VSS | OUT positive | diode from OUT to VHH (pd2nw, 2000 um2, in the stage's deep n-well), then sol_clamp | yes (pad_hbm_pos) |
+| OUT to VSS | OUT negative | diode from VSS to OUT (pw2nd, 2000 um2, outside the deep n-well, p-tap ring at VSS), with the SCR beside it | yes, the diodes only (pad_hbm_neg) |
+| VHH to VSS | VSS positive | the deep n-wells of the stage and the clamp to the substrate | no |
+| OUT to VHH | either | the OUT-to-VHH diode, or the clamp and the VSS-to-OUT diode in series | no |
+| VDD, IREF and logic pins | either | the chip's pad ring | no |
+
+sol_clamp is three nfet_01v8 of 3000 um in series, each in its own p-well over one deep n-well at
+VHH, like the output stage. Each device has its own tier, powered only between its source and
+drain, so nothing in the clamp sees more than a third of VHH. A 2.3 MOhm ladder and a tier
+capacitor hold each tier at a third of VHH, in steady state and on a ramp. In each tier a 0.1 us
+slew detector (100 kOhm, 1 pF) fires an NMOS that starts a 2.6 us hold timer (1.3 MOhm, 2 pF),
+and the timer's PMOS ties the device's gate to its drain. A 1 us ramp gives the detector only
+0.2 V, below the NMOS threshold. A 20 kOhm resistor from each gate to its source makes the tiers
+let go together.
+
+The embedded SCR of On-Chip ESD Protection Design for Output Driver Applications (Section 3.3),
+anode at VSS and cathode at OUT, is drawn beside the VSS-to-OUT diode with an n-well of its own.
+Its junctions are drawn under the kit's diode marker and extract as the kit's diodes. The kit
+models no SCR regeneration, so the discharge runs through the diodes in every simulation, and the
+SCR's extra current is margin that we do not count. In operation its anode always sits below its
+cathode, so it cannot latch.
+
+Human-body model: 100 pF charged to 2 kV, 1.5 kOhm, VSS grounded, every other pin open, from an
+unpowered part. The discharge into VHH runs with 1.5 uH and 5 uH of tester inductance (2.0 and
+6.0 ns rises, 1.30 and 1.25 A peak), and those into OUT with 1.5 uH, the fast end of the model's
+2 to 10 ns. Figures from the extracted clamp and the extracted stage with the extracted clamp:
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| discharge into VHH: highest VHH from 1 ns to the end (clamp_hbm) | 4.98 V | 5.11 V | 4.90 V | 5.9 V |
+| discharge into VHH: highest VHH before 1 ns | 6.33 V | 7.03 V | 5.87 V | none |
+| discharge into VHH: largest pair of a clamp device | 2.17 V | 2.40 V | 2.01 V | none |
+| discharge into VHH: clamp lets go after | 1.77 us | 1.74 us | 1.45 us | |
+| positive into OUT: largest stacked-device pair (pad_hbm_pos) | 1.67 V | 1.83 V | 1.58 V | 1.98 V |
+| positive into OUT: highest OUT / VHH | 7.14 / 6.14 V | 7.75 / 6.69 V | 6.84 / 5.97 V | |
+| negative into OUT: largest stacked-device pair (pad_hbm_neg) | 0.28 V | 0.29 V | 0.26 V | 1.98 V |
+| negative into OUT: lowest OUT | -0.88 V | -0.92 V | -0.83 V | |
+
+The clamp's largest pairs come in the first 0.2 ns of the 2 ns rise, before it conducts, with
+XM3's drain and source across them. No limit holds a pair in that window, because no cited source
+gives nfet_01v8 a transient rating, and the locked clamp_hbm starts at the first nanosecond. With
+OUT positive, the stage's keeper MKEEP (SUM to VSS) reads 3.2 to 3.6 V because SUM is left open
+in that deck. In the chip SUM carries the array's junctions, which were not simulated with it.
+
+In operation the clamp and the pad's protection do nothing measurable. Every whole-DAC row is run
+with both in place.
+
+| figure | tt | ss | ff | limit | bench |
+|---|---|---|---|---|---|
+| clamp standby current at VHH 5.25 V | 0.73 uA | 0.68 uA | 0.83 uA | 1 uA | clamp_standby |
+| clamp's peak current on a 1, 10 or 100 us ramp to 5.25 V | 19 uA | 20 uA | 19 uA | 1 mA | clamp_ramp |
+| clamp back under twice its standby after a 10 ns edge | 5.4 us | 4.7 us | 6.8 us | 10 us | clamp_release |
+| largest pair of a clamp device, ramps and steady state | 1.80 V | 1.79 V | 1.85 V | 1.98 V | clamp_stress |
+| largest pair of a trigger device | 1.80 V | 1.79 V | 1.85 V | 1.98 V | clamp_stress_trigger |
+
+A fast edge on a live rail (10 ns to 5.25 V through 0.1 Ohm) fires the clamp, which then draws
+about 1.3 A from the supply until it lets go. The pad diodes leak 1.5 nA at 85 C with OUT at
+4.6 V (block deck pad_leak, schematic, ff), against OUT's 1 uA budget. The laser holds OUT at or
+below VHH, so the OUT-to-VHH diode stays reverse-biased. With OUT held up from outside while VHH
+falls, it conducts 1 uA once VHH is 0.54 V below OUT (block deck pad_vhh_fall, schematic, tt).
+
 ## Layout
 
-The stacked stage (layout/sol_stage.tcl) and the calibration comparator (layout/sol_cmp.tcl) are
-drawn in Magic, each DRC clean and LVS matched, and every whole-DAC bench simulates their extracted
-netlists (capacitance only). The other leaves are schematics with estimated junction areas.
+The stacked stage with the pad's diodes and SCR (layout/sol_stage.tcl), the calibration
+comparator (layout/sol_cmp.tcl) and the VHH clamp (layout/sol_clamp.tcl) are drawn in Magic, each
+DRC clean and LVS matched, and every whole-DAC bench simulates their extracted netlists
+(capacitance only). The stage and the clamp are simulated from Magic's netlists with parallel
+fingers folded into one instance each and the pad diodes' near-zero series resistance removed
+(scripts/sim_netlist.py). Folding alone changes no printed figure of codes. The stage takes 68,919 um2 and
+the clamp 60,070 um2. The other leaves are schematics with estimated junction areas.
 sol_ctrl is placed and routed by the stock OpenROAD flow with no routing or DRC violation, 9.38 ns
 of setup slack and 0.119 ns of hold slack over its slow and fast corners with a 5 % derate.
 
 ![sol_stage layout](sol_stage_layout.png)
 
 ![sol_cmp layout](sol_cmp_layout.png)
+
+![sol_clamp layout](sol_clamp_layout.png)
 
 ## Application notes
 
@@ -232,8 +308,9 @@ VDD and VHH may come up and go down in either order. stress_ramp shows the stack
 | VDD rising in 1 us after VHH | 255 | |
 | VHH falling to 0 V in 1 us with VDD on | 255 | |
 
-stress_off shows the same with the DAC disabled or VDD at 0 V while OUT is held at VHH. VHH edges
-faster than 1 us were not simulated. EN low powers every source down and holds the comparator in
+stress_off shows the same with the DAC disabled or VDD at 0 V while OUT is held at VHH. On the whole
+DAC, VHH edges faster than 1 us were not simulated. A 10 ns edge fires the VHH clamp, which then
+draws about 1.3 A until it lets go (ESD protection), so VHH must not be hot-plugged with a fast edge. EN low powers every source down and holds the comparator in
 reset. After EN rises with a code already set, the full-scale current settles within a quarter LSB
 in 0.49 to 0.58 us (block deck sol_bias_startup, run on commit 5eb1eb4).
 

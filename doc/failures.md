@@ -279,3 +279,27 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: Magic writes one device for each gate stripe, so the clamp's three 3000 um devices and its drivers came out as 702 transistor instances, more than a third of the whole DAC's.
 - Fix: the Makefile folds the parallel fingers of the extraction into one instance with m each (scripts/merge_fingers.py), 18 instances in all, and the whole-DAC configurations simulate that netlist. codes gives the same figures to every printed digit in 107 s.
 - Run: `signoff sim signoff/soltrack.toml codes --corner tt` without the clamp, with Magic's netlist and with the folded one.
+
+## Pad diodes broke every DC bench
+- Symptom: with the pad diodes drawn into the stage, stage_compliance read 41 % at every corner, the whole DAC's compliance 38 % at tt, and stress_off stopped with a time step too small.
+- Cause: the kit's pd2nw and pw2nd cards carry a series resistance (rs_int) near 1e-12 ohm at areas in um2, so each extracted diode put an internal node of about 1e12 S beside OUT and ngspice lost current in steps near a milliampere. The card's model sits inside each diode's subcircuit, so an altermod needs Magic's instance names, which move with the layout.
+- Fix: scripts/sim_netlist.py gives those diodes rs_int=0 in the netlist that every configuration simulates, written by the Makefile from signoff extract. stage_compliance came back to 0.0117 %, compliance to 0.0109 % and stress_off to 1.648 V at tt, the figures of the stage without the diodes.
+- Run: `signoff sim signoff/sol_stage.toml stage_compliance` and `signoff sim signoff/soltrack.toml compliance stress_off` at tt, before and after 1098f83.
+
+## Positive pad discharge overstressed M1 before the clamp turned on
+- Symptom: pad_hbm_pos put 2.18 V across M1's drain and gate at ss, 0.75 ns into the pulse, with OUT at 9.3 V and VHH at 8.25 V. With the 2 ns rise it read 2.11 V even after a first fix.
+- Cause: OUT and VHH charge their few picofarads from the tester's inductance faster than the clamp's tiers turn on, and the stage's gates lag N1 on such an edge. The tester's inductance also set the rise: 7.5 uH gave 8.7 ns, the slow end of the model's 2 to 10 ns, and 1.5 uH gives 2.0 ns.
+- Fix: each tier's detector pull-down MT went from 20 to 160 um and its gate driver MD from 300 to 600 um, so the clamp conducts sooner, and with the 2 ns rise VHH peaks at 6.7 V at ss (8.0 V with MT at 80 um and MD at 300 um). On the extracted clamp's netlist, MT four times larger gave 1.72 V with the 8.7 ns rise, and MT eight times with MD twice gave 1.83 V with the 2 ns rise. The pad decks now use the 2 ns rise, and pad_hbm_pos reads 1.58 to 1.83 V. With the first clamp and the 8.7 ns rise, an ideal 5 pF or 20 pF on VHH gave 2.11 and 1.97 V, a capacitance the faster clamp does without.
+- Run: pad_hbm_pos at ss on copies of the extracted netlists with the trigger devices scaled, then `signoff run signoff/sol_stage.toml` at b2729e3.
+
+## Pad decks read the peak late
+- Symptom: with a largest step of 2 ns the positive discharge read 2.085 V on the stack, against 2.15 to 2.19 V with finer steps.
+- Cause: the peak is a spike inside the first nanosecond.
+- Fix: each pad deck runs the first 5 ns at a 0.05 ns step, then the whole pulse.
+- Run: pad_hbm_pos at ss with both steps.
+
+## Pad diode strips missed the tap ring
+- Symptom: LVS found the VSS ring of the VSS-to-OUT diode open, and DRC reported li.3 and m1.3b at its contacts.
+- Cause: the added local-interconnect strip stopped 5 nm short of the generator's ring, and the contacts were placed on the ring's centre line over the generator's own.
+- Fix: the strip runs 0.17 um onto the ring, and the contacts sit between the rings.
+- Run: `signoff run signoff/sol_stage.toml` (drc, lvs) while drawing.
