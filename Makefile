@@ -5,7 +5,7 @@ CONFIG := signoff/soltrack.toml
 PYTHON ?= python3
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: all setup netlists layout layout-png typical check pytest reference-check crossings comparator-offset inl-samples blocks datasheet clean
+.PHONY: all setup netlists layout layout-png typical check pytest array-check crossings comparator-offset inl-samples blocks datasheet clean
 
 all: netlists cosim
 
@@ -68,21 +68,27 @@ pytest:
 # off on their own first, then the whole DAC, whose verdict ends the output.
 BLOCK_CONFIGS := signoff/sol_stage.toml signoff/sol_cmp.toml signoff/sol_clamp.toml
 
-check: setup pytest test reset-test reference-check
+check: setup pytest test reset-test array-check
 	@echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending
 	@status=0; for config in $(BLOCK_CONFIGS) $(CONFIG); do signoff run $$config || status=$$?; done; \
 	  exit $$status
 
-# REFERENCE UNIT
-# The reference must sit just above 16 binary LSBs (16.08 drawn), inside the window that the
-# search's trim range and the centring offset allow.
-reference-check: netlists
-	@mkdir -p build/reference
-	@printf 'set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > build/reference/.spiceinit
-	SPICE_USERINIT_DIR=$(CURDIR)/build/reference ngspice -b benches/reference_unit.sp > build/reference/reference_unit.log 2>&1
-	@grep -E '^reference_lsb = ' build/reference/reference_unit.log
+# ARRAY CHECKS
+# Two DC checks of the array on nominal devices at tt, in seconds. The reference unit must sit just
+# above 16 binary LSBs (16.08 drawn), inside the window that the search's trim range and the
+# centring offset allow. Each MSB's trim code must step up by about a quarter LSB from 7 to 8
+# (the 2 LSB source against the sum of the smaller three), which only holds with the trim bus in
+# bit order.
+array-check: netlists
+	@mkdir -p build/array_check
+	@printf 'set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > build/array_check/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/array_check ngspice -b benches/reference_unit.sp > build/array_check/reference_unit.log 2>&1
+	SPICE_USERINIT_DIR=$(CURDIR)/build/array_check ngspice -b benches/trim_weights.sp > build/array_check/trim_weights.log 2>&1
+	@grep -hE '^(reference_lsb|step_7_to_8_lsb|code_7_lsb) = ' build/array_check/*.log
 	@awk '/^reference_lsb = / { found = 1; if ($$3 < 16.0 || $$3 > 16.25) { print "reference unit outside 16.0 to 16.25 LSB"; exit 1 } } \
-	  END { if (!found) { print "reference unit not measured"; exit 1 } }' build/reference/reference_unit.log
+	  END { if (!found) { print "reference unit not measured"; exit 1 } }' build/array_check/reference_unit.log
+	@awk '/^step_7_to_8_lsb = / { found = 1; if ($$3 < 0.1 || $$3 > 0.4) { print "trim step from code 7 to 8 outside 0.1 to 0.4 LSB"; exit 1 } } \
+	  END { if (!found) { print "trim step not measured"; exit 1 } }' build/array_check/trim_weights.log
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.

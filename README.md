@@ -294,7 +294,7 @@ everything that failed is on the pending list.
 | command | what it does |
 |---|---|
 | `make typical` | sets up (netlists, d_cosim library, layouts, Python packages) and runs the whole DAC with its logic at the typical corner, printing its figures |
-| `make check` | sets up, runs the Python and RTL tests, prints signoff/pending, then `signoff run` on signoff/sol_stage.toml, signoff/sol_cmp.toml, signoff/sol_clamp.toml and signoff/soltrack.toml, whose verdict ends the output |
+| `make check` | sets up, runs the Python and RTL tests and the array's two DC checks (`make array-check`: the reference unit against the binary section, and each MSB's trim step from code 7 to 8), prints signoff/pending, then `signoff run` on signoff/sol_stage.toml, signoff/sol_cmp.toml, signoff/sol_clamp.toml and signoff/soltrack.toml, whose verdict ends the output |
 | `make crossings` | the short benches at the crossings of the specification's ranges (table above) |
 | `make inl-samples` | inl on eight samples at each corner (table above) |
 | `make comparator-offset` | the comparator's offset over 30 samples at each corner, and the reference offset sized from it |
