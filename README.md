@@ -33,60 +33,72 @@ The logic is SystemVerilog in rtl/, built into an ngspice d_cosim library with V
 
 ## Results
 
-The table comes from the CI run of commit 65da7b3 on a clean clone with an empty HOME (`.ci/run`,
-2026-12-23), made from its report by scripts/results_table.py. A worst figure is the worst over the
+The table comes from the CI run of commit a9afa8d on a clean clone with an empty HOME (`.ci/run`,
+2026-12-24), made from its report by scripts/results_table.py. A worst figure is the worst over the
 three corners (tt 1.8 V 27 C, ss 1.71 V -20 C, ff 1.89 V 85 C) and, where a row has samples, over
 its mismatch samples. Every transistor figure comes from the schematic of the leaf cells with the
-stage and the comparator extracted (Magic, capacitance only). Model rows take their figures from
-block simulations at the same corner, the logic rows come from the RTL, and the flow rows from the
-routed logic. doc/datasheet.md gives the figures in full.
+stage (and its pad protection), the comparator and the VHH clamp extracted (Magic, capacitance
+only). Model rows take their figures from block simulations at the same corner, the logic rows
+come from the RTL, and the flow rows from the routed logic. doc/datasheet.md gives the figures in
+full.
 
 | row | worst figure, where | view | status |
 |---|---|---|---|
-| inl | 0.277299 LSB (at most 0.5) at ss sample 2 | schematic, stage and comparator extracted | met |
-| model_agree | 0.00622848 LSB (at most 0.15) at ff sample 2 | model against schematic, stage and comparator extracted | met |
-| compliance | 0.02207831 % (at most 0.5) at ff | schematic, stage and comparator extracted | met |
-| settle | 56.1 ns (at most 100) at ff | schematic, stage and comparator extracted | met |
-| bias_stability | 64.1388 degrees (at least 45) at ff | schematic, stage and comparator extracted | met |
-| stress_sweep | 1.59765 V (at most 1.98) at ss vhh=5.25 | schematic, stage and comparator extracted | met |
-| stress_step | 1.68856 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
-| stress_off | 1.68711 V (at most 1.98) at ss vhh=5.25 | schematic, stage and comparator extracted | met |
-| ripple_vdd | 0.0712701 % of full scale (at most 0.1) at ss f_ripple=10000000.0 | schematic, stage and comparator extracted | met |
-| idd | 0.311575 mA (at most 0.4) at tt | schematic, stage and comparator extracted | met |
-| codes | 0.0191795 LSB (at most 0.5) at ff | schematic, stage and comparator extracted | met |
-| cal_tr | 0 trim codes (at most 1) at tt sample 1 | schematic, stage and comparator extracted | met |
+| inl | 0.277405 LSB (at most 0.5) at ss sample 2 | schematic, stage, comparator and clamp extracted | met |
+| model_agree | 0.00589554 LSB (at most 0.15) at ff sample 1 | model against schematic, stage, comparator and clamp extracted | met |
+| compliance | 0.0220936 % (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
+| settle | 56.1 ns (at most 100) at ff | schematic, stage, comparator and clamp extracted | met |
+| bias_stability | 64.1388 degrees (at least 45) at ff | schematic, stage, comparator and clamp extracted | met |
+| stress_sweep | 1.59765 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_step | 1.68825 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_off | 1.68712 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| ripple_vdd | 0.0712748 % of full scale (at most 0.1) at ss f_ripple=10000000.0 | schematic, stage, comparator and clamp extracted | met |
+| idd | 0.311575 mA (at most 0.4) at tt | schematic, stage, comparator and clamp extracted | met |
+| codes | 0.0191662 LSB (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
+| cal_tr | 0 trim codes (at most 1) at tt sample 1 | schematic, stage, comparator and clamp extracted | met |
 | cal_time | 36.695 us (at most 50) at tt | RTL with the model | met |
 | logic_bench | 0 (at most 0) at tt | RTL with the model | met |
 | logic_reset | 0 (at most 0) at tt | RTL | met |
 | flow_route | 0 (at most 0) at tt | routed logic (OpenROAD) | met |
 | flow_setup | 9.3805 ns (at least 0) at tt | routed logic (OpenROAD) | met |
 | flow_hold | 0.1189 ns (at least 0) at tt | routed logic (OpenROAD) | met |
-| inl_xtemp | 0.158316 LSB (at most 0.5) at tt sample 2 | schematic, stage and comparator extracted | met |
-| stress_ramp | 1.80036 V (at most 1.98) at ss vhh=5.25 | schematic, stage and comparator extracted | met |
-| stress_ramp_network | 1.88988 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
-| stress_sweep_network | 1.89 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
-| stress_step_network | 1.89936 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
-| stress_off_network | 1.89002 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
-| supply_coupling_model | 0.0441696 % of full scale (at most 0.1) at ss | model, AC run of the schematic, stage and comparator extracted | met |
+| inl_xtemp | 0.157888 LSB (at most 0.5) at tt sample 2 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp | 1.79984 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_network | 1.88988 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_vhh_pin | 0.03344447 mA (at most 1) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_clamp | 1.84809 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_clamp_trigger | 1.84529 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_out_low | -1.000196e-05 V (at least -0.3) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_off_out_low | 5.209571 V (at least -0.3) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_step_out_low | 4.002216 V (at least -0.3) at tt vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_sweep_network | 1.89 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_step_network | 1.89926 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_off_network | 1.89002 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| supply_coupling_model | 0.0441712 % of full scale (at most 0.1) at ss | model, AC run of the schematic, stage, comparator and clamp extracted | met |
 | cal_residue | 0.297742 LSB (at most 0.5) at ss sample 2 | model, blocks simulated on the schematic with the comparator extracted | met |
-| ripple_vhh (stretch) | missed on the schematic: 0.155336 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
+| ripple_vhh (stretch) | missed on the schematic: 0.305041 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
 | dnl_yield (stretch) | met on the schematic: 100 % (at least 99) at tt sample 1 | | |
 
-All three configurations ended SIGNOFF PASS in that run. The stage alone (signoff/sol_stage.toml)
-and the comparator alone (signoff/sol_cmp.toml) are DRC clean and LVS matched, with
-stage_compliance 0.0156 % (at most 0.5) at ff and cmp_decide 9.47 ns (at most 25) at ss_hot_rhigh
-on their extracted netlists, and the stage's planted layout fault was caught. In the whole DAC
-every row is met at every corner and sample, and all four planted faults of soltrack.toml were
-caught. An earlier CI run of the same circuits (80f47be) gave the same figures, except that
-inl_xtemp stopped on a check of its own (doc/failures.md). Two stretch rows gate nothing:
+signoff/sol_stage.toml, signoff/sol_cmp.toml and signoff/soltrack.toml ended SIGNOFF PASS in that
+run, and signoff/sol_clamp.toml SIGNOFF OPEN on its tool row alone (below). Every block is DRC
+clean and LVS matched. On their extracted netlists stage_compliance reads 0.0156 % (at most 0.5)
+at ff, cmp_decide 9.47 ns (at most 25) at ss_hot_rhigh, and the pad's discharge rows 1.83 V on
+the stack for a positive 2 kV discharge into OUT and 0.29 V for a negative one (at most 1.98), both
+at ss. The clamp's rows are met at every corner: VHH at most 5.11 V from the first nanosecond of a
+2 kV discharge (at most 5.9), 0.83 uA standby, 20 uA on a 1 us ramp, release 6.8 us after a
+10 ns edge and 1.85 V on its devices, all at their worst corners. Every planted fault was caught:
+one in each block configuration and four in soltrack.toml. In the whole DAC every row is met at
+every corner and sample, with the clamp and the pad's protection in place. Against the run before
+them (65da7b3), every worst figure of the table lies within 0.3 % except model_agree (0.0062 to
+0.0059 LSB) and ripple_vhh.
 
-- ripple_vhh reads 0.155 % at ss and 10 MHz (0.150 % at tt, 0.148 % at ff), against 0.196 to
-  0.206 % before G2's capacitors were moved to G1 and G3. The laser model's 1 pF pad alone carries
-  0.079 % of full scale at that frequency.
-- dnl_yield now has two samples at each corner, and 100 % of 500 model seeds are within 0.5 LSB of
-  DNL at every corner.
-
-signoff/pending keeps ripple_vhh and the VHH clamp, which is not built yet. Neither gates the run.
+- signoff refuses the locked clamp_hbm: its deck never uses {vdd}, and the clamp has no VDD pin. The
+  row stands on signoff/pending as a tool row, and clamp_hbm_figure, a row of our own in
+  signoff/sol_clamp.toml, judges the same figure against the same 5.9 V.
+- ripple_vhh (stretch, gates nothing) reads 0.305 % at ss and 10 MHz (0.281 % tt, 0.258 % ff),
+  against 0.155 % before the pad's diode to VHH, whose junction capacitance carries the ripple's
+  C dV/dt into OUT (signoff/pending).
+- dnl_yield (stretch) is met: 100 % of 500 model seeds are within 0.5 LSB of DNL at every corner.
 
 ## Layout of the stage
 
@@ -314,51 +326,51 @@ blocks in benches/blocks/, which CI does not run.
 
 ## Run time
 
-The minutes of each bench and corner in the CI run of commit 65da7b3 on a clean clone with an
+The minutes of each bench and corner in the CI run of commit a9afa8d on a clean clone with an
 empty HOME, summed over samples and swept parameters, from its run folders by
-scripts/bench_minutes.py. That run ended SIGNOFF PASS on signoff/sol_stage.toml,
-signoff/sol_cmp.toml and signoff/soltrack.toml and repeated every figure of the results table
-above. The whole `.ci/run` took 25.6 minutes on 8 cores and 143.8 core-minutes of user time (3.7
-more of system time), against the budget of 30 minutes and 150 core-minutes, so a machine with 2
-cores needs about 75 minutes. The longest single run was inl at ff sample 1 with 7.5 minutes.
+scripts/bench_minutes.py. That run gave the results table above. The whole `.ci/run` took 31.4
+minutes on 8 cores and 166.0 core-minutes of user time (3.3 more of system time), against the
+budget of 30 minutes and 150 core-minutes, so the budget is missed. The longest single run was inl
+at ff sample 1 with 9 minutes.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| bias_loop | 0.6 | 0.6 | 0.5 |
+| bias_loop | 0.6 | 0.8 | 0.6 |
 | cal_time | 0.0 |  |  |
-| cal_tr | 8.1 |  |  |
-| codes | 1.7 | 1.7 | 1.6 |
-| compliance | 0.3 | 0.3 | 0.2 |
-| flow | 5.4 |  |  |
+| cal_tr | 10.3 |  |  |
+| codes | 2.4 | 2.3 | 2.4 |
+| compliance | 0.3 | 0.4 | 0.2 |
+| flow | 5.9 |  |  |
 | idd | 0.8 |  |  |
-| inl | 8.3 | 7.2 | 13.9 |
-| inl_xtemp | 11.6 |  |  |
+| inl | 11.8 | 12.0 | 17.6 |
+| inl_xtemp | 14.6 |  |  |
 | logic_bench | 0.0 |  |  |
 | logic_reset | 0.0 |  |  |
-| ripple_vdd | 4.9 | 5.0 | 4.9 |
-| ripple_vhh | 4.8 | 4.7 | 4.7 |
-| settle | 2.0 | 1.9 | 1.7 |
-| stress_off | 1.5 | 1.5 | 1.5 |
-| stress_ramp | 2.2 | 2.2 | 1.9 |
-| stress_step | 2.0 | 2.0 | 2.0 |
-| stress_sweep | 0.4 | 0.5 | 0.5 |
-| yield | 4.1 | 4.4 | 3.7 |
-| fault reference_unit_oversized (yield) | 3.1 | 3.4 | 3.3 |
-| fault stack_body_to_vss (stress_off) | 1.2 | 1.4 | 1.2 |
-| fault trim_bus_reversed (codes) | 1.4 | 1.4 | 1.4 |
+| ripple_vdd | 5.5 | 5.3 | 5.8 |
+| ripple_vhh | 6.0 | 5.0 | 4.9 |
+| settle | 2.1 | 2.1 | 2.2 |
+| stress_off | 1.8 | 1.7 | 1.7 |
+| stress_ramp | 2.1 | 2.4 | 2.2 |
+| stress_step | 2.3 | 2.3 | 2.4 |
+| stress_sweep | 0.7 | 0.8 | 0.6 |
+| yield | 4.7 | 5.5 | 4.0 |
 
-The benches total 128 core-minutes and the three faults that rerun benches 11 more. The
-configurations of the stage and the comparator (extraction, DRC, LVS, their rows at three and five
-corners and the stage's layout fault) took under a minute each. inl and inl_xtemp take 41 of the
-128: they shunt every node with 10 GOhm, because without it the gates of the calibration switches
-lose their path to VSS inside a Newton iteration and most warm-started DC points fall back to gmin
-stepping (doc/failures.md). The sweeps at 85 C (ff, and inl_xtemp, which sweeps at 85 C) still
-fall back most often, so they take longest. Against the run of a75c5f3, stress_ramp grew by 3.7
-core-minutes with the four cases of VHH rising with VDD up, which run 20 us past their ramps
-because G2 settles that slowly, and the yield bench by 4.4, of which its run without mismatch for
-the model's supply coupling takes about 1.8 (0.6 a corner). Many benches also ran 10 to 35 %
-longer than in that run, the flow among them (4.7 to 5.4 minutes), which no circuit change
-touches, so part of the growth is the machine. The margin to 150 core-minutes is now small.
+Total: 158 core-minutes.
+
+The four clean-clone runs of the ESD work measured, in order, 31.8 minutes and 170.8 core-minutes
+(ea063c0), 28.5 and 154.0 (7af081d) and 31.4 and 166.0 (a9afa8d), against 25.6 and 143.8 for
+65da7b3 before it. The same bench on the same circuit and corner varies by up to 40 % between
+these runs (codes at tt 1.7 minutes in the run of 7af081d and 2.4 in that of a9afa8d, and the
+logic flow, which no circuit change touches, 5.4 and 5.9), so part of the growth is the machine.
+What the ESD work adds on a quiet machine: the clamp's configuration about 3 core-minutes, the
+stage's two discharge rows about 1, and 3 % on codes with the clamp in every whole-DAC bench (107 s
+of ngspice time against 104 s without it, with folded fingers; 138 s with Magic's 702 finger
+instances). Two
+planted faults are now caught by the array's DC checks in seconds instead of by whole-DAC benches
+(17 core-minutes in the run of ea063c0), and the ripple decks run 1 MHz at a 5 ns step. inl and
+inl_xtemp take 56 of the 158 bench core-minutes: at 85 C nearly half of the sweep's 256 codes fall
+back to gmin stepping (116 in ff sample 1), and raising the DC iteration limit from 50 to 200 made
+that run slower, not faster. A shorter CI needs faster convergence of those sweeps.
 
 ## Layout of the project
 

@@ -24,48 +24,59 @@ rounded average, so the comparator's offset cancels.
 Every figure below names the run that made it and its view: the model, the schematic of the leaf
 cells (with the stage and the comparator extracted, where the bench lists them) or the RTL. Unless
 a line says otherwise, the run is the clean-clone CI run of commit 65da7b3 (`.ci/run`,
-2026-12-23).
+2026-12-23). The Results table and the section on ESD protection come from the clean-clone CI run
+of commit a9afa8d (2026-12-24), whose circuits add the VHH clamp and the pad's protection, both
+extracted. There every worst figure of the Results table lies within 0.3 % of the run of 65da7b3,
+except model_agree (0.0062 to 0.0059 LSB) and ripple_vhh.
 
 ## Results
 
 | row | worst figure, where | view | status |
 |---|---|---|---|
-| inl | 0.277299 LSB (at most 0.5) at ss sample 2 | schematic, stage and comparator extracted | met |
-| model_agree | 0.00622848 LSB (at most 0.15) at ff sample 2 | model against schematic, stage and comparator extracted | met |
-| compliance | 0.02207831 % (at most 0.5) at ff | schematic, stage and comparator extracted | met |
-| settle | 56.1 ns (at most 100) at ff | schematic, stage and comparator extracted | met |
-| bias_stability | 64.1388 degrees (at least 45) at ff | schematic, stage and comparator extracted | met |
-| stress_sweep | 1.59765 V (at most 1.98) at ss vhh=5.25 | schematic, stage and comparator extracted | met |
-| stress_step | 1.68856 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
-| stress_off | 1.68711 V (at most 1.98) at ss vhh=5.25 | schematic, stage and comparator extracted | met |
-| ripple_vdd | 0.0712701 % of full scale (at most 0.1) at ss f_ripple=10000000.0 | schematic, stage and comparator extracted | met |
-| idd | 0.311575 mA (at most 0.4) at tt | schematic, stage and comparator extracted | met |
-| codes | 0.0191795 LSB (at most 0.5) at ff | schematic, stage and comparator extracted | met |
-| cal_tr | 0 trim codes (at most 1) at tt sample 1 | schematic, stage and comparator extracted | met |
+| inl | 0.277405 LSB (at most 0.5) at ss sample 2 | schematic, stage, comparator and clamp extracted | met |
+| model_agree | 0.00589554 LSB (at most 0.15) at ff sample 1 | model against schematic, stage, comparator and clamp extracted | met |
+| compliance | 0.0220936 % (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
+| settle | 56.1 ns (at most 100) at ff | schematic, stage, comparator and clamp extracted | met |
+| bias_stability | 64.1388 degrees (at least 45) at ff | schematic, stage, comparator and clamp extracted | met |
+| stress_sweep | 1.59765 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_step | 1.68825 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_off | 1.68712 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| ripple_vdd | 0.0712748 % of full scale (at most 0.1) at ss f_ripple=10000000.0 | schematic, stage, comparator and clamp extracted | met |
+| idd | 0.311575 mA (at most 0.4) at tt | schematic, stage, comparator and clamp extracted | met |
+| codes | 0.0191662 LSB (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
+| cal_tr | 0 trim codes (at most 1) at tt sample 1 | schematic, stage, comparator and clamp extracted | met |
 | cal_time | 36.695 us (at most 50) at tt | RTL with the model | met |
 | logic_bench | 0 (at most 0) at tt | RTL with the model | met |
 | logic_reset | 0 (at most 0) at tt | RTL | met |
 | flow_route | 0 (at most 0) at tt | routed logic (OpenROAD) | met |
 | flow_setup | 9.3805 ns (at least 0) at tt | routed logic (OpenROAD) | met |
 | flow_hold | 0.1189 ns (at least 0) at tt | routed logic (OpenROAD) | met |
-| inl_xtemp | 0.158316 LSB (at most 0.5) at tt sample 2 | schematic, stage and comparator extracted | met |
-| stress_ramp | 1.80036 V (at most 1.98) at ss vhh=5.25 | schematic, stage and comparator extracted | met |
-| stress_ramp_network | 1.88988 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
-| stress_sweep_network | 1.89 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
-| stress_step_network | 1.89936 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
-| stress_off_network | 1.89002 V (at most 1.98) at ff vhh=5.25 | schematic, stage and comparator extracted | met |
-| supply_coupling_model | 0.0441696 % of full scale (at most 0.1) at ss | model, AC run of the schematic, stage and comparator extracted | met |
+| inl_xtemp | 0.157888 LSB (at most 0.5) at tt sample 2 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp | 1.79984 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_network | 1.88988 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_vhh_pin | 0.03344447 mA (at most 1) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_clamp | 1.84809 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_clamp_trigger | 1.84529 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_out_low | -1.000196e-05 V (at least -0.3) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_off_out_low | 5.209571 V (at least -0.3) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_step_out_low | 4.002216 V (at least -0.3) at tt vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_sweep_network | 1.89 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_step_network | 1.89926 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_off_network | 1.89002 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| supply_coupling_model | 0.0441712 % of full scale (at most 0.1) at ss | model, AC run of the schematic, stage, comparator and clamp extracted | met |
 | cal_residue | 0.297742 LSB (at most 0.5) at ss sample 2 | model, blocks simulated on the schematic with the comparator extracted | met |
-| ripple_vhh (stretch) | missed on the schematic: 0.155336 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
+| ripple_vhh (stretch) | missed on the schematic: 0.305041 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
 | dnl_yield (stretch) | met on the schematic: 100 % (at least 99) at tt sample 1 | | |
 
-All three configurations ended SIGNOFF PASS in that run: the stage alone and the comparator alone
-(DRC clean, LVS matched, stage_compliance 0.0156 % at ff and cmp_decide 9.47 ns at ss_hot_rhigh
-on their extracted netlists) and the whole DAC, where every row is met at every corner and sample.
-Two stretch rows gate nothing:
+The stage, the comparator and the whole DAC ended SIGNOFF PASS, and the VHH clamp's configuration
+SIGNOFF OPEN on its tool row alone: signoff refuses the locked clamp_hbm because its deck never
+uses {vdd}, and the row of our own clamp_hbm_figure judges the same figure (5.11 V at ss, at most
+5.9). Every block is DRC clean and LVS matched on its extracted netlist. Two stretch rows gate
+nothing:
 
-- ripple_vhh misses 0.05 % of full scale at 10 MHz (0.155 % at ss). The laser model's 1 pF pad
-  alone carries 0.079 % of full scale at that frequency and amplitude.
+- ripple_vhh misses 0.05 % of full scale at 10 MHz (0.305 % at ss). The pad's diode to VHH adds
+  about 1.5 pF from VHH to OUT, which doubled the figure, and the laser model's 1 pF pad alone
+  carries 0.079 % at that frequency and amplitude.
 - dnl_yield is met: 100 % of 500 model seeds reach DNL within 0.5 LSB at every corner, with the
   spreads of two mismatch samples at each.
 
@@ -230,7 +241,7 @@ SCR's extra current is margin that we do not count. In operation its anode alway
 cathode, so it cannot latch.
 
 Human-body model: 100 pF charged to 2 kV, 1.5 kOhm, VSS grounded, every other pin open, from an
-unpowered part. The discharge into VHH runs with 1.5 uH and 5 uH of tester inductance (2.0 and
+unpowered part (CI run of a9afa8d, signoff/sol_clamp.toml and signoff/sol_stage.toml). The discharge into VHH runs with 1.5 uH and 5 uH of tester inductance (2.0 and
 6.0 ns rises, 1.30 and 1.25 A peak), and those into OUT with 1.5 uH, the fast end of the model's
 2 to 10 ns. Figures from the extracted clamp and the extracted stage with the extracted clamp:
 
@@ -308,11 +319,15 @@ VDD and VHH may come up and go down in either order. stress_ramp shows the stack
 | VDD rising in 1 us after VHH | 255 | |
 | VHH falling to 0 V in 1 us with VDD on | 255 | |
 
-stress_off shows the same with the DAC disabled or VDD at 0 V while OUT is held at VHH. On the whole
-DAC, VHH edges faster than 1 us were not simulated. A 10 ns edge fires the VHH clamp, which then
-draws about 1.3 A until it lets go (ESD protection), so VHH must not be hot-plugged with a fast edge. EN low powers every source down and holds the comparator in
-reset. After EN rises with a code already set, the full-scale current settles within a quarter LSB
-in 0.49 to 0.58 us (block deck sol_bias_startup, run on commit 5eb1eb4).
+On the same ramps the VHH clamp's devices stay within 1.85 V, the VHH pin draws at most 33 uA beyond
+the laser's current, so the clamp never fires, and OUT never falls more than 10 uV below VSS
+(stress_ramp_clamp, stress_ramp_vhh_pin and stress_ramp_out_low, CI run of a9afa8d). stress_off
+shows the same with the DAC disabled or VDD at 0 V while OUT is held at VHH. On the whole DAC, VHH
+edges faster than 1 us were not simulated. A 10 ns edge fires the VHH clamp, which then draws about
+1.3 A until it lets go (ESD protection), so VHH must not be hot-plugged with a fast edge. EN low
+powers every source down and holds the comparator in reset. After EN rises with a code already set,
+the full-scale current settles within a quarter LSB in 0.49 to 0.58 us (block deck sol_bias_startup,
+run on commit 5eb1eb4).
 
 ### Calibration and trim load
 A calibration starts on the first clock with EN high after reset and again on every rise of EN,
@@ -330,9 +345,12 @@ rises one cycle later and the comparator is never clocked.
 
 ## What was run
 
-Every figure above comes from the clean-clone CI run of 65da7b3 unless it names another run. The
-plots are made by scripts/datasheet_plots.py (`make datasheet`) from the folders of the CI run of
-80f47be, whose figures the run of 65da7b3 repeats exactly on the same circuits. `make
-crossings`, `make comparator-offset` and `make inl-samples` were run on the final circuits and
-their tables are in the README. No extracted view exists of any leaf but the stage and the
-comparator.
+Every figure above comes from the clean-clone CI run of 65da7b3 unless it names another run, and
+the Results table and the ESD section from that of a9afa8d. The plots are made by
+scripts/datasheet_plots.py (`make datasheet`) from the folders of the CI run of 80f47be, whose
+figures the run of 65da7b3 repeats exactly on the same circuits. `make crossings`, `make
+comparator-offset` and `make inl-samples` were run on the circuits of 65da7b3, and their tables are
+in the README. They were not run again with the VHH clamp and the pad's protection. No extracted
+view exists of any leaf but the stage, the comparator and the clamp. The SCR's regeneration and
+the discharges from VSS to VHH and between OUT and VHH were not simulated, and the clamp's device
+pairs in the first nanosecond of a discharge into VHH are printed but not judged.

@@ -303,3 +303,9 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: the added local-interconnect strip stopped 5 nm short of the generator's ring, and the contacts were placed on the ring's centre line over the generator's own.
 - Fix: the strip runs 0.17 um onto the ring, and the contacts sit between the rings.
 - Run: `signoff run signoff/sol_stage.toml` (drc, lvs) while drawing.
+
+## CI over its budget with the ESD protection
+- Symptom: the first clean-clone CI with the clamp and the pad's protection (ea063c0) passed every row but took 31.8 minutes and 170.8 core-minutes against 30 and 150. Later runs took 28.5 and 154.0 (7af081d) and 31.4 and 166.0 (a9afa8d).
+- Cause: the clamp's configuration and the pad's rows add about 4 core-minutes, the clamp about 3 % to each whole-DAC bench, and the planted fault of the reference unit reran the yield bench's six mismatch runs. The machine's speed varied as much again: codes at tt took 1.7 minutes in one run and 2.4 in another on the same circuit.
+- Fix, partial: the reference unit and the trim steps are checked at DC in make check (make array-check), which now catches two planted faults in seconds, the stage's fault rebuilds only what it changes, and the ripple decks run 1 MHz at a 5 ns step with the same figures to four digits. The budget is still missed; the 85 C sweeps of inl and inl_xtemp, which fall back to gmin stepping on nearly half their points, are the next place to look.
+- Run: clean-clone `.ci/run` of ea063c0, 7af081d and a9afa8d; `signoff sim signoff/soltrack.toml ripple_vdd ripple_vhh --corner ss --at f_ripple=1e6` at both steps; the inl sweep of ff sample 1 with itl2 of 50 and 200 (445 s and slower).
