@@ -202,7 +202,7 @@ swept at full scale at the fast corner.
 |---|---|---|---|---|
 | 50 mV of VDD ripple, mid-code current, 1 MHz / 10 MHz | 0.015 / 0.031 % | 0.036 / 0.071 % | 0.014 / 0.029 % | transient, schematic, stage and comparator extracted |
 | VDD coupling from AC, mid code, 50 mV, 1 MHz / 10 MHz | 0.010 / 0.023 % | 0.020 / 0.044 % | 0.009 / 0.023 % | AC, schematic, stage and comparator extracted (model's supply coupling, supply_coupling_model) |
-| 100 mV of VHH ripple, mid code, 1 MHz / 10 MHz (stretch) | 0.014 / 0.150 % | 0.014 / 0.155 % | 0.014 / 0.148 % | transient, schematic, stage and comparator extracted |
+| 100 mV of VHH ripple, mid code, 1 MHz / 10 MHz (stretch) | 0.025 / 0.281 % | 0.027 / 0.305 % | 0.024 / 0.258 % | transient, schematic, stage with its pad protection, comparator and clamp extracted (CI run of a9afa8d) |
 | output noise current at 1 MHz, mid code | 0.86 nA/rtHz | 0.86 nA/rtHz | 0.86 nA/rtHz | .noise, schematic, stage and comparator extracted |
 | VDD current less the steered current, idle | 0.312 mA | | | transient, schematic, stage and comparator extracted |
 
