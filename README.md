@@ -358,8 +358,9 @@ at ff sample 1 with 9 minutes.
 Total: 158 core-minutes.
 
 The four clean-clone runs of the ESD work measured, in order, 31.8 minutes and 170.8 core-minutes
-(ea063c0), 28.5 and 154.0 (7af081d) and 31.4 and 166.0 (a9afa8d), against 25.6 and 143.8 for
-65da7b3 before it. The same bench on the same circuit and corner varies by up to 40 % between
+(ea063c0), 28.5 and 154.0 (7af081d), 31.4 and 166.0 (a9afa8d), and 37.4 and 194.8 for 8f1c840,
+which differs from a9afa8d in documents only, against 25.6 and 143.8 for 65da7b3 before it. All
+four ended with every configuration signed off as above. The same bench on the same circuit and corner varies by up to 40 % between
 these runs (codes at tt 1.7 minutes in the run of 7af081d and 2.4 in that of a9afa8d, and the
 logic flow, which no circuit change touches, 5.4 and 5.9), so part of the growth is the machine.
 What the ESD work adds on a quiet machine: the clamp's configuration about 3 core-minutes, the
