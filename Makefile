@@ -4,6 +4,8 @@ NETLISTS := $(addprefix spice/,$(addsuffix .spice,$(LEAVES))) spice/lvs/sol_stag
 CONFIG := signoff/soltrack.toml
 PYTHON ?= python3
 BLOCK_DECKS := $(wildcard benches/blocks/*.sp)
+# signoff's start-up settings, for the decks that make runs on ngspice directly
+SPICEINIT := set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n
 
 .PHONY: all setup netlists layout layout-png typical check pytest array-check crossings comparator-offset inl-samples blocks datasheet clean
 
@@ -81,7 +83,7 @@ check: setup pytest test reset-test array-check
 # bit order.
 array-check: netlists
 	@mkdir -p build/array_check
-	@printf 'set ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > build/array_check/.spiceinit
+	@printf '$(SPICEINIT)' > build/array_check/.spiceinit
 	SPICE_USERINIT_DIR=$(CURDIR)/build/array_check ngspice -b benches/reference_unit.sp > build/array_check/reference_unit.log 2>&1
 	SPICE_USERINIT_DIR=$(CURDIR)/build/array_check ngspice -b benches/trim_weights.sp > build/array_check/trim_weights.log 2>&1
 	@grep -hE '^(reference_lsb|step_7_to_8_lsb|code_7_lsb) = ' build/array_check/*.log
@@ -137,7 +139,7 @@ inl-samples: setup
 # Development decks of single blocks, run from the project root with signoff's start-up settings.
 blocks: netlists cosim
 	@mkdir -p build/blocks
-	@printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > build/blocks/.spiceinit
+	@printf 'set num_threads=1\n$(SPICEINIT)' > build/blocks/.spiceinit
 	@for deck in $(BLOCK_DECKS); do \
 	  echo "== $$deck"; \
 	  SPICE_USERINIT_DIR=$(CURDIR)/build/blocks ngspice -b $$deck > build/blocks/$$(basename $$deck .sp).log 2>&1 \

@@ -10,11 +10,10 @@ The kit's junction diode cards carry a series resistance near 1e-12 ohm (rs_int)
 diode an internal node of about 1e12 S, and ngspice then loses milliamperes at the pad. Each such
 diode gets rs_int=0, the same junction without the node. Every other line is copied unchanged."""
 import argparse
-import collections
 import re
 import sys
 
-MOS = re.compile(r"^x\S*\s", re.IGNORECASE)
+INSTANCE = re.compile(r"^x\S*\s", re.IGNORECASE)
 PAIRS = (("ad", "as"), ("pd", "ps"))
 DIODES = ("sky130_fd_pr__diode_pd2nw_05v5", "sky130_fd_pr__diode_pw2nd_05v5")
 
@@ -48,7 +47,7 @@ def turned(nets, parameters):
 
 def with_diode_node_removed(line):
     fields = line.split()
-    if len(fields) < 4 or not MOS.match(line.strip()) or fields[3] not in DIODES:
+    if len(fields) < 4 or not INSTANCE.match(line.strip()) or fields[3] not in DIODES:
         return line
     if any(field.lower().startswith("rs_int=") for field in fields):
         raise ValueError(f"a diode already carries rs_int: {line}")
@@ -60,7 +59,7 @@ def key_of(nets, model, parameters):
 
 
 def merge(lines):
-    out, groups, order, inside = [], collections.OrderedDict(), [], False
+    out, groups, inside = [], {}, False
     for line in lines:
         stripped = line.strip()
         lowered = stripped.lower()
@@ -77,7 +76,7 @@ def merge(lines):
             inside = False
             out.append(line)
             continue
-        device = parse_mos(stripped) if inside and MOS.match(stripped) else None
+        device = parse_mos(stripped) if inside and INSTANCE.match(stripped) else None
         if device is None:
             out.append(with_diode_node_removed(line))
             continue
