@@ -34,6 +34,13 @@ MSB0_ON_A = UNIT_STEPS.index((0, 0, MID))
 REFERENCE_ON_A = UNIT_STEPS.index((0, REFERENCE, MID))
 FULL_SCALE_AT = {trim: UNIT_STEPS.index((16 * MSBS, IDLE, trim)) for trim in TRIM_CODES + (MID,)}
 
+# Each DC sweep visits every state twice and reads the second visit. At a new point ngspice starts
+# Newton from the last two points extrapolated, so after a step that turned one source on it starts
+# the next step with that source's gates driven past the rails. A repeated state stops the
+# extrapolation: the step after it starts from the solution itself. At ff, 85 C (sample 1) the code
+# sweep took 10,567 Newton iterations instead of 33,817 with the repeat, both with the shunts below.
+VISITS = 2
+
 # The output switch of each MSB carries exactly that MSB's current into SUM.
 SWITCH_CURRENT = "@m.xdac.xcore.xarray.xmsb{msb}.xm3.msky130_fd_pr__nfet_01v8[id]"
 TRIM_SUM_TOLERANCE = 0.01    # LSB, the trim sources of all MSBs against the output
@@ -58,6 +65,37 @@ def lookup(name, node, values):
     for start in range(0, len(pairs), 12):
         tail = ")" if start + 12 >= len(pairs) else ","
         lines.append("+ " + ", ".join(pairs[start:start + 12]) + tail)
+    return lines
+
+
+def repeated(values):
+    return [value for value in values for _ in range(VISITS)]
+
+
+def second_visits(table, count):
+    """The rows of TABLE at the last visit of each of COUNT states."""
+    index = [round(value) for value in column(table, "v-sweep")]
+    if index != list(range(VISITS * count)):
+        raise MeasureError("the sweep did not cover every step")
+    return {name: values[VISITS - 1::VISITS] for name, values in table.items()}
+
+
+def driver_shunts():
+    """100 MOhm from the pull-down node of each gate of every sol_drv to VSS. Each gate is pulled
+    down through a long device in series with three parallel ones, so that it falls only once
+    another gate is up, and the node between them (F11 to F14) sits between off devices whenever
+    its gate is high. At ff, 85 C Newton lost those nodes at most steps of a binary bit, and each such
+    point fell back to gmin stepping: 116 of the 256 codes of sample 1, 60,512 iterations. With the
+    shunts the same sweep took 33,817 iterations. The nodes carry no current in the solution: no
+    current of the ff or tt sample-1 sweeps moved by more than 1.1 nA (4e-5 LSB). 1 GOhm and 10 GOhm
+    left more points to gmin stepping."""
+    text = (ROOT / "spice" / "sol_array.spice").read_text()
+    drivers = re.findall(r"^(X\S+) .* sol_drv\s*$", text, re.MULTILINE)
+    if len(drivers) != MSBS + 5:
+        raise MeasureError(f"found {len(drivers)} sol_drv instances in sol_array, expected {MSBS + 5}")
+    lines = ["* CONVERGENCE SHUNTS"]
+    for driver in drivers:
+        lines += [f"Rshunt_{driver}_f{gate} xdac.xcore.xarray.{driver.lower()}.f{gate} 0 1e8" for gate in range(11, 15)]
     return lines
 
 
@@ -156,21 +194,19 @@ def main(argv=None):
     vhh = float(environment("SIGNOFF_VHH"))
 
     units_body = header_lines(INCLUDES) + dc_sources(vdd, vhh, controls=False)
-    units_body += step_sources([code for code, _, _ in UNIT_STEPS], [load for _, load, _ in UNIT_STEPS],
-                               [trim for _, _, trim in UNIT_STEPS]) + warm_start()
+    unit_codes, unit_loads, unit_trims = (repeated(values) for values in zip(*UNIT_STEPS))
+    units_body += step_sources(unit_codes, unit_loads, unit_trims) + driver_shunts() + warm_start()
     control = options() + temperature(args.search_temp)
     switches = [SWITCH_CURRENT.format(msb=msb) for msb in range(MSBS)]
     control += ["save i(v.xlaser.vdrop) v(xdac.xcore.cala) v(vdd) " + " ".join(switches),
-                f"dc Vstep 0 {len(UNIT_STEPS) - 1} 1", "rusage totiter", "let i_out = i(v.xlaser.vdrop)",
+                f"dc Vstep 0 {VISITS * len(UNIT_STEPS) - 1} 1", "rusage totiter", "let i_out = i(v.xlaser.vdrop)",
                 "let va = v(xdac.xcore.cala)", "let vd = v(vdd)"]
     control += [f"let msb{msb} = {switch}" for msb, switch in enumerate(switches)]
     control += ["set wr_singlescale", "set wr_vecnames",
                 "wrdata units.txt i_out va vd " + " ".join(f"msb{msb}" for msb in range(MSBS))]
     output = run("units", "inl: unit currents, every MSB's trim sources, and the reference against the first MSB",
                  units_body, control)
-    table = read_table(f"{environment('SIGNOFF_DIR')}/units.txt")
-    if [round(value) for value in column(table, "v-sweep")] != list(range(len(UNIT_STEPS))):
-        raise MeasureError("the unit sweep did not cover every step")
+    table = second_visits(read_table(f"{environment('SIGNOFF_DIR')}/units.txt"), len(UNIT_STEPS))
     msbs, binary, zero, trim_sources = unit_currents(table)
     unit_lsb = sum(binary) / 15
     loads, supplies = column(table, "va"), column(table, "vd")
@@ -208,13 +244,14 @@ def main(argv=None):
     # The sweep is its own ngspice run of the same netlist, so it repeats the unit sweep's first
     # MSB on load A as an operating point of its own, a check that the mismatch draw is the same.
     order = sweep_order()
-    body = header_lines(INCLUDES) + dc_sources(vdd, vhh, controls=False) + step_sources(order, None) + warm_start()
+    body = header_lines(INCLUDES) + dc_sources(vdd, vhh, controls=False) + step_sources(repeated(order), None)
+    body += driver_shunts() + warm_start()
     sweep = options() + temperature(args.search_temp)
     sweep += ["alter Vsela dc = 0", "op", "let va = v(xdac.xcore.cala)", "let vd = v(vdd)",
               "echo \"repeat $&va $&vd\""]
     sweep += temperature(args.sweep_temp)
     sweep += ["alter Vsela dc = -1"] + [f"alter Vtc{msb} dc = {trim}" for msb, trim in enumerate(trims)]
-    sweep += [f"dc Vstep 0 {len(order) - 1} 1", "rusage totiter", "let i_out = i(v.xlaser.vdrop)",
+    sweep += [f"dc Vstep 0 {VISITS * len(order) - 1} 1", "rusage totiter", "let i_out = i(v.xlaser.vdrop)",
               "set wr_singlescale", "set wr_vecnames", "wrdata sweep.txt i_out"]
     output = run("sweep", "inl: DC sweep of every code with the searched trims", body, sweep)
     report("sweep_iterations", iterations(output))
@@ -224,10 +261,7 @@ def main(argv=None):
     if difference > 50e-6:
         raise MeasureError(f"the mismatch draw did not repeat between runs: load A differs by {difference:g} V")
 
-    table = read_table(f"{environment('SIGNOFF_DIR')}/sweep.txt")
-    indices = [round(value) for value in column(table, "v-sweep")]
-    if indices != list(range(len(order))):
-        raise MeasureError("the sweep did not cover every step")
+    table = second_visits(read_table(f"{environment('SIGNOFF_DIR')}/sweep.txt"), len(order))
     rows = sorted(zip(order, column(table, "i_out")))
     codes = [code for code, _ in rows]
     currents = [current for _, current in rows]
