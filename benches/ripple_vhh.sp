@@ -10,9 +10,10 @@ ripple_vhh: mid-code laser current under a 100 mV sine on VHH (ripple_run.py als
 * within 0.1 uA of its final value; the DAC turns on near 0.8 us at ss), and is compared over
 * three periods from there.
 .csparam tstop={t_ripple + 3 / f_ripple + 20n}
-* Largest step: 100 points a ripple period, and 5 ns at 1 MHz, which gave the same deviation as
-* 2.5 ns to four digits at ss (0.02739 %).
-.csparam tmax={min(5n, 0.01 / f_ripple)}
+* Largest step: 50 points a ripple period, and 5 ns at 1 MHz. At 1 MHz 5 ns gave the same deviation
+* as 2.5 ns to four digits at ss (0.02739 %); at 10 MHz 2 ns gave the same as 1 ns to six digits at
+* ss and tt (0.305041 % and 0.281413 %), in 40 % fewer time points.
+.csparam tmax={min(5n, 0.02 / f_ripple)}
 .save i(v.xlaser.vdrop)
 
 * SUPPLIES
