@@ -33,7 +33,7 @@ The logic is SystemVerilog in rtl/, built into an ngspice d_cosim library with V
 
 ## Results
 
-The table comes from the CI run of commit a9afa8d on a clean clone with an empty HOME (`.ci/run`,
+The table comes from the CI run of commit d094920 on a clean clone with an empty HOME (`.ci/run`,
 2026-12-24), made from its report by scripts/results_table.py. A worst figure is the worst over the
 three corners (tt 1.8 V 27 C, ss 1.71 V -20 C, ff 1.89 V 85 C) and, where a row has samples, over
 its mismatch samples. Every transistor figure comes from the schematic of the leaf cells with the
@@ -44,15 +44,15 @@ full.
 
 | row | worst figure, where | view | status |
 |---|---|---|---|
-| inl | 0.277405 LSB (at most 0.5) at ss sample 2 | schematic, stage, comparator and clamp extracted | met |
-| model_agree | 0.00589554 LSB (at most 0.15) at ff sample 1 | model against schematic, stage, comparator and clamp extracted | met |
+| inl | 0.277404 LSB (at most 0.5) at ss sample 2 | schematic, stage, comparator and clamp extracted | met |
+| model_agree | 0.00589164 LSB (at most 0.15) at ff sample 1 | model against schematic, stage, comparator and clamp extracted | met |
 | compliance | 0.0220936 % (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
 | settle | 56.1 ns (at most 100) at ff | schematic, stage, comparator and clamp extracted | met |
 | bias_stability | 64.1388 degrees (at least 45) at ff | schematic, stage, comparator and clamp extracted | met |
 | stress_sweep | 1.59765 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
 | stress_step | 1.68825 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
 | stress_off | 1.68712 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| ripple_vdd | 0.0712748 % of full scale (at most 0.1) at ss f_ripple=10000000.0 | schematic, stage, comparator and clamp extracted | met |
+| ripple_vdd | 0.0710725 % of full scale (at most 0.1) at ss f_ripple=10000000.0 | schematic, stage, comparator and clamp extracted | met |
 | idd | 0.311575 mA (at most 0.4) at tt | schematic, stage, comparator and clamp extracted | met |
 | codes | 0.0191662 LSB (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
 | cal_tr | 0 trim codes (at most 1) at tt sample 1 | schematic, stage, comparator and clamp extracted | met |
@@ -62,7 +62,7 @@ full.
 | flow_route | 0 (at most 0) at tt | routed logic (OpenROAD) | met |
 | flow_setup | 9.3805 ns (at least 0) at tt | routed logic (OpenROAD) | met |
 | flow_hold | 0.1189 ns (at least 0) at tt | routed logic (OpenROAD) | met |
-| inl_xtemp | 0.157888 LSB (at most 0.5) at tt sample 2 | schematic, stage, comparator and clamp extracted | met |
+| inl_xtemp | 0.157889 LSB (at most 0.5) at tt sample 2 | schematic, stage, comparator and clamp extracted | met |
 | stress_ramp | 1.79984 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
 | stress_ramp_network | 1.88988 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
 | stress_ramp_vhh_pin | 0.03344447 mA (at most 1) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
@@ -79,6 +79,8 @@ full.
 | ripple_vhh (stretch) | missed on the schematic: 0.305041 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
 | dnl_yield (stretch) | met on the schematic: 100 % (at least 99) at tt sample 1 | | |
 
+Verdict of that run: PASS.
+
 signoff/sol_stage.toml, signoff/sol_cmp.toml and signoff/soltrack.toml ended SIGNOFF PASS in that
 run, and signoff/sol_clamp.toml SIGNOFF OPEN on its tool row alone (below). Every block is DRC
 clean and LVS matched. On their extracted netlists stage_compliance reads 0.0156 % (at most 0.5)
@@ -90,7 +92,9 @@ at ss. The clamp's rows are met at every corner: VHH at most 5.11 V from the fir
 one in each block configuration and four in soltrack.toml. In the whole DAC every row is met at
 every corner and sample, with the clamp and the pad's protection in place. Against the run before
 them (65da7b3), every worst figure of the table lies within 0.3 % except model_agree (0.0062 to
-0.0059 LSB) and ripple_vhh.
+0.0059 LSB) and ripple_vhh. Against the run of a9afa8d, before the inl sweeps' convergence aids and
+the 2 ns step of the ripple decks at 10 MHz, only ripple_vdd moved by more than 0.1 % of its value: 0.07127 to
+0.07107 % at ss and 10 MHz.
 
 - signoff refuses the locked clamp_hbm: its deck never uses {vdd}, and the clamp has no VDD pin. The
   row stands on signoff/pending as a tool row, and clamp_hbm_figure, a row of our own in
@@ -326,52 +330,52 @@ blocks in benches/blocks/, which CI does not run.
 
 ## Run time
 
-The minutes of each bench and corner in the CI run of commit a9afa8d on a clean clone with an
+The minutes of each bench and corner in the CI run of commit d094920 on a clean clone with an
 empty HOME, summed over samples and swept parameters, from its run folders by
-scripts/bench_minutes.py. That run gave the results table above. The whole `.ci/run` took 31.4
-minutes on 8 cores and 166.0 core-minutes of user time (3.3 more of system time), against the
-budget of 30 minutes and 150 core-minutes, so the budget is missed. The longest single run was inl
-at ff sample 1 with 9 minutes.
+scripts/bench_minutes.py. That run gave the results table above. The whole `.ci/run` took 21.9
+minutes on 8 cores and 125.5 core-minutes of user time (3.4 more of system time), within the budget
+of 30 minutes and 150 core-minutes. The longest single run was inl at ss sample 1 with 6.6 minutes.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| bias_loop | 0.6 | 0.8 | 0.6 |
+| bias_loop | 0.7 | 0.7 | 0.6 |
 | cal_time | 0.0 |  |  |
-| cal_tr | 10.3 |  |  |
-| codes | 2.4 | 2.3 | 2.4 |
-| compliance | 0.3 | 0.4 | 0.2 |
-| flow | 5.9 |  |  |
-| idd | 0.8 |  |  |
-| inl | 11.8 | 12.0 | 17.6 |
-| inl_xtemp | 14.6 |  |  |
+| cal_tr | 9.2 |  |  |
+| codes | 1.9 | 1.6 | 1.8 |
+| compliance | 0.3 | 0.3 | 0.2 |
+| flow | 6.0 |  |  |
+| idd | 0.9 |  |  |
+| inl | 5.0 | 13.0 | 4.5 |
+| inl_xtemp | 4.9 |  |  |
 | logic_bench | 0.0 |  |  |
 | logic_reset | 0.0 |  |  |
-| ripple_vdd | 5.5 | 5.3 | 5.8 |
-| ripple_vhh | 6.0 | 5.0 | 4.9 |
-| settle | 2.1 | 2.1 | 2.2 |
-| stress_off | 1.8 | 1.7 | 1.7 |
-| stress_ramp | 2.1 | 2.4 | 2.2 |
-| stress_step | 2.3 | 2.3 | 2.4 |
-| stress_sweep | 0.7 | 0.8 | 0.6 |
-| yield | 4.7 | 5.5 | 4.0 |
+| ripple_vdd | 4.5 | 4.1 | 4.1 |
+| ripple_vhh | 4.2 | 3.8 | 4.0 |
+| settle | 2.1 | 2.2 | 2.0 |
+| stress_off | 1.9 | 1.6 | 1.8 |
+| stress_ramp | 2.0 | 2.3 | 2.2 |
+| stress_step | 2.3 | 2.3 | 2.2 |
+| stress_sweep | 0.7 | 0.7 | 0.6 |
+| yield | 4.3 | 5.1 | 4.1 |
 
-Total: 158 core-minutes.
+Total: 117 core-minutes.
 
-The four clean-clone runs of the ESD work measured, in order, 31.8 minutes and 170.8 core-minutes
-(ea063c0), 28.5 and 154.0 (7af081d), 31.4 and 166.0 (a9afa8d), and 37.4 and 194.8 for 8f1c840,
-which differs from a9afa8d in documents only, against 25.6 and 143.8 for 65da7b3 before it. All
-four ended with every configuration signed off as above. The same bench on the same circuit and corner varies by up to 40 % between
-these runs (codes at tt 1.7 minutes in the run of 7af081d and 2.4 in that of a9afa8d, and the
-logic flow, which no circuit change touches, 5.4 and 5.9), so part of the growth is the machine.
-What the ESD work adds on a quiet machine: the clamp's configuration about 3 core-minutes, the
-stage's two discharge rows about 1, and 3 % on codes with the clamp in every whole-DAC bench (107 s
-of ngspice time against 104 s without it, with folded fingers; 138 s with Magic's 702 finger
-instances). Two
-planted faults are now caught by the array's DC checks in seconds instead of by whole-DAC benches
-(17 core-minutes in the run of ea063c0), and the ripple decks run 1 MHz at a 5 ns step. inl and
-inl_xtemp take 56 of the 158 bench core-minutes: at 85 C nearly half of the sweep's 256 codes fall
-back to gmin stepping (116 in ff sample 1), and raising the DC iteration limit from 50 to 200 made
-that run slower, not faster. A shorter CI needs faster convergence of those sweeps.
+The clean-clone runs of the ESD work before it measured, in order, 31.8 minutes and 170.8
+core-minutes (ea063c0), 28.5 and 154.0 (7af081d), 31.4 and 166.0 (a9afa8d), and 37.4 and 194.8 for
+8f1c840, which differs from a9afa8d in documents only, against 25.6 and 143.8 for 65da7b3 before
+the ESD work. The same bench on the same circuit and corner varies by up to 40 % between runs
+(codes at tt 1.7 minutes in the run of 7af081d and 2.4 in that of a9afa8d), so part of any change
+is the machine; 125.5 core-minutes leaves room for a run 19 % slower than this one.
+
+Two changes brought the run under the budget. The inl bench now gives each gate driver's
+make-before-break pull-down node 100 MOhm to VSS and solves every state of its DC sweeps twice,
+so that Newton no longer falls back to gmin stepping at most binary steps: inl and inl_xtemp took
+27.4 core-minutes against 56.0 in the run of a9afa8d, with every row's worst figure within 4e-6
+LSB of that run (doc/failures.md). The ripple decks run 10 MHz at a 2 ns step (50 points a period) instead of 1 ns,
+which moved ripple_vdd at ss from 0.07127 to 0.07107 % and no ripple_vhh figure. At ss, -20 C the
+inl sweeps still fall back at about 20 of their codes (13.0 core-minutes for the two samples);
+on decks that toggle one bit, shunts on every block's nodes, iteration limits up to 400 and
+spice3 gmin stepping did not remove those fallbacks.
 
 ## Layout of the project
 

@@ -24,24 +24,26 @@ rounded average, so the comparator's offset cancels.
 Every figure below names the run that made it and its view: the model, the schematic of the leaf
 cells (with the stage and the comparator extracted, where the bench lists them) or the RTL. Unless
 a line says otherwise, the run is the clean-clone CI run of commit 65da7b3 (`.ci/run`,
-2026-12-23). The Results table and the section on ESD protection come from the clean-clone CI run
-of commit a9afa8d (2026-12-24), whose circuits add the VHH clamp and the pad's protection, both
-extracted. There every worst figure of the Results table lies within 0.3 % of the run of 65da7b3,
-except model_agree (0.0062 to 0.0059 LSB) and ripple_vhh.
+2026-12-23). The section on ESD protection comes from the clean-clone CI run of commit a9afa8d
+(2026-12-24), whose circuits add the VHH clamp and the pad's protection, both extracted, and the
+Results table from that of d094920 (2026-12-24), which repeats every ESD figure of a9afa8d and
+differs from it only in how the inl and ripple decks solve. There every worst figure of the Results
+table lies within 0.3 % of the run of 65da7b3, except model_agree (0.0062 to 0.0059 LSB) and
+ripple_vhh.
 
 ## Results
 
 | row | worst figure, where | view | status |
 |---|---|---|---|
-| inl | 0.277405 LSB (at most 0.5) at ss sample 2 | schematic, stage, comparator and clamp extracted | met |
-| model_agree | 0.00589554 LSB (at most 0.15) at ff sample 1 | model against schematic, stage, comparator and clamp extracted | met |
+| inl | 0.277404 LSB (at most 0.5) at ss sample 2 | schematic, stage, comparator and clamp extracted | met |
+| model_agree | 0.00589164 LSB (at most 0.15) at ff sample 1 | model against schematic, stage, comparator and clamp extracted | met |
 | compliance | 0.0220936 % (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
 | settle | 56.1 ns (at most 100) at ff | schematic, stage, comparator and clamp extracted | met |
 | bias_stability | 64.1388 degrees (at least 45) at ff | schematic, stage, comparator and clamp extracted | met |
 | stress_sweep | 1.59765 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
 | stress_step | 1.68825 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
 | stress_off | 1.68712 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| ripple_vdd | 0.0712748 % of full scale (at most 0.1) at ss f_ripple=10000000.0 | schematic, stage, comparator and clamp extracted | met |
+| ripple_vdd | 0.0710725 % of full scale (at most 0.1) at ss f_ripple=10000000.0 | schematic, stage, comparator and clamp extracted | met |
 | idd | 0.311575 mA (at most 0.4) at tt | schematic, stage, comparator and clamp extracted | met |
 | codes | 0.0191662 LSB (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
 | cal_tr | 0 trim codes (at most 1) at tt sample 1 | schematic, stage, comparator and clamp extracted | met |
@@ -51,7 +53,7 @@ except model_agree (0.0062 to 0.0059 LSB) and ripple_vhh.
 | flow_route | 0 (at most 0) at tt | routed logic (OpenROAD) | met |
 | flow_setup | 9.3805 ns (at least 0) at tt | routed logic (OpenROAD) | met |
 | flow_hold | 0.1189 ns (at least 0) at tt | routed logic (OpenROAD) | met |
-| inl_xtemp | 0.157888 LSB (at most 0.5) at tt sample 2 | schematic, stage, comparator and clamp extracted | met |
+| inl_xtemp | 0.157889 LSB (at most 0.5) at tt sample 2 | schematic, stage, comparator and clamp extracted | met |
 | stress_ramp | 1.79984 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
 | stress_ramp_network | 1.88988 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
 | stress_ramp_vhh_pin | 0.03344447 mA (at most 1) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
@@ -67,6 +69,8 @@ except model_agree (0.0062 to 0.0059 LSB) and ripple_vhh.
 | cal_residue | 0.297742 LSB (at most 0.5) at ss sample 2 | model, blocks simulated on the schematic with the comparator extracted | met |
 | ripple_vhh (stretch) | missed on the schematic: 0.305041 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
 | dnl_yield (stretch) | met on the schematic: 100 % (at least 99) at tt sample 1 | | |
+
+Verdict of that run: PASS.
 
 The stage, the comparator and the whole DAC ended SIGNOFF PASS, and the VHH clamp's configuration
 SIGNOFF OPEN on its tool row alone: signoff refuses the locked clamp_hbm because its deck never
@@ -118,7 +122,13 @@ INL is measured on transistors by a DC sweep of all 256 codes with the trim code
 two searches give for the same mismatch sample. The model takes the sample's measured sources
 (each MSB at trim code 8, the binary sources, the reference through the comparator load), each
 MSB's own four trim sources read at its output switch, and the offset and noise of a lone sol_cmp
-at the corner.
+at the corner. To converge, the sweeps tie every node of the simulated netlist to ground through
+10 GOhm, tie the node inside each gate driver's make-before-break pull-down (F11 to F14 of sol_drv)
+to VSS through 100 MOhm, and solve every code twice, reading the second solution. The eight code
+sweeps of inl and inl_xtemp in the CI run of d094920 agree with those of a9afa8d, which had neither,
+to 2.3 nA (7e-5 LSB) at every code but one: code 251 of tt sample 2 differs by 50 nA (0.0016 LSB),
+and both solutions of that code in d094920 agree exactly. The 10 GOhm moved no INL by more than
+0.0003 LSB (ss sample 1).
 
 | corner, sample | INL, transistors | INL, model | model against transistors | trim codes moved from 8 | INL at trim code 8, transistors (MSB levels) | INL at trim code 8, model |
 |---|---|---|---|---|---|---|
@@ -345,8 +355,8 @@ rises one cycle later and the comparator is never clocked.
 
 ## What was run
 
-Every figure above comes from the clean-clone CI run of 65da7b3 unless it names another run, and
-the Results table and the ESD section from that of a9afa8d. The plots are made by
+Every figure above comes from the clean-clone CI run of 65da7b3 unless it names another run, the
+ESD section from that of a9afa8d, and the Results table from that of d094920. The plots are made by
 scripts/datasheet_plots.py (`make datasheet`) from the folders of the CI run of 80f47be, whose
 figures the run of 65da7b3 repeats exactly on the same circuits. `make crossings`, `make
 comparator-offset` and `make inl-samples` were run on the circuits of 65da7b3, and their tables are
