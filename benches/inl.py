@@ -86,9 +86,9 @@ def driver_shunts():
     another gate is up, and the node between them (F11 to F14) sits between off devices whenever
     its gate is high. At ff, 85 C Newton lost those nodes at most steps of a binary bit, and each such
     point fell back to gmin stepping: 116 of the 256 codes of sample 1, 60,512 iterations. With the
-    shunts the same sweep took 33,817 iterations. The nodes carry no current in the solution: no
-    current of the ff or tt sample-1 sweeps moved by more than 1.1 nA (4e-5 LSB). 1 GOhm and 10 GOhm
-    left more points to gmin stepping."""
+    shunts the same sweep took 33,817 iterations. A shunt carries no more than the off devices'
+    leakage, and with the shunts alone no current of the ff or tt sample-1 sweeps moved by more than
+    1.1 nA (4e-5 LSB). 1 GOhm and 10 GOhm left more points to gmin stepping."""
     text = (ROOT / "spice" / "sol_array.spice").read_text()
     drivers = re.findall(r"^(X\S+) .* sol_drv\s*$", text, re.MULTILINE)
     if len(drivers) != MSBS + 5:

@@ -313,5 +313,5 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 ## inl sweeps fell back to gmin stepping at most binary steps
 - Symptom: the code sweep of inl at ff, sample 1, fell back to gmin stepping at 116 of its 256 points and took 60,512 Newton iterations and 7.4 minutes; inl and inl_xtemp together took 56 of the 158 bench core-minutes of the CI run of a9afa8d.
 - Cause: two things. Each gate of every sol_drv is pulled down through a long device in series with three parallel ones (the make-before-break interlock), and the node between them (F11 to F14) sits between off devices whenever its gate is high; Newton lost those nodes at most steps of a binary bit. Toggling one bit back and forth at ff, 85 C fell back at 11 of 19 steps; 100 MOhm on the internal nodes of sol_drv, and on F11 to F14 alone, brought that to one, while the same shunts on the nodes of every other block changed nothing. Second, ngspice starts each new DC point from the last two points extrapolated, and in a sweep where each step turns a different source on that extrapolation drives the last source's gates past the rails; the toggle of an MSB at code 112 still fell back at 11 of 19 steps with the shunts.
-- Fix: the inl bench ties F11 to F14 of each driver to VSS through 100 MOhm (1 and 10 GOhm left more points to gmin stepping) and visits every state of both of its sweeps twice, reading the second visit, so that each step starts from the solution itself. The ff sample-1 sweep then took 10,567 iterations and 1.5 minutes with no fallback after its first point, and no current of the ff or tt sample-1 sweeps moved by more than 1.1 nA (4e-5 LSB). In the clean-clone CI of d094920 the eight sweeps of inl and inl_xtemp agreed with those of a9afa8d to 2.3 nA at every code but code 251 of tt sample 2 (50 nA, 0.0016 LSB, whose two solutions in d094920 agree exactly), and inl, inl_xtemp and model_agree moved by at most 4e-6 LSB. Together the two benches took 27.4 core-minutes instead of 56.0; at ss, -20 C about 20 codes a sweep still fall back, and shunts on every block's nodes, iteration limits up to 400 and spice3 gmin stepping did not change that on decks that toggle one bit. inl at tt took 4.2 core-minutes for both samples instead of 11.8, and inl_xtemp 4.7 instead of 14.6, with every reported figure equal to five digits except untrimmed_levels_inl_lsb of inl_xtemp sample 1 (0.146855 against 0.14677). Stepping each bit through four points instead cut the ff sweep to 2.6 minutes but made tt four times slower.
+- Fix: the inl bench ties F11 to F14 of each driver to VSS through 100 MOhm (1 and 10 GOhm left more points to gmin stepping) and visits every state of both of its sweeps twice, reading the second visit, so that each step starts from the solution itself. The ff sample-1 sweep then took 10,567 iterations and 1.5 minutes with no fallback after its first point, and no current of that sweep, or of the tt sample-1 sweep with the shunts alone, moved by more than 1.1 nA (4e-5 LSB). In the clean-clone CI of d094920 the eight sweeps of inl and inl_xtemp agreed with those of a9afa8d to 2.3 nA at every code but code 251 of tt sample 2 (50 nA, 0.0016 LSB, whose two solutions in d094920 agree exactly), and inl, inl_xtemp and model_agree moved by at most 4e-6 LSB. Together the two benches took 27.4 core-minutes instead of 56.0; at ss, -20 C about 20 codes a sweep still fall back, and shunts on every block's nodes, iteration limits up to 400 and spice3 gmin stepping did not change that on decks that toggle one bit. inl at tt took 4.2 core-minutes for both samples instead of 11.8, and inl_xtemp 4.7 instead of 14.6, with every reported figure equal to five digits except untrimmed_levels_inl_lsb of inl_xtemp sample 1 (0.146855 against 0.14677). Stepping each bit through four points instead cut the ff sweep to 2.6 minutes but made tt four times slower.
 - Run: the sweep deck of ff sample 1 from the CI run of 8f1c840, alone and with the changes; toggle decks of one bit at ff and at ss; `signoff sim signoff/soltrack.toml inl --corner tt` and `signoff sim signoff/soltrack.toml inl_xtemp --corner tt`; clean-clone `.ci/run` of 91f1804 and d094920.
