@@ -365,7 +365,9 @@ core-minutes (ea063c0), 28.5 and 154.0 (7af081d), 31.4 and 166.0 (a9afa8d), and 
 8f1c840, which differs from a9afa8d in documents only, against 25.6 and 143.8 for 65da7b3 before
 the ESD work. The same bench on the same circuit and corner varies by up to 40 % between runs
 (codes at tt 1.7 minutes in the run of 7af081d and 2.4 in that of a9afa8d), so part of any change
-is the machine; 125.5 core-minutes leaves room for a run 19 % slower than this one.
+is the machine. A second clean-clone run, of 988d5ab (documents only after d094920), gave the same
+results in 24.4 minutes and 138.6 core-minutes, with most benches 5 to 25 % slower, so the
+budget held with 16 % and 8 % of its core-minutes to spare in the two runs.
 
 Two changes brought the run under the budget. The inl bench now gives each gate driver's
 make-before-break pull-down node 100 MOhm to VSS and solves every state of its DC sweeps twice,
