@@ -365,19 +365,22 @@ core-minutes (ea063c0), 28.5 and 154.0 (7af081d), 31.4 and 166.0 (a9afa8d), and 
 8f1c840, which differs from a9afa8d in documents only, against 25.6 and 143.8 for 65da7b3 before
 the ESD work. The same bench on the same circuit and corner varies by up to 40 % between runs
 (codes at tt 1.7 minutes in the run of 7af081d and 2.4 in that of a9afa8d), so part of any change
-is the machine. A second clean-clone run, of 988d5ab (documents only after d094920), gave the same
-results in 24.4 minutes and 138.6 core-minutes, with most benches 5 to 25 % slower, so the
-budget held with 16 % and 8 % of its core-minutes to spare in the two runs.
+is the machine. Two more clean-clone runs gave the same results on the same circuits and benches:
+988d5ab (documents only after d094920) in 24.4 minutes and 138.6 core-minutes, and 8f5a244 (a
+docstring and documents after that) in 28.0 minutes and 164.6 core-minutes, with every bench 5 to
+65 % slower than in the run of d094920. So the budget holds at this machine's usual speed and is
+missed when the machine runs a fifth or more slower than in that run.
 
-Two changes brought the run under the budget. The inl bench now gives each gate driver's
+Two changes brought the run of d094920 under the budget. The inl bench now gives each gate driver's
 make-before-break pull-down node 100 MOhm to VSS and solves every state of its DC sweeps twice,
 so that Newton no longer falls back to gmin stepping at most binary steps: inl and inl_xtemp took
 27.4 core-minutes against 56.0 in the run of a9afa8d, with every row's worst figure within 4e-6
 LSB of that run (doc/failures.md). The ripple decks run 10 MHz at a 2 ns step (50 points a period) instead of 1 ns,
 which moved ripple_vdd at ss from 0.07127 to 0.07107 % and no ripple_vhh figure. At ss, -20 C the
 inl sweeps still fall back at about 20 of their codes (13.0 core-minutes for the two samples);
-on decks that toggle one bit, shunts on every block's nodes, iteration limits up to 400 and
-spice3 gmin stepping did not remove those fallbacks.
+on decks that toggle one bit, shunts on every block's nodes, iteration limits up to 400, spice3
+gmin stepping and a gmin of 10 or 100 pS did not remove those fallbacks. An rshunt of 100 MOhm
+on every node removed most of them, but it loads each node with 10 nS, so it is not used.
 
 ## Layout of the project
 

@@ -307,11 +307,11 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 ## CI over its budget with the ESD protection
 - Symptom: the first clean-clone CI with the clamp and the pad's protection (ea063c0) passed every row but took 31.8 minutes and 170.8 core-minutes against 30 and 150. Later runs took 28.5 and 154.0 (7af081d) and 31.4 and 166.0 (a9afa8d).
 - Cause: the clamp's configuration and the pad's rows add about 4 core-minutes, the clamp about 3 % to each whole-DAC bench, and the planted fault of the reference unit reran the yield bench's six mismatch runs. The machine's speed varied as much again: codes at tt took 1.7 minutes in one run and 2.4 in another on the same circuit.
-- Fix: the reference unit and the trim steps are checked at DC in make check (make array-check), which now catches two planted faults in seconds, the stage's fault rebuilds only what it changes, the ripple decks run 1 MHz at a 5 ns step with the same figures to four digits and 10 MHz at a 2 ns step (ripple_vdd at ss 0.07107 % against 0.07127 %, ripple_vhh equal to six digits), and the inl sweeps converge without gmin stepping at most points (next note). The clean-clone CI of d094920 took 21.9 minutes and 125.5 core-minutes, inside the budget.
-- Run: clean-clone `.ci/run` of ea063c0, 7af081d, a9afa8d and d094920; `signoff sim signoff/soltrack.toml ripple_vdd ripple_vhh --corner ss --at f_ripple=1e6` at both steps; the ripple decks of tt and ss at 10 MHz from the CI run of a9afa8d at 2 ns; the inl sweep of ff sample 1 with itl2 of 50 and 200 (445 s and slower).
+- Fix: the reference unit and the trim steps are checked at DC in make check (make array-check), which now catches two planted faults in seconds, the stage's fault rebuilds only what it changes, the ripple decks run 1 MHz at a 5 ns step with the same figures to four digits and 10 MHz at a 2 ns step (ripple_vdd at ss 0.07107 % against 0.07127 %, ripple_vhh equal to six digits), and the inl sweeps converge without gmin stepping at most points (next note). The clean-clone CI of d094920 took 21.9 minutes and 125.5 core-minutes, inside the budget, and two later runs on the same circuits and benches took 24.4 and 138.6 (988d5ab) and 28.0 and 164.6 (8f5a244), the last over it with every bench slower. The budget is met at the machine's usual speed but not with a quarter to spare; the ss sweeps of inl, which still fall back to gmin stepping at about 20 codes, are the largest item left.
+- Run: clean-clone `.ci/run` of ea063c0, 7af081d, a9afa8d, d094920, 988d5ab and 8f5a244; `signoff sim signoff/soltrack.toml ripple_vdd ripple_vhh --corner ss --at f_ripple=1e6` at both steps; the ripple decks of tt and ss at 10 MHz from the CI run of a9afa8d at 2 ns; the inl sweep of ff sample 1 with itl2 of 50 and 200 (445 s and slower).
 
 ## inl sweeps fell back to gmin stepping at most binary steps
 - Symptom: the code sweep of inl at ff, sample 1, fell back to gmin stepping at 116 of its 256 points and took 60,512 Newton iterations and 7.4 minutes; inl and inl_xtemp together took 56 of the 158 bench core-minutes of the CI run of a9afa8d.
 - Cause: two things. Each gate of every sol_drv is pulled down through a long device in series with three parallel ones (the make-before-break interlock), and the node between them (F11 to F14) sits between off devices whenever its gate is high; Newton lost those nodes at most steps of a binary bit. Toggling one bit back and forth at ff, 85 C fell back at 11 of 19 steps; 100 MOhm on the internal nodes of sol_drv, and on F11 to F14 alone, brought that to one, while the same shunts on the nodes of every other block changed nothing. Second, ngspice starts each new DC point from the last two points extrapolated, and in a sweep where each step turns a different source on that extrapolation drives the last source's gates past the rails; the toggle of an MSB at code 112 still fell back at 11 of 19 steps with the shunts.
-- Fix: the inl bench ties F11 to F14 of each driver to VSS through 100 MOhm (1 and 10 GOhm left more points to gmin stepping) and visits every state of both of its sweeps twice, reading the second visit, so that each step starts from the solution itself. The ff sample-1 sweep then took 10,567 iterations and 1.5 minutes with no fallback after its first point, and no current of that sweep, or of the tt sample-1 sweep with the shunts alone, moved by more than 1.1 nA (4e-5 LSB). In the clean-clone CI of d094920 the eight sweeps of inl and inl_xtemp agreed with those of a9afa8d to 2.3 nA at every code but code 251 of tt sample 2 (50 nA, 0.0016 LSB, whose two solutions in d094920 agree exactly), and inl, inl_xtemp and model_agree moved by at most 4e-6 LSB. Together the two benches took 27.4 core-minutes instead of 56.0; at ss, -20 C about 20 codes a sweep still fall back, and shunts on every block's nodes, iteration limits up to 400 and spice3 gmin stepping did not change that on decks that toggle one bit. inl at tt took 4.2 core-minutes for both samples instead of 11.8, and inl_xtemp 4.7 instead of 14.6, with every reported figure equal to five digits except untrimmed_levels_inl_lsb of inl_xtemp sample 1 (0.146855 against 0.14677). Stepping each bit through four points instead cut the ff sweep to 2.6 minutes but made tt four times slower.
+- Fix: the inl bench ties F11 to F14 of each driver to VSS through 100 MOhm (1 and 10 GOhm left more points to gmin stepping) and visits every state of both of its sweeps twice, reading the second visit, so that each step starts from the solution itself. The ff sample-1 sweep then took 10,567 iterations and 1.5 minutes with no fallback after its first point, and no current of that sweep, or of the tt sample-1 sweep with the shunts alone, moved by more than 1.1 nA (4e-5 LSB). In the clean-clone CI of d094920 the eight sweeps of inl and inl_xtemp agreed with those of a9afa8d to 2.3 nA at every code but code 251 of tt sample 2 (50 nA, 0.0016 LSB, whose two solutions in d094920 agree exactly), and inl, inl_xtemp and model_agree moved by at most 4e-6 LSB. Together the two benches took 27.4 core-minutes instead of 56.0; at ss, -20 C about 20 codes a sweep still fall back, and shunts on every block's nodes, iteration limits up to 400, spice3 gmin stepping and a gmin of 10 or 100 pS did not change that on decks that toggle one bit. An rshunt of 100 MOhm on every node removed most of them (3 of 21 left on one toggle deck), but it loads each node with 10 nS and is not used. inl at tt took 4.2 core-minutes for both samples instead of 11.8, and inl_xtemp 4.7 instead of 14.6, with every reported figure equal to five digits except untrimmed_levels_inl_lsb of inl_xtemp sample 1 (0.146855 against 0.14677). Stepping each bit through four points instead cut the ff sweep to 2.6 minutes but made tt four times slower.
 - Run: the sweep deck of ff sample 1 from the CI run of 8f1c840, alone and with the changes; toggle decks of one bit at ff and at ss; `signoff sim signoff/soltrack.toml inl --corner tt` and `signoff sim signoff/soltrack.toml inl_xtemp --corner tt`; clean-clone `.ci/run` of 91f1804 and d094920.
