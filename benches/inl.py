@@ -93,6 +93,11 @@ def driver_shunts():
     drivers = re.findall(r"^(X\S+) .* sol_drv\s*$", text, re.MULTILINE)
     if len(drivers) != MSBS + 5:
         raise MeasureError(f"found {len(drivers)} sol_drv instances in sol_array, expected {MSBS + 5}")
+    # A shunt on a node name that the driver no longer has would hang on a node of its own.
+    driver_nodes = set((ROOT / "spice" / "sol_drv.spice").read_text().split())
+    missing = [f"F{gate}" for gate in range(11, 15) if f"F{gate}" not in driver_nodes]
+    if missing:
+        raise MeasureError(f"sol_drv has no node {', '.join(missing)} for the convergence shunts")
     lines = ["* CONVERGENCE SHUNTS"]
     for driver in drivers:
         lines += [f"Rshunt_{driver}_f{gate} xdac.xcore.xarray.{driver.lower()}.f{gate} 0 1e8" for gate in range(11, 15)]
