@@ -1,4 +1,4 @@
-idd: VDD current in the hold state at code 255 with every trim at 15, so no source is on its dump switch
+idd: VDD current in the hold state at code 255, every trim loaded at code 8 as a calibration leaves it
 .include $ROOT/spice/sol_array.spice
 .include $ROOT/spice/soltrack.spice
 .include $ROOT/benches/lib/laser.spice
@@ -47,7 +47,7 @@ Rcode7 code7_s code7 1k
 
 * LOAD AND DAC
 Xlaser vhh out 0 laser
-Xdut vdd vhh 0 out iref clk rst_n en trim_load code0 code1 code2 code3 code4 code5 code6 code7 done dac_tr trim=15
+Xdut vdd vhh 0 out iref clk rst_n en trim_load code0 code1 code2 code3 code4 code5 code6 code7 done dac_tr trim=8
 
 .save i(Vdd) i(v.xlaser.vdrop)
 
