@@ -14,10 +14,10 @@ C {ipin.sym} 0 350 0 0 {name=p7 lab=G_OUT}
 C {ipin.sym} 0 390 0 0 {name=p8 lab=G_DUMP}
 C {ipin.sym} 0 430 0 0 {name=p9 lab=G_CALA}
 C {ipin.sym} 0 470 0 0 {name=p10 lab=G_CALB}
-C {ipin.sym} 0 190 0 0 {name=p11 lab=T0}
-C {ipin.sym} 0 230 0 0 {name=p12 lab=T1}
-C {ipin.sym} 0 270 0 0 {name=p13 lab=T2}
-C {ipin.sym} 0 310 0 0 {name=p14 lab=T3}
+C {ipin.sym} 0 310 0 0 {name=p11 lab=T0}
+C {ipin.sym} 0 270 0 0 {name=p12 lab=T1}
+C {ipin.sym} 0 230 0 0 {name=p13 lab=T2}
+C {ipin.sym} 0 190 0 0 {name=p14 lab=T3}
 C {iopin.sym} 0 960 0 1 {name=p15 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 5350 850 0 0 {name=M1 W=112 L=1 nf=56 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -43,100 +43,58 @@ T {W=2u L=1u nf=1  trim 0.25 LSB} 1070 842 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 680 0 0 {name=M11 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {W=4u L=0.5u nf=1  cascode, 16 um per LSB keeps its knee low} 1070 672 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 500 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=1u L=0.15u nf=1  trim into the MSB, triode at VDD gate} 1335 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 500 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=1u L=0.15u nf=1  trim dump, triode at VDD gate} 935 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 130 0 0 {name=MP14 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=1u L=0.15u nf=1  logic inverter} 590 122 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 270 0 0 {name=MN14 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=0.5u L=0.15u nf=1  logic inverter} 590 262 0 0 0.2 0.2 {}
+T {W=1u L=0.15u nf=1  trim switch, triode at VDD gate, its source stops when open} 1070 492 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2050 850 0 0 {name=M20 W=4 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {W=4u L=1u nf=2  trim 0.5 LSB} 2220 842 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2050 680 0 0 {name=M21 W=8 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {W=8u L=0.5u nf=1  cascode, 16 um per LSB keeps its knee low} 2220 672 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2450 500 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2050 500 0 0 {name=M22 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=1u L=0.15u nf=1  trim into the MSB, triode at VDD gate} 2485 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2050 500 0 0 {name=M23 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=1u L=0.15u nf=1  trim dump, triode at VDD gate} 2085 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 130 0 0 {name=MP24 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=1u L=0.15u nf=1  logic inverter} 1740 122 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 270 0 0 {name=MN24 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=0.5u L=0.15u nf=1  logic inverter} 1740 262 0 0 0.2 0.2 {}
+T {W=1u L=0.15u nf=1  trim switch, triode at VDD gate, its source stops when open} 2220 492 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 850 0 0 {name=M30 W=8 L=1 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {W=8u L=1u nf=4  trim 1 LSB} 3370 842 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3200 680 0 0 {name=M31 W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {W=16u L=0.5u nf=2  cascode, 16 um per LSB keeps its knee low} 3370 672 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 500 0 0 {name=M32 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3200 500 0 0 {name=M32 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=1u L=0.15u nf=1  trim into the MSB, triode at VDD gate} 3635 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 500 0 0 {name=M33 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=1u L=0.15u nf=1  trim dump, triode at VDD gate} 3235 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2750 130 0 0 {name=MP34 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=1u L=0.15u nf=1  logic inverter} 2890 122 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2750 270 0 0 {name=MN34 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=0.5u L=0.15u nf=1  logic inverter} 2890 262 0 0 0.2 0.2 {}
+T {W=1u L=0.15u nf=1  trim switch, triode at VDD gate, its source stops when open} 3370 492 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4350 850 0 0 {name=M40 W=16 L=1 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {W=16u L=1u nf=8  trim 2 LSB} 4520 842 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4350 680 0 0 {name=M41 W=32 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {W=32u L=0.5u nf=4  cascode, 16 um per LSB keeps its knee low} 4520 672 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4750 500 0 0 {name=M42 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4350 500 0 0 {name=M42 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=2u L=0.15u nf=1  trim into the MSB, triode at VDD gate} 4785 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4350 500 0 0 {name=M43 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=2u L=0.15u nf=1  trim dump, triode at VDD gate} 4385 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3900 130 0 0 {name=MP44 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=1u L=0.15u nf=1  logic inverter} 4040 122 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 270 0 0 {name=MN44 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {W=0.5u L=0.15u nf=1  logic inverter} 4040 262 0 0 0.2 0.2 {}
-N 470 100 470 0 {lab=VDD}
-N 470 130 570 130 {lab=VDD}
-N 570 130 570 0 {lab=VDD}
-N 470 160 470 200 {lab=TB0}
-N 470 200 470 240 {lab=TB0}
-N 470 300 470 330 {lab=VSS}
-N 470 330 570 330 {lab=VSS}
-N 570 330 570 270 {lab=VSS}
-N 570 270 470 270 {lab=VSS}
-N 430 130 410 130 {lab=T0}
-N 410 130 410 200 {lab=T0}
-N 410 200 410 270 {lab=T0}
-N 410 270 430 270 {lab=T0}
-N 410 200 370 200 {lab=T0}
-N 470 200 710 200 {lab=TB0}
-N 710 200 850 200 {lab=TB0}
-N 850 200 850 500 {lab=TB0}
-N 850 500 880 500 {lab=TB0}
-N 920 470 920 0 {lab=VDD}
-N 1320 470 1320 420 {lab=Y}
-N 1280 500 1240 500 {lab=T0}
+T {W=2u L=0.15u nf=1  trim switch, triode at VDD gate, its source stops when open} 4520 492 0 0 0.2 0.2 {}
+N 920 470 920 420 {lab=Y}
+N 920 530 920 650 {lab=YT0}
+N 0 310 860 310 {lab=T0}
+N 860 310 860 500 {lab=T0}
+N 860 500 880 500 {lab=T0}
+N 2070 470 2070 420 {lab=Y}
+N 2070 530 2070 650 {lab=YT1}
+N 0 270 2010 270 {lab=T1}
+N 2010 270 2010 500 {lab=T1}
+N 2010 500 2030 500 {lab=T1}
+N 3220 470 3220 420 {lab=Y}
+N 3220 530 3220 650 {lab=YT2}
+N 0 230 3160 230 {lab=T2}
+N 3160 230 3160 500 {lab=T2}
+N 3160 500 3180 500 {lab=T2}
+N 4370 470 4370 420 {lab=Y}
+N 4370 530 4370 650 {lab=YT3}
+N 0 190 4310 190 {lab=T3}
+N 4310 190 4310 500 {lab=T3}
+N 4310 500 4330 500 {lab=T3}
+N 0 0 5370 0 {lab=VDD}
 N 920 500 1020 500 {lab=VSS}
-N 1320 500 1420 500 {lab=VSS}
-N 920 530 920 580 {lab=YT0}
-N 920 580 1110 580 {lab=YT0}
-N 1110 580 1320 580 {lab=YT0}
-N 1320 580 1320 530 {lab=YT0}
-N 920 650 920 580 {lab=YT0}
 N 920 710 920 740 {lab=XT0}
 N 920 740 920 820 {lab=XT0}
 N 920 680 1020 680 {lab=VSS}
@@ -147,34 +105,7 @@ N 840 615 840 680 {lab=VCN}
 N 840 680 880 680 {lab=VCN}
 N 840 770 840 850 {lab=VBN}
 N 840 850 880 850 {lab=VBN}
-N 1620 100 1620 0 {lab=VDD}
-N 1620 130 1720 130 {lab=VDD}
-N 1720 130 1720 0 {lab=VDD}
-N 1620 160 1620 200 {lab=TB1}
-N 1620 200 1620 240 {lab=TB1}
-N 1620 300 1620 330 {lab=VSS}
-N 1620 330 1720 330 {lab=VSS}
-N 1720 330 1720 270 {lab=VSS}
-N 1720 270 1620 270 {lab=VSS}
-N 1580 130 1560 130 {lab=T1}
-N 1560 130 1560 200 {lab=T1}
-N 1560 200 1560 270 {lab=T1}
-N 1560 270 1580 270 {lab=T1}
-N 1560 200 1520 200 {lab=T1}
-N 1620 200 1860 200 {lab=TB1}
-N 1860 200 2000 200 {lab=TB1}
-N 2000 200 2000 500 {lab=TB1}
-N 2000 500 2030 500 {lab=TB1}
-N 2070 470 2070 0 {lab=VDD}
-N 2470 470 2470 420 {lab=Y}
-N 2430 500 2390 500 {lab=T1}
 N 2070 500 2170 500 {lab=VSS}
-N 2470 500 2570 500 {lab=VSS}
-N 2070 530 2070 580 {lab=YT1}
-N 2070 580 2260 580 {lab=YT1}
-N 2260 580 2470 580 {lab=YT1}
-N 2470 580 2470 530 {lab=YT1}
-N 2070 650 2070 580 {lab=YT1}
 N 2070 710 2070 740 {lab=XT1}
 N 2070 740 2070 820 {lab=XT1}
 N 2070 680 2170 680 {lab=VSS}
@@ -185,34 +116,7 @@ N 1990 615 1990 680 {lab=VCN}
 N 1990 680 2030 680 {lab=VCN}
 N 1990 770 1990 850 {lab=VBN}
 N 1990 850 2030 850 {lab=VBN}
-N 2770 100 2770 0 {lab=VDD}
-N 2770 130 2870 130 {lab=VDD}
-N 2870 130 2870 0 {lab=VDD}
-N 2770 160 2770 200 {lab=TB2}
-N 2770 200 2770 240 {lab=TB2}
-N 2770 300 2770 330 {lab=VSS}
-N 2770 330 2870 330 {lab=VSS}
-N 2870 330 2870 270 {lab=VSS}
-N 2870 270 2770 270 {lab=VSS}
-N 2730 130 2710 130 {lab=T2}
-N 2710 130 2710 200 {lab=T2}
-N 2710 200 2710 270 {lab=T2}
-N 2710 270 2730 270 {lab=T2}
-N 2710 200 2670 200 {lab=T2}
-N 2770 200 3010 200 {lab=TB2}
-N 3010 200 3150 200 {lab=TB2}
-N 3150 200 3150 500 {lab=TB2}
-N 3150 500 3180 500 {lab=TB2}
-N 3220 470 3220 0 {lab=VDD}
-N 3620 470 3620 420 {lab=Y}
-N 3580 500 3540 500 {lab=T2}
 N 3220 500 3320 500 {lab=VSS}
-N 3620 500 3720 500 {lab=VSS}
-N 3220 530 3220 580 {lab=YT2}
-N 3220 580 3410 580 {lab=YT2}
-N 3410 580 3620 580 {lab=YT2}
-N 3620 580 3620 530 {lab=YT2}
-N 3220 650 3220 580 {lab=YT2}
 N 3220 710 3220 740 {lab=XT2}
 N 3220 740 3220 820 {lab=XT2}
 N 3220 680 3320 680 {lab=VSS}
@@ -223,34 +127,7 @@ N 3140 615 3140 680 {lab=VCN}
 N 3140 680 3180 680 {lab=VCN}
 N 3140 770 3140 850 {lab=VBN}
 N 3140 850 3180 850 {lab=VBN}
-N 3920 100 3920 0 {lab=VDD}
-N 3920 130 4020 130 {lab=VDD}
-N 4020 130 4020 0 {lab=VDD}
-N 3920 160 3920 200 {lab=TB3}
-N 3920 200 3920 240 {lab=TB3}
-N 3920 300 3920 330 {lab=VSS}
-N 3920 330 4020 330 {lab=VSS}
-N 4020 330 4020 270 {lab=VSS}
-N 4020 270 3920 270 {lab=VSS}
-N 3880 130 3860 130 {lab=T3}
-N 3860 130 3860 200 {lab=T3}
-N 3860 200 3860 270 {lab=T3}
-N 3860 270 3880 270 {lab=T3}
-N 3860 200 3820 200 {lab=T3}
-N 3920 200 4160 200 {lab=TB3}
-N 4160 200 4300 200 {lab=TB3}
-N 4300 200 4300 500 {lab=TB3}
-N 4300 500 4330 500 {lab=TB3}
-N 4370 470 4370 0 {lab=VDD}
-N 4770 470 4770 420 {lab=Y}
-N 4730 500 4690 500 {lab=T3}
 N 4370 500 4470 500 {lab=VSS}
-N 4770 500 4870 500 {lab=VSS}
-N 4370 530 4370 580 {lab=YT3}
-N 4370 580 4560 580 {lab=YT3}
-N 4560 580 4770 580 {lab=YT3}
-N 4770 580 4770 530 {lab=YT3}
-N 4370 650 4370 580 {lab=YT3}
 N 4370 710 4370 740 {lab=XT3}
 N 4370 740 4370 820 {lab=XT3}
 N 4370 680 4470 680 {lab=VSS}
@@ -295,19 +172,6 @@ N 5290 615 5290 680 {lab=VCN}
 N 5290 680 5330 680 {lab=VCN}
 N 5290 770 5290 850 {lab=VBN}
 N 5290 850 5330 850 {lab=VBN}
-N 0 0 470 0 {lab=VDD}
-N 470 0 570 0 {lab=VDD}
-N 570 0 920 0 {lab=VDD}
-N 920 0 1620 0 {lab=VDD}
-N 1620 0 1720 0 {lab=VDD}
-N 1720 0 2070 0 {lab=VDD}
-N 2070 0 2770 0 {lab=VDD}
-N 2770 0 2870 0 {lab=VDD}
-N 2870 0 3220 0 {lab=VDD}
-N 3220 0 3920 0 {lab=VDD}
-N 3920 0 4020 0 {lab=VDD}
-N 4020 0 4370 0 {lab=VDD}
-N 4370 0 5370 0 {lab=VDD}
 N 0 960 920 960 {lab=VSS}
 N 920 960 1020 960 {lab=VSS}
 N 1020 960 2070 960 {lab=VSS}
@@ -328,44 +192,24 @@ N 840 770 1990 770 {lab=VBN}
 N 1990 770 3140 770 {lab=VBN}
 N 3140 770 4290 770 {lab=VBN}
 N 4290 770 5290 770 {lab=VBN}
-C {lab_pin.sym} 470 330 3 0 {name=l1 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 370 200 0 0 {name=l2 sig_type=std_logic lab=T0}
-C {lab_wire.sym} 710 200 0 0 {name=l3 sig_type=std_logic lab=TB0}
-C {lab_pin.sym} 1320 420 1 0 {name=l4 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1240 500 0 0 {name=l5 sig_type=std_logic lab=T0}
+C {lab_pin.sym} 920 420 1 0 {name=l4 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1020 500 0 1 {name=l6 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 500 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 1110 580 0 0 {name=l8 sig_type=std_logic lab=YT0}
+C {lab_wire.sym} 920 590 0 1 {name=l8 sig_type=std_logic lab=YT0}
 C {lab_wire.sym} 920 740 0 1 {name=l9 sig_type=std_logic lab=XT0}
 C {lab_pin.sym} 1020 680 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 330 3 0 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 200 0 0 {name=l12 sig_type=std_logic lab=T1}
-C {lab_wire.sym} 1860 200 0 0 {name=l13 sig_type=std_logic lab=TB1}
-C {lab_pin.sym} 2470 420 1 0 {name=l14 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 2390 500 0 0 {name=l15 sig_type=std_logic lab=T1}
+C {lab_pin.sym} 2070 420 1 0 {name=l14 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 2170 500 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2570 500 0 1 {name=l17 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 2260 580 0 0 {name=l18 sig_type=std_logic lab=YT1}
+C {lab_wire.sym} 2070 590 0 1 {name=l18 sig_type=std_logic lab=YT1}
 C {lab_wire.sym} 2070 740 0 1 {name=l19 sig_type=std_logic lab=XT1}
 C {lab_pin.sym} 2170 680 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2770 330 3 0 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2670 200 0 0 {name=l22 sig_type=std_logic lab=T2}
-C {lab_wire.sym} 3010 200 0 0 {name=l23 sig_type=std_logic lab=TB2}
-C {lab_pin.sym} 3620 420 1 0 {name=l24 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 3540 500 0 0 {name=l25 sig_type=std_logic lab=T2}
+C {lab_pin.sym} 3220 420 1 0 {name=l24 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 3320 500 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3720 500 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 3410 580 0 0 {name=l28 sig_type=std_logic lab=YT2}
+C {lab_wire.sym} 3220 590 0 1 {name=l28 sig_type=std_logic lab=YT2}
 C {lab_wire.sym} 3220 740 0 1 {name=l29 sig_type=std_logic lab=XT2}
 C {lab_pin.sym} 3320 680 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3920 330 3 0 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3820 200 0 0 {name=l32 sig_type=std_logic lab=T3}
-C {lab_wire.sym} 4160 200 0 0 {name=l33 sig_type=std_logic lab=TB3}
-C {lab_pin.sym} 4770 420 1 0 {name=l34 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 4690 500 0 0 {name=l35 sig_type=std_logic lab=T3}
+C {lab_pin.sym} 4370 420 1 0 {name=l34 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 4470 500 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4870 500 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 4560 580 0 0 {name=l38 sig_type=std_logic lab=YT3}
+C {lab_wire.sym} 4370 590 0 1 {name=l38 sig_type=std_logic lab=YT3}
 C {lab_wire.sym} 4370 740 0 1 {name=l39 sig_type=std_logic lab=XT3}
 C {lab_pin.sym} 4470 680 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5290 500 0 0 {name=l41 sig_type=std_logic lab=G_DUMP}
