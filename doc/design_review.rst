@@ -319,3 +319,8 @@ D1 to D3, of which D3 belongs to the comparator and D1 and D2 to the ESD protect
        low and ss at 85 C with resistors high, and the lvt pair was sized for its slowest corner
        with twice the margin to the 25 ns row.
      - cmp_decide at the five corners, slowest 9.5 ns at ss_hot_rhigh.
+   * - D4
+     - Trim sources whose bit was low ran into VDD, 0.82 mA at code 8.
+     - serious
+     - With its bit low the source's drain is left open, so it stops.
+     - idd at trim code 8, cal_tr, block deck sol_msb_trim_tr.

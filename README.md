@@ -162,15 +162,15 @@ spice/lvs/sol_clamp.spice, and its rows on the extracted netlist.
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
 ranges, outside CI (benches/crossings/crossings.toml; the corners' own VHH). The figures below come
-from the run on the circuits of commit 32278f8 (schematic cells, extracted stage and comparator).
+from the run on commit fe9d177 (schematic cells, with the stage, comparator and clamp extracted).
 scripts/crossings_table.py writes the full table into build/crossings/table.md.
 
 | crossing | comparator, DEC for +1 / -1 uA, CALA | compliance fs_dev_pct | stress_sweep vmax_v, network | codes err_lsb, full scale | bias_loop pm_deg, iref_v |
 |---|---|---|---|---|---|
-| ss, -20 C, 1.71 V, VHH 4.75 V | 1.71 / 0.00 V, 0.767 V | 0.0098 % | 1.575 V, 1.71 V | 0.0124 LSB, 7.920 mA | 65.6, 1.180 V |
-| ff, 85 C, 1.71 V, VHH 4.75 V | 1.71 / 0.00 V, 0.714 V | 0.0264 % | 1.403 V, 1.71 V | 0.0249 LSB, 7.889 mA | 65.8, 0.940 V |
-| ss, -20 C, 1.71 V, res and cap low | 1.71 / 0.00 V, 0.904 V | 0.0107 % | 1.572 V, 1.71 V | 0.0128 LSB, 7.921 mA | 64.0, 1.180 V |
-| ff, 85 C, 1.89 V, res and cap high, VHH 5.25 V | 1.89 / 0.00 V, 0.757 V | 0.0207 % | 1.516 V, 1.89 V | 0.0193 LSB, 7.912 mA | 67.2, 0.936 V |
+| ss, -20 C, 1.71 V, VHH 4.75 V | 1.71 / 0.00 V, 0.767 V | 0.0098 % | 1.575 V, 1.71 V | 0.0124 LSB, 7.920 mA | 65.9, 1.180 V |
+| ff, 85 C, 1.71 V, VHH 4.75 V | 1.71 / 0.00 V, 0.714 V | 0.0264 % | 1.403 V, 1.71 V | 0.0257 LSB, 7.889 mA | 66.0, 0.940 V |
+| ss, -20 C, 1.71 V, res and cap low | 1.71 / 0.00 V, 0.904 V | 0.0107 % | 1.572 V, 1.71 V | 0.0128 LSB, 7.921 mA | 64.4, 1.180 V |
+| ff, 85 C, 1.89 V, res and cap high, VHH 5.25 V | 1.89 / 0.00 V, 0.757 V | 0.0207 % | 1.516 V, 1.89 V | 0.0199 LSB, 7.912 mA | 67.4, 0.936 V |
 
 Every block works at every crossing. The comparator decides both ways at each of them, including
 the slow, cold crossing with low resistors where the earlier PMOS input pair made no decision.
@@ -181,44 +181,45 @@ cmp_decide row of signoff/sol_cmp.toml.
 
 `make inl-samples` runs inl on eight mismatch samples at each corner, outside CI, and
 scripts/inl_samples_table.py writes every figure, misses too, into build/inl_samples/table.md. The
-run below was made on commit 5cf3351, the circuits and model of the CI run above (its samples 1 and
-2 repeat that run's figures exactly). Every sample meets 0.5 LSB for INL and 0.15 LSB for the
-model's agreement. The MSBs are counted from 0, and a moved code is a trim code other than 8.
+run below was made on commit fe9d177 (schematic cells, with the stage, comparator and clamp
+extracted). Every sample meets 0.5 LSB for INL and 0.15 LSB for the model's agreement. The MSBs are
+counted from 0, and a moved code is a trim code other than 8.
 
 | corner | sample | inl_lsb | dnl_lsb | model_err_lsb | moved codes | reference_lsb | minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 0.170 | 0.184 | 0.0030 | none | 15.968 | 4.1 |
-| tt | 2 | 0.174 | 0.188 | 0.0034 | none | 15.943 | 4.7 |
-| tt | 3 | 0.163 | 0.105 | 0.0033 | none | 16.135 | 2.5 |
-| tt | 4 | 0.193 | 0.084 | 0.0031 | none | 16.048 | 4.9 |
-| tt | 5 | 0.116 | 0.078 | 0.0036 | none | 16.095 | 6.0 |
-| tt | 6 | 0.182 | 0.132 | 0.0037 | none | 16.066 | 8.0 |
-| tt | 7 | 0.196 | 0.102 | 0.0032 | none | 16.022 | 3.9 |
-| tt | 8 | 0.226 | 0.185 | 0.0032 | MSB 12 to 9 | 16.155 | 4.6 |
-| ss | 1 | 0.120 | 0.116 | 0.0028 | MSB 4 to 9 | 15.986 | 3.8 |
-| ss | 2 | 0.277 | 0.170 | 0.0033 | MSB 13 to 9 | 15.960 | 3.7 |
-| ss | 3 | 0.187 | 0.126 | 0.0033 | none | 16.168 | 4.0 |
-| ss | 4 | 0.279 | 0.162 | 0.0029 | MSB 6 to 9 | 16.071 | 4.6 |
-| ss | 5 | 0.128 | 0.073 | 0.0034 | none | 16.124 | 4.6 |
-| ss | 6 | 0.188 | 0.131 | 0.0037 | MSB 1 to 9 | 16.090 | 2.6 |
-| ss | 7 | 0.207 | 0.112 | 0.0029 | none | 16.045 | 4.3 |
-| ss | 8 | 0.248 | 0.201 | 0.0032 | MSB 12 to 9 | 16.188 | 3.7 |
-| ff | 1 | 0.149 | 0.181 | 0.0054 | none | 15.954 | 8.2 |
-| ff | 2 | 0.171 | 0.184 | 0.0062 | none | 15.930 | 7.2 |
-| ff | 3 | 0.145 | 0.085 | 0.0058 | none | 16.106 | 3.8 |
-| ff | 4 | 0.183 | 0.089 | 0.0056 | none | 16.027 | 9.4 |
-| ff | 5 | 0.099 | 0.083 | 0.0063 | none | 16.070 | 4.9 |
-| ff | 6 | 0.164 | 0.132 | 0.0064 | none | 16.044 | 10.7 |
-| ff | 7 | 0.190 | 0.105 | 0.0059 | none | 16.003 | 3.6 |
-| ff | 8 | 0.203 | 0.184 | 0.0057 | MSB 12 to 9 | 16.125 | 5.3 |
+| tt | 1 | 0.180 | 0.127 | 0.0031 | MSB 1 to 7 | 16.039 | 6.3 |
+| tt | 2 | 0.279 | 0.242 | 0.0036 | MSB 13 to 9, 14 to 9 | 16.151 | 6.4 |
+| tt | 3 | 0.163 | 0.073 | 0.0037 | none | 16.091 | 5.3 |
+| tt | 4 | 0.125 | 0.080 | 0.0033 | none | 16.028 | 5.1 |
+| tt | 5 | 0.191 | 0.174 | 0.0036 | MSB 2 to 9 | 16.135 | 4.3 |
+| tt | 6 | 0.112 | 0.133 | 0.0039 | none | 16.121 | 5.1 |
+| tt | 7 | 0.306 | 0.264 | 0.0032 | MSB 4 to 9, 5 to 9, 7 to 9, 10 to 9, 13 to 9 | 16.163 | 3.6 |
+| tt | 8 | 0.120 | 0.079 | 0.0033 | none | 16.104 | 3.7 |
+| ss | 1 | 0.182 | 0.167 | 0.0030 | none | 16.064 | 9.3 |
+| ss | 2 | 0.188 | 0.264 | 0.0035 | MSB 3 to 9, 6 to 9, 13 to 9, 14 to 9 | 16.185 | 4.5 |
+| ss | 3 | 0.179 | 0.090 | 0.0037 | none | 16.118 | 7.2 |
+| ss | 4 | 0.134 | 0.073 | 0.0031 | none | 16.049 | 3.8 |
+| ss | 5 | 0.190 | 0.174 | 0.0035 | MSB 2 to 9 | 16.166 | 9.3 |
+| ss | 6 | 0.119 | 0.154 | 0.0040 | none | 16.150 | 4.3 |
+| ss | 7 | 0.299 | 0.272 | 0.0030 | MSB 4 to 9, 5 to 9, 7 to 9, 10 to 9, 13 to 9 | 16.198 | 2.7 |
+| ss | 8 | 0.137 | 0.099 | 0.0033 | none | 16.134 | 3.6 |
+| ff | 1 | 0.167 | 0.137 | 0.0055 | MSB 1 to 7 | 16.018 | 5.8 |
+| ff | 2 | 0.123 | 0.159 | 0.0064 | MSB 13 to 9 | 16.121 | 5.2 |
+| ff | 3 | 0.143 | 0.076 | 0.0066 | none | 16.067 | 5.2 |
+| ff | 4 | 0.111 | 0.085 | 0.0059 | none | 16.009 | 4.4 |
+| ff | 5 | 0.199 | 0.174 | 0.0062 | MSB 2 to 9 | 16.107 | 4.0 |
+| ff | 6 | 0.111 | 0.112 | 0.0068 | none | 16.094 | 4.1 |
+| ff | 7 | 0.239 | 0.246 | 0.0057 | MSB 5 to 9, 10 to 9 | 16.132 | 3.1 |
+| ff | 8 | 0.101 | 0.061 | 0.0058 | none | 16.078 | 2.8 |
 
-Seven of the 24 samples move one trim code, and on each of them the model agrees within 0.006
-LSB, as closely as on the samples of the same corner that move none. The model takes each MSB's
-own trim sources; with the first MSB's sources for every MSB it had differed by up to 0.031 LSB on
-samples whose searches moved codes (doc/failures.md). ss samples 2 and 4 read the highest INL, 0.28
-LSB, where the model puts the INL with every trim at code 8 at 0.18 and 0.21 LSB, so the one moved
-code adds 0.07 to 0.1 LSB there. That is the cost of the calibration rule at the built MSB spread
-(C4 in doc/design_review.rst). The minutes are wall minutes with six runs at once.
+Eleven of the 24 samples move between one and five trim codes, and on each of them the model
+agrees within 0.0064 LSB, as closely as on the samples of the same corner that move none. tt and
+ss sample 7 read the highest INL, 0.31 and 0.30 LSB, where the model puts the INL with every trim
+at code 8 at 0.16 and 0.18 LSB. On both the reference unit reads 0.16 to 0.20 LSB above 16 binary
+LSBs and five MSBs move up a code to follow it. That is the cost of the calibration rule at the
+built MSB spread (C4 in doc/design_review.rst). The model takes each MSB's own trim sources. The
+minutes are wall minutes with six runs at once, beside `make crossings` and a cal_tr run for the
+first few minutes.
 
 ## Comparator offset
 

@@ -315,3 +315,10 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: two things. Each gate of every sol_drv is pulled down through a long device in series with three parallel ones (the make-before-break interlock), and the node between them (F11 to F14) sits between off devices whenever its gate is high; Newton lost those nodes at most steps of a binary bit. Toggling one bit back and forth at ff, 85 C fell back at 11 of 19 steps; 100 MOhm on the internal nodes of sol_drv, and on F11 to F14 alone, brought that to one, while the same shunts on the nodes of every other block changed nothing. Second, ngspice starts each new DC point from the last two points extrapolated, and in a sweep where each step turns a different source on that extrapolation drives the last source's gates past the rails; the toggle of an MSB at code 112 still fell back at 11 of 19 steps with the shunts.
 - Fix: the inl bench ties F11 to F14 of each driver to VSS through 100 MOhm (1 and 10 GOhm left more points to gmin stepping) and visits every state of both of its sweeps twice, reading the second visit, so that each step starts from the solution itself. The ff sample-1 sweep then took 10,567 iterations and 1.5 minutes with no fallback after its first point, and no current of that sweep, or of the tt sample-1 sweep with the shunts alone, moved by more than 1.1 nA (4e-5 LSB). In the clean-clone CI of d094920 the eight sweeps of inl and inl_xtemp agreed with those of a9afa8d to 2.3 nA at every code but code 251 of tt sample 2 (50 nA, 0.0016 LSB, whose two solutions in d094920 agree exactly), and inl, inl_xtemp and model_agree moved by at most 4e-6 LSB. Together the two benches took 27.4 core-minutes instead of 56.0; at ss, -20 C about 20 codes a sweep still fall back, and shunts on every block's nodes, iteration limits up to 400, spice3 gmin stepping and a gmin of 10 or 100 pS did not change that on decks that toggle one bit. An rshunt of 100 MOhm on every node removed most of them (3 of 21 left on one toggle deck), but it loads each node with 10 nS and is not used. inl at tt took 4.2 core-minutes for both samples instead of 11.8, and inl_xtemp 4.7 instead of 14.6, with every reported figure equal to five digits except untrimmed_levels_inl_lsb of inl_xtemp sample 1 (0.146855 against 0.14677). Stepping each bit through four points instead cut the ff sweep to 2.6 minutes but made tt four times slower.
 - Run: the sweep deck of ff sample 1 from the CI run of 8f1c840, alone and with the changes; toggle decks of one bit at ff and at ss; `signoff sim signoff/soltrack.toml inl --corner tt` and `signoff sim signoff/soltrack.toml inl_xtemp --corner tt`; clean-clone `.ci/run` of 91f1804 and d094920.
+
+## Trim sources ran into VDD
+- Symptom: with every trim loaded at code 8, the state that a calibration leaves on nearly every MSB, idd read 1.13 mA at tt against 0.4 mA. The bench had loaded every trim at 15, a state that no calibration leaves, and read 0.31 mA there.
+- Cause: each trim source whose bit was low was steered into VDD through a switch of its own, driven by an inverter of the bit. At code 8 the 0.25, 0.5 and 1 LSB sources of the 15 MSBs drew 26.25 LSB (0.82 mA) from VDD at every DAC code. That current never reaches OUT, so it is supply overhead, not part of the full-scale current.
+- Fix: the four switches into VDD and their inverters are gone. With its bit low a trim source's drain is left open, its cascode and source fall into triode, and it carries no current. idd reads 0.3116 mA at tt and the full scale stays at 7.9163 mA. A trim source now turns on from triode when the search sets its bit; in the block deck sol_msb_trim_tr the comparator's load difference is within 8e-5 of a trim step of its final value 150 ns after each step, when the comparator clock rises, and within 0.008 of a step after 30 ns, at tt, ss and ff. The idd bench now loads every trim at code 8.
+- Checked on fe9d177: `signoff sim signoff/soltrack.toml cal_tr --corner tt --samples 2` stored code 8 on both samples, the best code of the DC run (code_err 0). `make inl-samples` met every row on all 24 samples (INL at most 0.306 LSB, the model within 0.0068 LSB), with eleven samples moving one to five codes. `make crossings` found every block working. With twelve fewer devices in each sol_msb (180 in the array), a mismatch sample of a given number draws differently for the devices that follow, so the samples are new ones; sol_ref is unchanged, yet the reference unit of every sample reads differently than before.
+- Run: `signoff sim signoff/soltrack.toml idd --corner tt` on 2d58856 (1.13 mA) and fe9d177 (0.3116 mA); benches/blocks/sol_msb_trim_tr.sp at tt, and copies with its .lib, supply and temperature lines set to ss (1.71 V, -20 C) and ff (1.89 V, 85 C); cal_tr, `make inl-samples` and `make crossings` on fe9d177.
