@@ -33,7 +33,7 @@ The logic is SystemVerilog in rtl/, built into an ngspice d_cosim library with V
 
 ## Results
 
-The table comes from the CI run of commit d094920 on a clean clone with an empty HOME (`.ci/run`,
+The table comes from the CI run of commit ce5f462 on a clean clone with an empty HOME (`.ci/run`,
 2026-12-24), made from its report by scripts/results_table.py. A worst figure is the worst over the
 three corners (tt 1.8 V 27 C, ss 1.71 V -20 C, ff 1.89 V 85 C) and, where a row has samples, over
 its mismatch samples. Every transistor figure comes from the schematic of the leaf cells with the
@@ -44,17 +44,17 @@ full.
 
 | row | worst figure, where | view | status |
 |---|---|---|---|
-| inl | 0.277404 LSB (at most 0.5) at ss sample 2 | schematic, stage, comparator and clamp extracted | met |
-| model_agree | 0.00589164 LSB (at most 0.15) at ff sample 1 | model against schematic, stage, comparator and clamp extracted | met |
-| compliance | 0.0220936 % (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
-| settle | 56.1 ns (at most 100) at ff | schematic, stage, comparator and clamp extracted | met |
-| bias_stability | 64.1388 degrees (at least 45) at ff | schematic, stage, comparator and clamp extracted | met |
+| inl | 0.279377 LSB (at most 0.5) at tt sample 2 | schematic, stage, comparator and clamp extracted | met |
+| model_agree | 0.00639235 LSB (at most 0.15) at ff sample 2 | model against schematic, stage, comparator and clamp extracted | met |
+| compliance | 0.02208906 % (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
+| settle | 54.6 ns (at most 100) at ff | schematic, stage, comparator and clamp extracted | met |
+| bias_stability | 64.3779 degrees (at least 45) at ff | schematic, stage, comparator and clamp extracted | met |
 | stress_sweep | 1.59765 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_step | 1.68825 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_off | 1.68712 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| ripple_vdd | 0.0710725 % of full scale (at most 0.1) at ss f_ripple=10000000.0 | schematic, stage, comparator and clamp extracted | met |
-| idd | 0.311575 mA (at most 0.4) at tt | schematic, stage, comparator and clamp extracted | met |
-| codes | 0.0191662 LSB (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
+| stress_step | 1.68814 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_off | 1.68716 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| ripple_vdd | 0.0705618 % of full scale (at most 0.1) at ss f_ripple=10000000.0 | schematic, stage, comparator and clamp extracted | met |
+| idd | 0.311556 mA (at most 0.4) at tt | schematic, stage, comparator and clamp extracted | met |
+| codes | 0.0194886 LSB (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
 | cal_tr | 0 trim codes (at most 1) at tt sample 1 | schematic, stage, comparator and clamp extracted | met |
 | cal_time | 36.695 us (at most 50) at tt | RTL with the model | met |
 | logic_bench | 0 (at most 0) at tt | RTL with the model | met |
@@ -62,21 +62,21 @@ full.
 | flow_route | 0 (at most 0) at tt | routed logic (OpenROAD) | met |
 | flow_setup | 9.3805 ns (at least 0) at tt | routed logic (OpenROAD) | met |
 | flow_hold | 0.1189 ns (at least 0) at tt | routed logic (OpenROAD) | met |
-| inl_xtemp | 0.157889 LSB (at most 0.5) at tt sample 2 | schematic, stage, comparator and clamp extracted | met |
-| stress_ramp | 1.79984 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_ramp_network | 1.88988 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_ramp_vhh_pin | 0.03344447 mA (at most 1) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_ramp_clamp | 1.84809 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_ramp_clamp_trigger | 1.84529 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_ramp_out_low | -1.000196e-05 V (at least -0.3) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| inl_xtemp | 0.293853 LSB (at most 0.5) at tt sample 2 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp | 1.79983 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_network | 1.88996 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_vhh_pin | 0.03344445 mA (at most 1) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_clamp | 1.8481 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_clamp_trigger | 1.8453 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_out_low | -1.000237e-05 V (at least -0.3) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
 | stress_off_out_low | 5.209571 V (at least -0.3) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_step_out_low | 4.002216 V (at least -0.3) at tt vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_step_out_low | 4.002202 V (at least -0.3) at tt vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
 | stress_sweep_network | 1.89 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_step_network | 1.89926 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_step_network | 1.89933 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
 | stress_off_network | 1.89002 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| supply_coupling_model | 0.0441712 % of full scale (at most 0.1) at ss | model, AC run of the schematic, stage, comparator and clamp extracted | met |
-| cal_residue | 0.297742 LSB (at most 0.5) at ss sample 2 | model, blocks simulated on the schematic with the comparator extracted | met |
-| ripple_vhh (stretch) | missed on the schematic: 0.305041 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
+| supply_coupling_model | 0.0444266 % of full scale (at most 0.1) at ss | model, AC run of the schematic, stage, comparator and clamp extracted | met |
+| cal_residue | 0.292825 LSB (at most 0.5) at ss sample 1 | model, blocks simulated on the schematic with the comparator extracted | met |
+| ripple_vhh (stretch) | missed on the schematic: 0.30503 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
 | dnl_yield (stretch) | met on the schematic: 100 % (at least 99) at tt sample 1 | | |
 
 Verdict of that run: PASS.
@@ -90,11 +90,9 @@ at ss. The clamp's rows are met at every corner: VHH at most 5.11 V from the fir
 2 kV discharge (at most 5.9), 0.83 uA standby, 20 uA on a 1 us ramp, release 6.8 us after a
 10 ns edge and 1.85 V on its devices, all at their worst corners. Every planted fault was caught:
 one in each block configuration and four in soltrack.toml. In the whole DAC every row is met at
-every corner and sample, with the clamp and the pad's protection in place. Against the run before
-them (65da7b3), every worst figure of the table lies within 0.3 % except model_agree (0.0062 to
-0.0059 LSB) and ripple_vhh. Against the run of a9afa8d, before the inl sweeps' convergence aids and
-the 2 ns step of the ripple decks at 10 MHz, only ripple_vdd moved by more than 0.1 % of its value: 0.07127 to
-0.07107 % at ss and 10 MHz.
+every corner and sample, with the clamp and the pad's protection in place. idd is measured in the
+hold state with every trim at code 8, the state that a calibration leaves. A trim source whose bit
+is low is off and draws nothing from VDD.
 
 - signoff refuses the locked clamp_hbm: its deck never uses {vdd}, and the clamp has no VDD pin. The
   row stands on signoff/pending as a tool row, and clamp_hbm_figure, a row of our own in
@@ -225,8 +223,8 @@ first few minutes.
 
 `make comparator-offset` bisects the offset of the extracted comparator on 30 mismatch samples at
 each corner, outside CI, and scripts/reference_offset.py sizes the reference unit's centring offset
-from their spread (build/offset/reference_offset.txt). The run was made on the circuits of commit
-32278f8, which are those of the CI run above.
+from their spread (build/offset/reference_offset.txt). The run was made on commit 32278f8, whose
+comparator is that of the CI run above.
 
 | corner | offset, 1 sigma | range | against the plan's budget |
 |---|---|---|---|
@@ -331,57 +329,49 @@ blocks in benches/blocks/, which CI does not run.
 
 ## Run time
 
-The minutes of each bench and corner in the CI run of commit d094920 on a clean clone with an
+The minutes of each bench and corner in the CI run of commit ce5f462 on a clean clone with an
 empty HOME, summed over samples and swept parameters, from its run folders by
-scripts/bench_minutes.py. That run gave the results table above. The whole `.ci/run` took 21.9
-minutes on 8 cores and 125.5 core-minutes of user time (3.4 more of system time), within the budget
-of 30 minutes and 150 core-minutes. The longest single run was inl at ss sample 1 with 6.6 minutes.
+scripts/bench_minutes.py. That run gave the results table above. The whole `.ci/run` took 34.4
+minutes on 8 cores and 194.7 core-minutes of user time (4.6 more of system time), over the budget
+of 30 minutes and 150 core-minutes. The longest single run was the OpenROAD flow with 11.7 minutes.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| bias_loop | 0.7 | 0.7 | 0.6 |
+| bias_loop | 1.5 | 1.5 | 1.4 |
 | cal_time | 0.0 |  |  |
-| cal_tr | 9.2 |  |  |
-| codes | 1.9 | 1.6 | 1.8 |
-| compliance | 0.3 | 0.3 | 0.2 |
-| flow | 6.0 |  |  |
-| idd | 0.9 |  |  |
-| inl | 5.0 | 13.0 | 4.5 |
-| inl_xtemp | 4.9 |  |  |
+| cal_tr | 13.3 |  |  |
+| codes | 3.0 | 2.7 | 2.7 |
+| compliance | 0.4 | 0.5 | 0.3 |
+| flow | 11.7 |  |  |
+| idd | 1.5 |  |  |
+| inl | 7.6 | 9.2 | 7.2 |
+| inl_xtemp | 8.0 |  |  |
 | logic_bench | 0.0 |  |  |
 | logic_reset | 0.0 |  |  |
-| ripple_vdd | 4.5 | 4.1 | 4.1 |
-| ripple_vhh | 4.2 | 3.8 | 4.0 |
-| settle | 2.1 | 2.2 | 2.0 |
-| stress_off | 1.9 | 1.6 | 1.8 |
-| stress_ramp | 2.0 | 2.3 | 2.2 |
-| stress_step | 2.3 | 2.3 | 2.2 |
-| stress_sweep | 0.7 | 0.7 | 0.6 |
-| yield | 4.3 | 5.1 | 4.1 |
+| ripple_vdd | 7.4 | 7.1 | 6.6 |
+| ripple_vhh | 5.8 | 5.8 | 5.8 |
+| settle | 3.6 | 3.8 | 3.8 |
+| stress_off | 3.1 | 2.9 | 2.7 |
+| stress_ramp | 3.4 | 3.7 | 3.3 |
+| stress_step | 4.0 | 3.8 | 3.7 |
+| stress_sweep | 1.3 | 1.2 | 0.9 |
+| yield | 7.9 | 8.5 | 7.1 |
 
-Total: 117 core-minutes.
+Total: 180 core-minutes.
 
-The clean-clone runs of the ESD work before it measured, in order, 31.8 minutes and 170.8
-core-minutes (ea063c0), 28.5 and 154.0 (7af081d), 31.4 and 166.0 (a9afa8d), and 37.4 and 194.8 for
-8f1c840, which differs from a9afa8d in documents only, against 25.6 and 143.8 for 65da7b3 before
-the ESD work. The same bench on the same circuit and corner varies by up to 40 % between runs
-(codes at tt 1.7 minutes in the run of 7af081d and 2.4 in that of a9afa8d), so part of any change
-is the machine. Two more clean-clone runs gave the same results on the same circuits and benches:
-988d5ab (documents only after d094920) in 24.4 minutes and 138.6 core-minutes, and 8f5a244 (a
-docstring and documents after that) in 28.0 minutes and 164.6 core-minutes, with every bench 5 to
-65 % slower than in the run of d094920. So the budget holds at this machine's usual speed and is
-missed when the machine runs a fifth or more slower than in that run.
+The machine ran slower in that run than in the CI run of d094920 (21.9 minutes and 125.5
+core-minutes), whose circuits differ only in the trim sources. The OpenROAD flow, which no circuit
+touches, took 11.7 core-minutes against 6.0, and every bench took 1.3 to 2.3 times as long except
+inl at ss (9.2 core-minutes against 13.0), whose new mismatch draws fall back to gmin stepping at
+fewer codes. idd at tt, run alone on the same day, took 1.5 minutes after the change to the trim
+sources, and the same within 5 seconds before it, against 0.9 in the run of d094920. Runs of the
+same circuits had already varied by up to 40 % (doc/failures.md), so the budget holds at this
+machine's usual speed and is missed when the machine runs a third or more slower.
 
-Two changes brought the run of d094920 under the budget. The inl bench now gives each gate driver's
-make-before-break pull-down node 100 MOhm to VSS and solves every state of its DC sweeps twice,
-so that Newton no longer falls back to gmin stepping at most binary steps: inl and inl_xtemp took
-27.4 core-minutes against 56.0 in the run of a9afa8d, with every row's worst figure within 4e-6
-LSB of that run (doc/failures.md). The ripple decks run 10 MHz at a 2 ns step (50 points a period) instead of 1 ns,
-which moved ripple_vdd at ss from 0.07127 to 0.07107 % and no ripple_vhh figure. At ss, -20 C the
-inl sweeps still fall back at about 20 of their codes (13.0 core-minutes for the two samples);
-on decks that toggle one bit, shunts on every block's nodes, iteration limits up to 400, spice3
-gmin stepping and a gmin of 10 or 100 pS did not remove those fallbacks. An rshunt of 100 MOhm
-on every node removed most of them, but it loads each node with 10 nS, so it is not used.
+The ss sweeps of inl still fall back to gmin stepping at some codes. On decks that toggle one bit,
+shunts on every block's nodes, iteration limits up to 400, spice3 gmin stepping and a gmin of 10 or
+100 pS did not remove those fallbacks. An rshunt of 100 MOhm on every node removed most of them,
+but it loads each node with 10 nS, so it is not used.
 
 ## Layout of the project
 

@@ -23,29 +23,26 @@ rounded average, so the comparator's offset cancels.
 
 Every figure below names the run that made it and its view: the model, the schematic of the leaf
 cells (with the stage and the comparator extracted, where the bench lists them) or the RTL. Unless
-a line says otherwise, the run is the clean-clone CI run of commit 65da7b3 (`.ci/run`,
-2026-12-23). The section on ESD protection comes from the clean-clone CI run of commit a9afa8d
-(2026-12-24), whose circuits add the VHH clamp and the pad's protection, both extracted, and the
-Results table from that of d094920 (2026-12-24), which repeats every ESD figure of a9afa8d and
-differs from it only in how the inl and ripple decks solve. There every worst figure of the Results
-table lies within 0.3 % of the run of 65da7b3, except model_agree (0.0062 to 0.0059 LSB) and
-ripple_vhh.
+a line says otherwise, the run is the clean-clone CI run of commit ce5f462 (`.ci/run`,
+2026-12-24), with the stage, the comparator and the VHH clamp extracted. Figures that name an
+earlier run (65da7b3 or a9afa8d) come from circuits whose trim sources still had their switches
+into VDD.
 
 ## Results
 
 | row | worst figure, where | view | status |
 |---|---|---|---|
-| inl | 0.277404 LSB (at most 0.5) at ss sample 2 | schematic, stage, comparator and clamp extracted | met |
-| model_agree | 0.00589164 LSB (at most 0.15) at ff sample 1 | model against schematic, stage, comparator and clamp extracted | met |
-| compliance | 0.0220936 % (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
-| settle | 56.1 ns (at most 100) at ff | schematic, stage, comparator and clamp extracted | met |
-| bias_stability | 64.1388 degrees (at least 45) at ff | schematic, stage, comparator and clamp extracted | met |
+| inl | 0.279377 LSB (at most 0.5) at tt sample 2 | schematic, stage, comparator and clamp extracted | met |
+| model_agree | 0.00639235 LSB (at most 0.15) at ff sample 2 | model against schematic, stage, comparator and clamp extracted | met |
+| compliance | 0.02208906 % (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
+| settle | 54.6 ns (at most 100) at ff | schematic, stage, comparator and clamp extracted | met |
+| bias_stability | 64.3779 degrees (at least 45) at ff | schematic, stage, comparator and clamp extracted | met |
 | stress_sweep | 1.59765 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_step | 1.68825 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_off | 1.68712 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| ripple_vdd | 0.0710725 % of full scale (at most 0.1) at ss f_ripple=10000000.0 | schematic, stage, comparator and clamp extracted | met |
-| idd | 0.311575 mA (at most 0.4) at tt | schematic, stage, comparator and clamp extracted | met |
-| codes | 0.0191662 LSB (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
+| stress_step | 1.68814 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_off | 1.68716 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| ripple_vdd | 0.0705618 % of full scale (at most 0.1) at ss f_ripple=10000000.0 | schematic, stage, comparator and clamp extracted | met |
+| idd | 0.311556 mA (at most 0.4) at tt | schematic, stage, comparator and clamp extracted | met |
+| codes | 0.0194886 LSB (at most 0.5) at ff | schematic, stage, comparator and clamp extracted | met |
 | cal_tr | 0 trim codes (at most 1) at tt sample 1 | schematic, stage, comparator and clamp extracted | met |
 | cal_time | 36.695 us (at most 50) at tt | RTL with the model | met |
 | logic_bench | 0 (at most 0) at tt | RTL with the model | met |
@@ -53,21 +50,21 @@ ripple_vhh.
 | flow_route | 0 (at most 0) at tt | routed logic (OpenROAD) | met |
 | flow_setup | 9.3805 ns (at least 0) at tt | routed logic (OpenROAD) | met |
 | flow_hold | 0.1189 ns (at least 0) at tt | routed logic (OpenROAD) | met |
-| inl_xtemp | 0.157889 LSB (at most 0.5) at tt sample 2 | schematic, stage, comparator and clamp extracted | met |
-| stress_ramp | 1.79984 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_ramp_network | 1.88988 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_ramp_vhh_pin | 0.03344447 mA (at most 1) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_ramp_clamp | 1.84809 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_ramp_clamp_trigger | 1.84529 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_ramp_out_low | -1.000196e-05 V (at least -0.3) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| inl_xtemp | 0.293853 LSB (at most 0.5) at tt sample 2 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp | 1.79983 V (at most 1.98) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_network | 1.88996 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_vhh_pin | 0.03344445 mA (at most 1) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_clamp | 1.8481 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_clamp_trigger | 1.8453 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_ramp_out_low | -1.000237e-05 V (at least -0.3) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
 | stress_off_out_low | 5.209571 V (at least -0.3) at ss vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_step_out_low | 4.002216 V (at least -0.3) at tt vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_step_out_low | 4.002202 V (at least -0.3) at tt vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
 | stress_sweep_network | 1.89 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| stress_step_network | 1.89926 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
+| stress_step_network | 1.89933 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
 | stress_off_network | 1.89002 V (at most 1.98) at ff vhh=5.25 | schematic, stage, comparator and clamp extracted | met |
-| supply_coupling_model | 0.0441712 % of full scale (at most 0.1) at ss | model, AC run of the schematic, stage, comparator and clamp extracted | met |
-| cal_residue | 0.297742 LSB (at most 0.5) at ss sample 2 | model, blocks simulated on the schematic with the comparator extracted | met |
-| ripple_vhh (stretch) | missed on the schematic: 0.305041 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
+| supply_coupling_model | 0.0444266 % of full scale (at most 0.1) at ss | model, AC run of the schematic, stage, comparator and clamp extracted | met |
+| cal_residue | 0.292825 LSB (at most 0.5) at ss sample 1 | model, blocks simulated on the schematic with the comparator extracted | met |
+| ripple_vhh (stretch) | missed on the schematic: 0.30503 % of full scale (at most 0.05) at ss f_ripple=10000000.0 | | |
 | dnl_yield (stretch) | met on the schematic: 100 % (at least 99) at tt sample 1 | | |
 
 Verdict of that run: PASS.
@@ -132,16 +129,16 @@ and both solutions of that code in d094920 agree exactly. The 10 GOhm moved no I
 
 | corner, sample | INL, transistors | INL, model | model against transistors | trim codes moved from 8 | INL at trim code 8, transistors (MSB levels) | INL at trim code 8, model |
 |---|---|---|---|---|---|---|
-| tt 1 | 0.170 LSB | 0.170 LSB | 0.003 LSB | 0 | 0.133 LSB | 0.170 LSB |
-| tt 2 | 0.174 LSB | 0.174 LSB | 0.003 LSB | 0 | 0.088 LSB | 0.174 LSB |
-| ss 1 | 0.120 LSB | 0.121 LSB | 0.003 LSB | 1 | 0.142 LSB | 0.185 LSB |
-| ss 2 | 0.277 LSB | 0.280 LSB | 0.003 LSB | 1 | 0.094 LSB | 0.182 LSB |
-| ff 1 | 0.149 LSB | 0.151 LSB | 0.005 LSB | 0 | 0.117 LSB | 0.151 LSB |
-| ff 2 | 0.171 LSB | 0.171 LSB | 0.006 LSB | 0 | 0.087 LSB | 0.171 LSB |
+| tt 1 | 0.180 LSB | 0.179 LSB | 0.003 LSB | 1 | 0.126 LSB | 0.167 LSB |
+| tt 2 | 0.279 LSB | 0.280 LSB | 0.004 LSB | 2 | 0.173 LSB | 0.210 LSB |
+| ss 1 | 0.182 LSB | 0.180 LSB | 0.003 LSB | 0 | 0.136 LSB | 0.180 LSB |
+| ss 2 | 0.188 LSB | 0.188 LSB | 0.004 LSB | 4 | 0.187 LSB | 0.229 LSB |
+| ff 1 | 0.167 LSB | 0.166 LSB | 0.006 LSB | 1 | 0.119 LSB | 0.155 LSB |
+| ff 2 | 0.123 LSB | 0.122 LSB | 0.006 LSB | 1 | 0.162 LSB | 0.194 LSB |
 
 The transistor INL at trim code 8 is read from the unit sweep at the 16 MSB levels only, against
 the line through codes 0 and 240, so it leaves out the binary codes; the model's figure covers
-every code. On ss sample 2 the one moved code raises the INL from 0.18 to 0.28 LSB, the effect
+every code. On tt sample 2 the two moved codes raise the INL from 0.21 to 0.28 LSB, the effect
 described below. The model's agreement on samples whose searches move several codes is in the
 README (`make inl-samples`).
 
@@ -152,15 +149,17 @@ each corner, yield bench):
 
 | corner | DNL within 0.5 LSB | largest DNL | INL, 99th percentile, calibrated | INL, 99th percentile, trims at code 8 | largest MSB residue |
 |---|---|---|---|---|---|
-| tt | 100 % | 0.344 LSB | 0.471 to 0.482 LSB | 0.296 to 0.344 LSB | 0.282 LSB |
-| ss | 100 % | 0.387 LSB | 0.459 to 0.467 LSB | 0.323 to 0.374 LSB | 0.298 LSB |
-| ff | 100 % | 0.350 LSB | 0.400 to 0.437 LSB | 0.275 to 0.321 LSB | 0.283 LSB |
+| tt | 100 % | 0.338 LSB | 0.432 to 0.460 LSB | 0.298 to 0.316 LSB | 0.279 LSB |
+| ss | 100 % | 0.371 LSB | 0.444 to 0.522 LSB | 0.316 to 0.345 LSB | 0.293 LSB |
+| ff | 100 % | 0.317 LSB | 0.395 to 0.445 LSB | 0.279 to 0.283 LSB | 0.267 LSB |
 
-The copies give each MSB a spread of 0.045 to 0.062 LSB (1 sigma) before calibration, a quarter of
-a trim step, and the binary section 0.039 to 0.051 LSB over its 15 LSB. At that spread the search
+The copies give each MSB a spread of 0.043 to 0.056 LSB (1 sigma) before calibration, a quarter of
+a trim step, and the binary section 0.039 to 0.046 LSB over its 15 LSB. At that spread the search
 mostly keeps code 8, and where the comparator's offset tips it by a step the residue adds to the
-INL, so the model's 99th percentile is higher calibrated than at code 8. This is recorded in
-doc/failures.md; the INL rows are met on every transistor sample.
+INL, so the model's 99th percentile is higher calibrated than at code 8. With the spreads of ss
+sample 1, 6 of the 500 seeds exceed 0.5 LSB of INL after calibration (0.65 LSB at most), and with
+those of tt sample 2, 4 of 500. This is recorded in doc/failures.md. The INL rows are met on every
+transistor sample.
 
 ![Model seeds](seeds.png)
 
@@ -171,11 +170,11 @@ doc/failures.md; the INL rows are met on every transistor sample.
 | comparator offset, 1 sigma, referred to the current into one load | 0.111 to 0.125 LSB (3.5 to 4.0 uA) | 0.111 to 0.125 LSB (3.5 to 4.0 uA) | 0.111 to 0.125 LSB (3.5 to 4.0 uA) | ten sol_cmp copies under mismatch, extracted |
 | the same, as input voltage | 6.8 to 7.8 mV | 7.5 to 8.6 mV | 6.0 to 6.8 mV | same |
 | comparator offset, 1 sigma, over 30 samples | 0.102 LSB | 0.100 LSB | 0.106 LSB | `make comparator-offset`, extracted, circuits of 32278f8 |
-| comparator noise, rms, referred to current | 0.0052 LSB (0.17 uA) | 0.0043 LSB (0.14 uA) | 0.0065 LSB (0.20 to 0.21 uA) | .noise estimate, extracted |
+| comparator noise, rms, referred to current | 0.0052 LSB (0.17 uA) | 0.0042 to 0.0043 LSB (0.13 to 0.14 uA) | 0.0065 LSB (0.20 to 0.21 uA) | .noise estimate, extracted |
 | comparator decision, 1 uA either way, worst | 3.9 ns | 9.0 ns | 2.9 ns | cmp_decide, extracted (ss_rlow 4.6 ns, ss_hot_rhigh 9.5 ns) |
-| trim sources T0 to T3 | 0.250, 0.500, 0.996, 1.998 LSB | 0.244, 0.494, 0.990, 1.992 LSB | 0.256, 0.504, 1.000, 2.001 LSB | block copies, sample 1 |
+| trim sources T0 to T3 | 0.252, 0.500, 0.996, 1.997 LSB | 0.246, 0.494, 0.990, 1.991 LSB | 0.257, 0.505, 1.000, 2.000 LSB | block copies, sample 1 |
 | reference offset that centres the residue | 0.0628 LSB | 0.0627 LSB | 0.0626 LSB | model |
-| reference offset, drawn, on the block copies | 0.085 to 0.101 LSB | 0.112 to 0.129 LSB | 0.061 to 0.076 LSB | block copies |
+| reference offset, drawn, on the block copies | 0.084 to 0.096 LSB | 0.111 to 0.123 LSB | 0.060 to 0.071 LSB | block copies |
 | calibration time, EN to CAL_DONE, slowest case | 36.7 us | | | RTL with the model |
 
 The comparator's noise is an estimate from .noise with the latch in reset: it counts the loads'
@@ -186,14 +185,14 @@ The model confirms the reference offset of the design review (R12): with the rou
 mean residue runs from -0.125 LSB at zero comparator offset to 0 at half a trim step, and over
 three sigma of the measured offset spread 0.0625 LSB leaves a largest common residue of 0.062 LSB.
 The reference unit is drawn 0.08 LSB large, the nearest finger width on the 5 nm grid. In the
-whole DAC the unit sweep of inl reads the reference 0.014 to 0.071 LSB below 16 binary LSBs, which
-the block copies do not show; the cause is not found (doc/failures.md).
+whole DAC the unit sweep of inl reads the reference 0.018 to 0.183 LSB above 16 binary LSBs on the
+six samples of the run.
 
 ## Output
 
 The full-scale current moves by at most 0.022 % (ff) for an output from 1.2 to 4.6 V against its
 value at 2.5 V, whole array with the stage extracted. A full-scale step into the laser model
-settles to 0.5 LSB within 56 ns (ff) of the clock edge that applies the code.
+settles to 0.5 LSB within 55 ns (ff) of the clock edge that applies the code.
 
 ![Compliance at code 255](compliance.png)
 
@@ -210,11 +209,11 @@ swept at full scale at the fast corner.
 
 | figure | tt | ss | ff | view |
 |---|---|---|---|---|
-| 50 mV of VDD ripple, mid-code current, 1 MHz / 10 MHz | 0.015 / 0.031 % | 0.036 / 0.071 % | 0.014 / 0.029 % | transient, schematic, stage and comparator extracted |
-| VDD coupling from AC, mid code, 50 mV, 1 MHz / 10 MHz | 0.010 / 0.023 % | 0.020 / 0.044 % | 0.009 / 0.023 % | AC, schematic, stage and comparator extracted (model's supply coupling, supply_coupling_model) |
-| 100 mV of VHH ripple, mid code, 1 MHz / 10 MHz (stretch) | 0.025 / 0.281 % | 0.027 / 0.305 % | 0.024 / 0.258 % | transient, schematic, stage with its pad protection, comparator and clamp extracted (CI run of a9afa8d) |
-| output noise current at 1 MHz, mid code | 0.86 nA/rtHz | 0.86 nA/rtHz | 0.86 nA/rtHz | .noise, schematic, stage and comparator extracted |
-| VDD current less the steered current, idle | 0.312 mA | | | transient, schematic, stage and comparator extracted |
+| 50 mV of VDD ripple, mid-code current, 1 MHz / 10 MHz | 0.016 / 0.030 % | 0.037 / 0.071 % | 0.014 / 0.027 % | transient, schematic, stage, comparator and clamp extracted |
+| VDD coupling from AC, mid code, 50 mV, 1 MHz / 10 MHz | 0.010 / 0.022 % | 0.020 / 0.044 % | 0.009 / 0.021 % | AC, schematic, stage, comparator and clamp extracted (model's supply coupling, supply_coupling_model) |
+| 100 mV of VHH ripple, mid code, 1 MHz / 10 MHz (stretch) | 0.025 / 0.281 % | 0.027 / 0.305 % | 0.024 / 0.258 % | transient, schematic, stage with its pad protection, comparator and clamp extracted |
+| output noise current at 1 MHz, mid code | 0.86 nA/rtHz | 0.86 nA/rtHz | 0.86 nA/rtHz | .noise, schematic, stage, comparator and clamp extracted |
+| VDD current less the dumped share of the full-scale current, hold state, every trim at code 8 | 0.312 mA | | | transient, schematic, stage, comparator and clamp extracted |
 
 The AC coupling leaves out the drivers' switching and reads lower than the transient ripple rows,
 which are the ones the specification holds.
@@ -355,12 +354,13 @@ rises one cycle later and the comparator is never clocked.
 
 ## What was run
 
-Every figure above comes from the clean-clone CI run of 65da7b3 unless it names another run, the
-ESD section from that of a9afa8d, and the Results table from that of d094920. The plots are made by
-scripts/datasheet_plots.py (`make datasheet`) from the folders of the CI run of 80f47be, whose
-figures the run of 65da7b3 repeats exactly on the same circuits. `make crossings`, `make
-comparator-offset` and `make inl-samples` were run on the circuits of 65da7b3, and their tables are
-in the README. They were not run again with the VHH clamp and the pad's protection. No extracted
+Every figure above comes from the clean-clone CI run of ce5f462 unless it names another run. The
+plots are made by scripts/datasheet_plots.py (`make datasheet`) from the folders of that run.
+`make crossings` and `make inl-samples` were run on fe9d177, the circuits of ce5f462, and their
+tables are in the README. `make comparator-offset` was run on the circuits of 32278f8, before the
+VHH clamp, the pad's protection and the change to the trim sources, and was not run again. The
+development deck sol_msb_trim_tr (`make blocks`) shows the trim sources settled by the time the
+comparator is clocked, at tt and, in copies with its corner lines changed, at ss and ff. No extracted
 view exists of any leaf but the stage, the comparator and the clamp. The SCR's regeneration and
 the discharges from VSS to VHH and between OUT and VHH were not simulated, and the clamp's device
 pairs in the first nanosecond of a discharge into VHH are printed but not judged.

@@ -220,11 +220,13 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Symptom: over 500 model seeds at tt, the 99th percentile of |INL| is 0.49 LSB after calibration and 0.34 LSB with every trim left at code 8 (yield, tt sample 1, `signoff sim signoff/soltrack.toml yield --corner tt` on the state of 5c1ad5b). On transistors the model's searches leave code 8 on all but one MSB of the four inl samples at tt and ff.
 - Cause: the block copies give each MSB a spread of 0.057 LSB (1 sigma), a quarter of a trim step, against the 0.4 LSB that the plan budgeted. With the comparator offset (0.10 LSB, 1 sigma) the searches then move an MSB by a whole step at random, and the common residue of the rounded average stays in every MSB.
 - Fix: none yet. Every INL row is met (0.15 to 0.27 LSB on the transistor samples) and the model's DNL yield is 100 %. A finer trim step, or a search that keeps code 8 when both searches straddle it, would remove the added error; neither is built.
+- Later: with the spreads of the clean-clone CI of ce5f462, the calibrated 99th percentile reaches 0.522 LSB over the 500 seeds of ss sample 1, where 6 seeds exceed 0.5 LSB (0.65 LSB at most), and 4 of tt sample 2's seeds do. It is a model figure and gates nothing; every transistor INL row is met (at most 0.306 LSB over the 24 samples of `make inl-samples`).
 
 ## Reference unit reads lower in the whole DAC than on its own
 - Symptom: the block copies of the yield bench put the reference 0.085 LSB above 16 binary LSBs, the drawn centring offset, while inl's unit sweep of the whole DAC reads ref_err_lsb of -0.014 to -0.071 LSB on its samples (clean-clone CI of f4c2b31, and the same samples since).
 - Cause: not found. The copies hold every output at 0.8 V; in the DAC the binary sources are measured at SUM (about 1.1 V at codes 0 to 15) and the reference through the comparator load. The sources' output conductance (0.09 % per volt) explains less than 0.01 LSB.
 - Fix: none yet. The model's centring offset (0.0625 LSB) stands as designed, and INL is met with the reference as the DAC measures it.
+- Later: since sol_msb lost twelve devices (fe9d177), the same sample numbers draw new mismatch, and the unit sweep reads the reference 0.018 to 0.183 LSB above 16 binary LSBs on the six samples of the clean-clone CI of ce5f462 and 0.009 to 0.198 LSB above on the 24 of `make inl-samples` on fe9d177. The low readings belonged to the earlier draws of samples 1 and 2.
 
 ## VHH rising with VDD up overstresses M1
 - Symptom: on the whole DAC with the extracted stage, VDD up, VHH rising from 0 V to 5.25 V in 1 us at code 0 put 2.456 V across M1's drain and source at ff, above 1.98 V for 9.1 us. The 10 us ramp gave 2.179 V, and at full scale 2.342 and 2.116 V. tt and ss read 2.08 to 2.40 V.
@@ -308,7 +310,8 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Symptom: the first clean-clone CI with the clamp and the pad's protection (ea063c0) passed every row but took 31.8 minutes and 170.8 core-minutes against 30 and 150. Later runs took 28.5 and 154.0 (7af081d) and 31.4 and 166.0 (a9afa8d).
 - Cause: the clamp's configuration and the pad's rows add about 4 core-minutes, the clamp about 3 % to each whole-DAC bench, and the planted fault of the reference unit reran the yield bench's six mismatch runs. The machine's speed varied as much again: codes at tt took 1.7 minutes in one run and 2.4 in another on the same circuit.
 - Fix: the reference unit and the trim steps are checked at DC in make check (make array-check), which now catches two planted faults in seconds, the stage's fault rebuilds only what it changes, the ripple decks run 1 MHz at a 5 ns step with the same figures to four digits and 10 MHz at a 2 ns step (ripple_vdd at ss 0.07107 % against 0.07127 %, ripple_vhh equal to six digits), and the inl sweeps converge without gmin stepping at most points (next note). The clean-clone CI of d094920 took 21.9 minutes and 125.5 core-minutes, inside the budget, and two later runs on the same circuits and benches took 24.4 and 138.6 (988d5ab) and 28.0 and 164.6 (8f5a244), the last over it with every bench slower. The budget is met at the machine's usual speed but not with a quarter to spare; the ss sweeps of inl, which still fall back to gmin stepping at about 20 codes, are the largest item left.
-- Run: clean-clone `.ci/run` of ea063c0, 7af081d, a9afa8d, d094920, 988d5ab and 8f5a244; `signoff sim signoff/soltrack.toml ripple_vdd ripple_vhh --corner ss --at f_ripple=1e6` at both steps; the ripple decks of tt and ss at 10 MHz from the CI run of a9afa8d at 2 ns; the inl sweep of ff sample 1 with itl2 of 50 and 200 (445 s and slower).
+- Later: the clean-clone CI of ce5f462, after the change to the trim sources, took 34.4 minutes and 194.7 core-minutes, with the OpenROAD flow, which no circuit touches, at 11.7 core-minutes against 6.0 in the run of d094920 and every bench 1.3 to 2.3 times as long but inl at ss.
+- Run: clean-clone `.ci/run` of ea063c0, 7af081d, a9afa8d, d094920, 988d5ab, 8f5a244 and ce5f462; `signoff sim signoff/soltrack.toml ripple_vdd ripple_vhh --corner ss --at f_ripple=1e6` at both steps; the ripple decks of tt and ss at 10 MHz from the CI run of a9afa8d at 2 ns; the inl sweep of ff sample 1 with itl2 of 50 and 200 (445 s and slower).
 
 ## inl sweeps fell back to gmin stepping at most binary steps
 - Symptom: the code sweep of inl at ff, sample 1, fell back to gmin stepping at 116 of its 256 points and took 60,512 Newton iterations and 7.4 minutes; inl and inl_xtemp together took 56 of the 158 bench core-minutes of the CI run of a9afa8d.
@@ -321,4 +324,4 @@ benches/blocks/ and run at the corner named. Whole-DAC runs are the signoff benc
 - Cause: each trim source whose bit was low was steered into VDD through a switch of its own, driven by an inverter of the bit. At code 8 the 0.25, 0.5 and 1 LSB sources of the 15 MSBs drew 26.25 LSB (0.82 mA) from VDD at every DAC code. That current never reaches OUT, so it is supply overhead, not part of the full-scale current.
 - Fix: the four switches into VDD and their inverters are gone. With its bit low a trim source's drain is left open, its cascode and source fall into triode, and it carries no current. idd reads 0.3116 mA at tt and the full scale stays at 7.9163 mA. A trim source now turns on from triode when the search sets its bit; in the block deck sol_msb_trim_tr the comparator's load difference is within 8e-5 of a trim step of its final value 150 ns after each step, when the comparator clock rises, and within 0.008 of a step after 30 ns, at tt, ss and ff. The idd bench now loads every trim at code 8.
 - Checked on fe9d177: `signoff sim signoff/soltrack.toml cal_tr --corner tt --samples 2` stored code 8 on both samples, the best code of the DC run (code_err 0). `make inl-samples` met every row on all 24 samples (INL at most 0.306 LSB, the model within 0.0068 LSB), with eleven samples moving one to five codes. `make crossings` found every block working. With twelve fewer devices in each sol_msb (180 in the array), a mismatch sample of a given number draws differently for the devices that follow, so the samples are new ones; sol_ref is unchanged, yet the reference unit of every sample reads differently than before.
-- Run: `signoff sim signoff/soltrack.toml idd --corner tt` on 2d58856 (1.13 mA) and fe9d177 (0.3116 mA); benches/blocks/sol_msb_trim_tr.sp at tt, and copies with its .lib, supply and temperature lines set to ss (1.71 V, -20 C) and ff (1.89 V, 85 C); cal_tr, `make inl-samples` and `make crossings` on fe9d177.
+- Run: `signoff sim signoff/soltrack.toml idd --corner tt` on 2d58856 (1.13 mA) and fe9d177 (0.3116 mA); benches/blocks/sol_msb_trim_tr.sp at tt, and copies with its .lib, supply and temperature lines set to ss (1.71 V, -20 C) and ff (1.89 V, 85 C); cal_tr, `make inl-samples` and `make crossings` on fe9d177; clean-clone `.ci/run` of ce5f462, where every row is met and idd reads 0.3116 mA.
