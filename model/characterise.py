@@ -111,8 +111,8 @@ def array_copies(vdd, count, name="array_copies", node_voltage=0.8):
     binary sources and its reference unit.
 
     Steps: 0 has every trim source off and every binary source dumped; step b + 1 turns on trim
-    source b of every MSB and binary source b of every sol_lsb; step 5 repeats step 0 with the outputs 0.1 V higher,
-    for the sources' output conductance."""
+    source b of every MSB and binary source b of every sol_lsb; step 5 repeats step 0 with the
+    outputs 0.1 V higher, for the sources' output conductance."""
     body = header_lines([]) + [
         "* BIAS",
         f"Vdd vdd 0 {vdd}",
