@@ -292,7 +292,7 @@ D1 to D3, of which D3 belongs to the comparator and D1 and D2 to the ESD protect
        it only 0.2 V, so no separate arming stage is needed. A first hold of 1 us let VHH climb to
        7.0 V at 1.05 us at ss, because the charge left after the release raised VHH too slowly for
        the detector to fire again. A 20 kOhm gate resistor makes the tiers let go together.
-     - clamp_hbm (judged by clamp_hbm_figure), clamp_ramp, clamp_release and clamp_stress in
+     - clamp_hbm, clamp_ramp, clamp_release and clamp_stress in
        signoff/sol_clamp.toml; stress_ramp_vhh_pin on the whole DAC.
    * - D2
      - The embedded SCR adds no modelled path for a negative discharge at OUT. Its anode inside

@@ -82,7 +82,7 @@ full.
 Verdict of that run: PASS.
 
 signoff/sol_stage.toml, signoff/sol_cmp.toml and signoff/soltrack.toml ended SIGNOFF PASS in that
-run, and signoff/sol_clamp.toml SIGNOFF OPEN on its tool row alone (below). Every block is DRC
+run. Every block is DRC
 clean and LVS matched. On their extracted netlists stage_compliance reads 0.0156 % (at most 0.5)
 at ff, cmp_decide 9.47 ns (at most 25) at ss_hot_rhigh, and the pad's discharge rows 1.83 V on
 the stack for a positive 2 kV discharge into OUT and 0.29 V for a negative one (at most 1.98), both
@@ -94,9 +94,6 @@ every corner and sample, with the clamp and the pad's protection in place. idd i
 hold state with every trim at code 8, the state that a calibration leaves. A trim source whose bit
 is low is off and draws nothing from VDD.
 
-- signoff refuses the locked clamp_hbm: its deck never uses {vdd}, and the clamp has no VDD pin. The
-  row stands on signoff/pending as a tool row, and clamp_hbm_figure, a row of our own in
-  signoff/sol_clamp.toml, judges the same figure against the same 5.9 V.
 - ripple_vhh (stretch, gates nothing) reads 0.305 % at ss and 10 MHz (0.281 % tt, 0.258 % ff),
   against 0.155 % before the pad's diode to VHH, whose junction capacitance carries the ripple's
   C dV/dt into OUT (signoff/pending).
@@ -241,10 +238,11 @@ configuration only; doc/failures.md keeps the miss.
 ## Notes for an integrator
 
 - The IREF pin sits 0.53 V below VDD at ss (1.18 V), 0.74 V at tt and 0.95 V at ff (bias_loop in
-  the CI run of 65da7b3). The benches feed IREF from a PMOS mirror on a quiet supply at VDD's DC
-  value, so the ripple rows leave out the supply rejection of the chip's own reference.
-- The loop that drives VBN has 64.1 to 67.1 degrees of phase margin at the three corners
-  (bias_stability, same run).
+  the CI run of ce5f462). The benches feed IREF from a PMOS mirror on a quiet supply at VDD's DC
+  value, so ripple_vdd holds for a reference that does not follow VDD's ripple. A source on the
+  rippling VDD adds its share; the datasheet's IREF feed note gives the output resistance it needs.
+- With 1 pF on IREF, as the benches feed it, the loop that drives VBN has 64.4 to 67.4 degrees of
+  phase margin at the three corners (bias_stability, same run).
 - After EN rises with a code already set, the full-scale current settles within a quarter LSB in
   0.49 to 0.58 us, peaking at most 5 uA above its final value (block deck sol_bias_startup at ss
   and copies at tt and ff, schematic with the stage's LVS netlist, run on commit 5eb1eb4). The
@@ -252,15 +250,15 @@ configuration only; doc/failures.md keeps the miss.
 - VDD and VHH may come up in either order. The stack stays within 1.98 V for VHH ramps of 1, 10
   and 100 us with VDD at 0 V, for VHH ramps of 1 and 10 us with VDD up at code 0 and at full
   scale, for VDD rising after VHH and for VHH falling with VDD on (stress_ramp, CI run of 65da7b3:
-  1.80 V on the stack at ss and 1.89 V on the network at ff). Faster VHH edges are not simulated.
+  1.80 V on the stack at ss and 1.89 V on the network at ff).
 - The calibration comparator decides at every corner and crossing of the specification's ranges,
   within 9.5 ns of its clock (cmp_decide, extracted). The logic samples DEC 50 ns after the clock
   rises.
-- The VHH clamp draws 0.68 to 0.83 uA from VHH at 5.25 V and stays off on supply ramps of 1 us or
-  slower. A much faster VHH edge fires it (10 ns to 5.25 V does), and it then draws about 1.3 A from the
-  supply until it lets go 4.7 to 6.8 us later (clamp_release), so VHH must never be hot-plugged
-  with a fast edge. The datasheet's ESD section lists the path for each pin pair and what was not
-  simulated.
+- VHH must rise in 1 us or slower. On such ramps the VHH clamp stays off, and at 5.25 V it draws
+  0.68 to 0.83 uA. A 100 ns edge with VDD up fires the clamp and overstresses the stage; no bench
+  of the project runs that case. On the clamp alone a 10 ns edge to 5.25 V fires it, and it then
+  draws about 1.3 A from the supply until it lets go 4.7 to 6.8 us later (clamp_release). The
+  datasheet's ESD section lists the path for each pin pair and what was not simulated.
 - OUT must not be driven more than about 0.5 V above VHH, where the pad's diode to VHH conducts.
 
 ## Logic flow

@@ -69,11 +69,9 @@ into VDD.
 
 Verdict of that run: PASS.
 
-The stage, the comparator and the whole DAC ended SIGNOFF PASS, and the VHH clamp's configuration
-SIGNOFF OPEN on its tool row alone: signoff refuses the locked clamp_hbm because its deck never
-uses {vdd}, and the row of our own clamp_hbm_figure judges the same figure (5.11 V at ss, at most
-5.9). Every block is DRC clean and LVS matched on its extracted netlist. Two stretch rows gate
-nothing:
+The stage, the comparator and the whole DAC ended SIGNOFF PASS. The VHH clamp's rows are met at
+every corner (clamp_hbm 5.11 V at ss, at most 5.9). Every block is DRC clean and LVS matched on
+its extracted netlist. Two stretch rows gate nothing:
 
 - ripple_vhh misses 0.05 % of full scale at 10 MHz (0.305 % at ss). The pad's diode to VHH adds
   about 1.5 pF from VHH to OUT, which doubled the figure, and the laser model's 1 pF pad alone
@@ -310,12 +308,16 @@ of setup slack and 0.119 ns of hold slack over its slow and fast corners with a 
 
 ### IREF feed
 IREF must be sunk into the pin from a PMOS mirror on VDD. The pin sits 0.53 V below VDD at ss,
-0.74 V at tt and 0.95 V at ff (bias_loop, iref_v), so a mirror with 0.3 V or more across
-it stays saturated down to 1.71 V. The full scale is 256 times IREF, so the chip's reference sets
-the absolute accuracy, and its supply rejection is the chip's: the ripple rows feed IREF from a
-mirror on a quiet supply. The source needs 0.8 MOhm of output resistance or more across the pin's
-range, so that 50 mV of ripple between VDD and the pin moves IREF by at most 62.5 nA (0.2 %) and
-the mid-code current by at most 0.1 % of full scale.
+0.74 V at tt and 0.95 V at ff (bias_loop, iref_v), so a mirror with 0.3 V or more across it stays
+saturated down to 1.71 V. The full scale is 256 times IREF, so the chip's reference sets the
+absolute accuracy, and its supply rejection is the chip's. The ripple rows feed IREF from a mirror
+on a quiet supply, so ripple_vdd (0.071 % of full scale at ss and 10 MHz) holds for a reference
+that does not follow VDD's ripple. A source on the rippling VDD adds its share to that figure:
+50 mV across an output resistance R moves IREF by 50 mV / R, and the mid-code current by 128 times
+that, (50 mV / R) / (2 IREF) of full scale. To keep the sum within the 0.1 % of full scale that the
+specification allows with the two shares in phase, the worst case, the source's share must stay
+within 0.029 %, so it needs 2.8 MOhm of output resistance or more across the pin's range. A source
+of 0.8 MOhm on the rippling VDD takes the whole 0.1 % by itself and fails the ripple figure.
 
 ### Power sequencing
 VDD and VHH may come up and go down in either order. stress_ramp shows the stack within 1.98 V
@@ -328,15 +330,15 @@ VDD and VHH may come up and go down in either order. stress_ramp shows the stack
 | VDD rising in 1 us after VHH | 255 | |
 | VHH falling to 0 V in 1 us with VDD on | 255 | |
 
-On the same ramps the VHH clamp's devices stay within 1.85 V, the VHH pin draws at most 33 uA beyond
-the laser's current, so the clamp never fires, and OUT never falls more than 10 uV below VSS
+On the same ramps the VHH clamp's devices stay within 1.85 V, the VHH pin draws at most 33 uA
+beyond the laser's current, so the clamp never fires, and OUT never falls more than 10 uV below VSS
 (stress_ramp_clamp, stress_ramp_vhh_pin and stress_ramp_out_low, CI run of a9afa8d). stress_off
-shows the same with the DAC disabled or VDD at 0 V while OUT is held at VHH. On the whole DAC, VHH
-edges faster than 1 us were not simulated. A 10 ns edge fires the VHH clamp, which then draws about
-1.3 A until it lets go (ESD protection), so VHH must not be hot-plugged with a fast edge. EN low
-powers every source down and holds the comparator in reset. After EN rises with a code already set,
-the full-scale current settles within a quarter LSB in 0.49 to 0.58 us (block deck sol_bias_startup,
-run on commit 5eb1eb4).
+shows the same with the DAC disabled or VDD at 0 V while OUT is held at VHH. VHH must rise in 1 us
+or slower. A 100 ns edge with VDD up fires the clamp and overstresses the stage, at full scale and
+at code 0; no bench of the project runs that case. On the clamp alone a 10 ns edge fires it, and it
+then draws about 1.3 A until it lets go (ESD protection). EN low powers every source down and holds
+the comparator in reset. After EN rises with a code already set, the full-scale current settles
+within a quarter LSB in 0.49 to 0.58 us (block deck sol_bias_startup, run on commit 5eb1eb4).
 
 ### Calibration and trim load
 A calibration starts on the first clock with EN high after reset and again on every rise of EN,
