@@ -82,8 +82,9 @@ full.
 Verdict of that run: PASS.
 
 signoff/sol_stage.toml, signoff/sol_cmp.toml and signoff/soltrack.toml ended SIGNOFF PASS in that
-run. Every block is DRC
-clean and LVS matched. On their extracted netlists stage_compliance reads 0.0156 % (at most 0.5)
+run. signoff/sol_clamp.toml ended SIGNOFF PASS on a clean clone of 9716ffe (`make setup`, then
+`signoff run signoff/sol_clamp.toml`), with the clamp's figures equal to that run's. Every block is
+DRC clean and LVS matched. On their extracted netlists stage_compliance reads 0.0156 % (at most 0.5)
 at ff, cmp_decide 9.47 ns (at most 25) at ss_hot_rhigh, and the pad's discharge rows 1.83 V on
 the stack for a positive 2 kV discharge into OUT and 0.29 V for a negative one (at most 1.98), both
 at ss. The clamp's rows are met at every corner: VHH at most 5.11 V from the first nanosecond of a

@@ -70,8 +70,10 @@ into VDD.
 Verdict of that run: PASS.
 
 The stage, the comparator and the whole DAC ended SIGNOFF PASS. The VHH clamp's rows are met at
-every corner (clamp_hbm 5.11 V at ss, at most 5.9). Every block is DRC clean and LVS matched on
-its extracted netlist. Two stretch rows gate nothing:
+every corner (clamp_hbm 5.11 V at ss, at most 5.9), and its configuration ended SIGNOFF PASS on a
+clean clone of 9716ffe (`signoff run signoff/sol_clamp.toml` after `make setup`), with the same
+figures. Every block is DRC clean and LVS matched on its extracted netlist. Two stretch rows gate
+nothing:
 
 - ripple_vhh misses 0.05 % of full scale at 10 MHz (0.305 % at ss). The pad's diode to VHH adds
   about 1.5 pF from VHH to OUT, which doubled the figure, and the laser model's 1 pF pad alone
